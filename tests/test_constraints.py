@@ -248,10 +248,13 @@ def test_two_flops_on_one_clock(tmp_path):
     sta_reads(tmp_path, tmp_path / "two.lib")
 
 
-def test_catalog_cells_stay_combinational():
+def test_only_the_flip_flop_cells_are_clocked():
     for cell in catalog.CELLS.values():
-        assert not cell.sequential and cell.clock is None
+        assert cell.sequential == (cell.family == "tdff2")
         assert cell.ports == sorted([pin.name for pin in cell.pins] + cell.supplies)
+    flop = catalog.cell("tdff2_1")
+    sequential.check(flop)
+    assert flop.ports == "CLK D0 D1 Q0 Q1 VGND VNB VPB VPWR".split()
 
 
 @pytest.mark.parametrize("leave_out, problem", [

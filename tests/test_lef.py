@@ -155,7 +155,10 @@ def test_antenna_gate_area_is_the_cdl_sum(cells, name):
     pins = cells[name]["macro"]["pins"]
     areas = cdl_gate_areas(cdl_of(name))
     for pin in catalog.cell(name).inputs:
-        assert areas[pin.name] > 0
+        if areas[pin.name] == 0:
+            assert pin.name in lef.diffusion_pins(cdl_of(name), [pin.name]), pin.name
+            assert "ANTENNAGATEAREA" not in pins[pin.name]
+            continue
         assert float(pins[pin.name]["ANTENNAGATEAREA"]) == pytest.approx(areas[pin.name], abs=1e-6)
     for pin in catalog.cell(name).outputs:
         assert "ANTENNAGATEAREA" not in pins[pin.name]
@@ -187,11 +190,12 @@ def test_shape_with_two_labels(tmp_path):
 
 
 @pytest.mark.parametrize("name", CELL_NAMES)
-def test_missing_y_label(tmp_path, name):
+def test_missing_output_label(tmp_path, name):
+    output = catalog.cell(name).outputs[0].name
     drawing = drawing_of(name)
-    drawing.cell.remove(*[label for label in drawing.cell.labels if label.text == "Y"])
+    drawing.cell.remove(*[label for label in drawing.cell.labels if label.text == output])
     drawing.write(tmp_path / f"{name}.gds")
-    with pytest.raises(ValueError, match=r"no labelled shape for \['Y'\]"):
+    with pytest.raises(ValueError, match=rf"no labelled shape for \['{output}'\]"):
         lef.abstract(tmp_path / f"{name}.gds", name, cdl_of(name))
 
 
@@ -222,6 +226,13 @@ def test_unreadable_gds(cells, tmp_path, kind):
         path.write_bytes(b"")
     with pytest.raises(RuntimeError):
         lef.abstract(path, "tpti_1", cdl_of("tpti_1"))
+
+
+def test_input_that_reaches_nothing_fails(cells):
+    text = cdl_of("tdff2_1").replace(" D0 VNB ", " floating VNB ").replace(" D0 VPB ", " floating VPB ")
+    assert text != cdl_of("tdff2_1")
+    with pytest.raises(ValueError, match="D0 reaches no gate or diffusion"):
+        lef.abstract(cells["tdff2_1"]["gds"], "tdff2_1", text)
 
 
 @pytest.mark.parametrize("cdl", ["", "tnti_1"])

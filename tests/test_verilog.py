@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tritbank import verilog
-from tritbank.catalog import CELLS, Cell, Pin
+from tritbank.catalog import CELLS, Cell, Flop, Pin
 
 CASE = Path(__file__).parent / "cases" / "madeup__tt_025C_1v80.lib"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -271,7 +271,7 @@ def power_ports(text):
 
 def test_vmid_is_a_power_pin(models):
     assert power_ports(models["tsti_1"].read_text()) == ["VPWR", "VGND", "VPB", "VNB", "VMID"]
-    for name in ("tpti_1", "tnti_1"):
+    for name in sorted(set(CELLS) - {"tsti_1"}):
         text = models[name].read_text()
         assert power_ports(text) == ["VPWR", "VGND", "VPB", "VNB"]
         assert "VMID" not in text
@@ -317,6 +317,165 @@ def test_unknown_signal_in_function_fails():
     broken = Cell(name="broken", family="check", pins=(Pin("A", "input", "trit"), Pin("Y", "output")),
                   function={"Y": "!A"}, description="broken", trit_model={"Y": "B_P"})
     with pytest.raises(ValueError, match="B_P"):
+        verilog.module_text(broken, [], "tests/test_verilog.py")
+
+
+# FLIP-FLOPS
+
+def case_edited(tmp_path, edits):
+    text = CASE.read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new, 1)
+    path = tmp_path / "edited.lib"
+    path.write_text(text)
+    return path
+
+
+def test_flop_specify_takes_middle_entry_and_greater_constraint(models):
+    # rise_constraint is the greater one for D0 setup and D1 hold, fall_constraint for D0 hold and D1 setup
+    lines = [
+        "(posedge CLK => (Q0 +: D0)) = (1.233, 1.333);  // slew 0.1 ns and load 0.005 pF",
+        "(posedge CLK => (Q1 +: D1)) = (1.433, 1.533);  // slew 0.1 ns and load 0.005 pF",
+        "$setup(D0, posedge CLK, 0.211, notifier_D0);  // rise_constraint at clock slew 0.1 ns and data slew 0.2 ns",
+        "$hold(posedge CLK, D0, 0.411, notifier_D0);  // fall_constraint at clock slew 0.1 ns and data slew 0.2 ns",
+        "$setup(D1, posedge CLK, 0.611, notifier_D1);  // fall_constraint at clock slew 0.1 ns and data slew 0.2 ns",
+        "$hold(posedge CLK, D1, 0.811, notifier_D1);  // rise_constraint at clock slew 0.1 ns and data slew 0.2 ns",
+    ]
+    text = models["tdff2_1"].read_text()
+    specify = re.search(r"\n    specify\n(.*?)    endspecify\n", text, re.S)[1]
+    assert specify.splitlines() == [f"        {line}" for line in lines]
+
+
+def test_data_slew_first_template_is_turned(tmp_path):
+    text = CASE.read_text().replace(
+        'variable_1 : "related_pin_transition";\n        variable_2 : "constrained_pin_transition";',
+        'variable_1 : "constrained_pin_transition";\n        variable_2 : "related_pin_transition";')
+    text, count = re.subn(r'index_1\("([^"]*)"\);(\s*)index_2\("(0\.02[^"]*)"\);', r'index_1("\3");\2index_2("\1");', text)
+    assert count == 9
+    path = tmp_path / "turned.lib"
+    path.write_text(text)
+    check = verilog.liberty_check(verilog.read_liberty(path), "tdff2_1", "D0", "CLK", "setup")
+    assert (check.value, check.table, check.at) == (0.211, "rise_constraint", (0.1, 0.2))
+
+
+def flop_bench(steps, power=False):
+    """tdff2_1 with CLK, D0 and D1 driven by steps, which print '@label Q0Q1'."""
+    ports = ".Q0(Q0), .Q1(Q1), .CLK(CLK), .D0(D0), .D1(D1)"
+    declare = "    reg CLK, D0, D1;\n"
+    supplies = ""
+    if power:
+        declare += "    reg VPWR, VGND, VPB, VNB;\n"
+        ports += ", .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB)"
+        supplies = "        VPWR = 1; VGND = 0; VPB = 1; VNB = 0;\n"
+    body = "".join(f"        {step}\n" for step in steps)
+    return f"""`timescale 1ns / 1ps
+module bench;
+{declare}    wire Q0, Q1;
+    tdff2_1 dut ({ports});
+    initial begin
+{supplies}{body}        $finish;
+    end
+endmodule
+"""
+
+
+def show(label):
+    return f'$display("@{label} %b%b", Q0, Q1);'
+
+
+CAPTURE = [
+    f"CLK = 0; D0 = 1; D1 = 0; #5 {show('start')}",
+    f"CLK = 1; #5 {show('rise')}",
+    f"D0 = 0; D1 = 1; #5 CLK = 0; #5 {show('fall')}",
+    f"CLK = 1; #5 {show('next')}",
+]
+
+
+@pytest.mark.parametrize("options", [(), ("-gspecify",)])
+def test_flop_captures_on_rising_edge_only(tmp_path, models, options):
+    printed = simulate(tmp_path, [models["tdff2_1"]], flop_bench(CAPTURE), options)
+    assert printed == {"start": "xx", "rise": "10", "fall": "10", "next": "01"}
+
+
+def test_flop_clock_to_q_delays(tmp_path, models):
+    # Q0 falls at 1.333 ns and Q1 rises at 1.433 ns, then Q0 rises at 1.233 ns and Q1 falls at 1.533 ns.
+    steps = [
+        "CLK = 0; D0 = 1; D1 = 0; #1 CLK = 1; #5 CLK = 0; D0 = 0; D1 = 1; #5;",
+        f"CLK = 1; #1.30 {show('q0_fall_early')} #0.08 {show('q0_fall_late')} #0.09 {show('q1_rise_late')}",
+        "#5 CLK = 0; D0 = 1; D1 = 0; #5;",
+        f"CLK = 1; #1.20 {show('q0_rise_early')} #0.06 {show('q0_rise_late')}",
+        f"#0.24 {show('q1_fall_early')} #0.06 {show('q1_fall_late')}",
+    ]
+    printed = simulate(tmp_path, [models["tdff2_1"]], flop_bench(steps), ["-gspecify"])
+    assert printed == {"q0_fall_early": "10", "q0_fall_late": "00", "q1_rise_late": "01",
+                       "q0_rise_early": "01", "q0_rise_late": "11", "q1_fall_early": "11", "q1_fall_late": "10"}
+
+
+def test_flop_power_pins(tmp_path, models):
+    steps = CAPTURE + [
+        f"VPWR = 0; #5 {show('off')}",
+        f"VPWR = 1; #5 {show('back')}",
+        f"CLK = 0; #5 CLK = 1; #5 {show('clocked')}",
+    ]
+    printed = simulate(tmp_path, [models["tdff2_1"]], flop_bench(steps, power=True), ["-DUSE_POWER_PINS"])
+    assert printed == {"start": "xx", "rise": "10", "fall": "10", "next": "01", "off": "xx", "back": "xx",
+                       "clocked": "01"}
+
+
+D0_HOLD_RISE = '"0.3100000000, 0.3110000000, 0.3120000000"'
+D0_HOLD_FALL = '"0.4100000000, 0.4110000000, 0.4120000000"'
+
+
+@pytest.mark.parametrize("edits, message", [
+    pytest.param([('timing_type : "setup_rising";', 'timing_type : "non_seq_setup_rising";')],
+                 "setup of D0 on CLK: no setup_rising timing group", id="no setup"),
+    pytest.param([('timing_type : "hold_rising";', 'timing_type : "non_seq_hold_rising";')],
+                 "hold of D0 on CLK: no hold_rising timing group", id="no hold"),
+    pytest.param([('timing_type : "rising_edge";', 'timing_type : "falling_edge";')],
+                 "arc CLK -> Q0: no rising_edge timing group", id="no clock-to-Q"),
+    pytest.param([('fall_constraint ("constraint_3x3")', 'rise_constraint ("constraint_3x3")')],
+                 "expected one rise_constraint, found 2", id="two rise constraints"),
+    pytest.param([('"0.2100000000, 0.2110000000, 0.2120000000"', '"0.2100000000, 0.2110000000"')],
+                 "setup of D0 on CLK rise_constraint: values do not fit a 3x3 table", id="short constraint row"),
+    pytest.param([('"0.1100000000, 0.1110000000, 0.1120000000"', '"0.1100000000, nan, 0.1120000000"')],
+                 "not a list of numbers", id="nan constraint"),
+    pytest.param([("1.2330000000", "1.23.30000000")], "CLK -> Q0 cell_rise values: not a list of numbers",
+                 id="garbled clock-to-Q"),
+    pytest.param([(D0_HOLD_RISE, '"0.3100000000, -0.0010000000, 0.3120000000"'),
+                  (D0_HOLD_FALL, '"0.4100000000, 0.0000000000, 0.4120000000"')],
+                 "hold of D0 on CLK fall_constraint: 0 ns at the middle entry", id="zero hold"),
+    pytest.param([('next_state : "D0";', 'next_state : "D1";')], "no ff IQ0 clocked on CLK taking D0",
+                 id="ff on other data"),
+])
+def test_flop_liberty_fault_fails(tmp_path, capsys, edits, message):
+    path = case_edited(tmp_path, edits)
+    assert verilog.main(["--lib", str(path), "--out-dir", str(tmp_path / "cells")]) == 1
+    printed = capsys.readouterr().err
+    assert printed.count("\n") == 1 and message in printed
+    assert not (tmp_path / "cells").exists()
+
+
+def test_least_positive_hold_is_written(tmp_path):
+    path = case_edited(tmp_path, [(D0_HOLD_RISE, '"0.3100000000, -0.0010000000, 0.3120000000"'),
+                                  (D0_HOLD_FALL, '"0.4100000000, 0.0010000000, 0.4120000000"')])
+    assert verilog.main(["--lib", str(path), "--out-dir", str(tmp_path / "cells"), "--cells", "tdff2_1"]) == 0
+    assert "$hold(posedge CLK, D0, 0.001, notifier_D0);" in (tmp_path / "cells/tdff2/tdff2_1.v").read_text()
+
+
+CLK, D0 = Pin("CLK", "input"), Pin("D0", "input")
+
+
+@pytest.mark.parametrize("inputs, function, message", [
+    pytest.param((CLK, D0, Pin("EN", "input")), {"Q0": "IQ0"}, "inputs must be the clock and the data pins",
+                 id="extra input"),
+    pytest.param((CLK, D0), {"Q0": "!IQ0"}, "exactly one flop state", id="inverted output"),
+    pytest.param((CLK, Pin("D0", "input", "trit")), {"Q0": "IQ0"}, "trit pins", id="trit data"),
+])
+def test_unwritable_flop_cell_fails(inputs, function, message):
+    broken = Cell(name="broken", family="check", pins=inputs + (Pin("Q0", "output"),), function=function,
+                  description="broken", clock="CLK", flops=(Flop("IQ0", "D0", "Q0"),))
+    with pytest.raises(ValueError, match=message):
         verilog.module_text(broken, [], "tests/test_verilog.py")
 
 

@@ -92,6 +92,15 @@ CELLS = {
         trit_model={"Y_P": "!A_N", "Y_N": "!A_P"},
         mid_supply=True,
     ),
+    "tdff2_1": Cell(
+        name="tdff2_1",
+        family="tdff2",
+        pins=(Pin("CLK", "input"), Pin("D0", "input"), Pin("D1", "input"), Pin("Q0", "output"), Pin("Q1", "output")),
+        function={"Q0": "IQ0", "Q1": "IQ1"},
+        description="two rising-edge D flip-flops on one clock driver, storing a trit as its bit pair",
+        clock="CLK",
+        flops=(Flop("IQ0", "D0", "Q0"), Flop("IQ1", "D1", "Q1")),
+    ),
 }
 
 

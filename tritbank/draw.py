@@ -105,11 +105,12 @@ class CellLayout:
         self.label(f"{layer}.label", net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     # TEMPLATE
-    def draw_template(self, hvtp_cutouts=(), hvtp_window_top=None, npc_cutouts=()):
-        """The row template; hvtp and npc lose the given x ranges.
+    def draw_template(self, hvtp_cutouts=(), hvtp_window_top=None, npc_cutouts=(), psdm_cutouts=(), psdm_window_bottom=None):
+        """The row template; hvtp, npc and psdm lose the given x ranges.
 
         An hvtp window ends at hvtp_window_top, so that a strip of hvtp stays
-        along the top edge where the next row's hvtp meets it.
+        along the top edge where the next row's hvtp meets it. A psdm window
+        ends at psdm_window_bottom, and the psdm above it stays.
         """
         for layer, x0, y0, x1, y1 in template.edges(self.width):
             if layer == "hvtp" and hvtp_cutouts:
@@ -119,6 +120,11 @@ class CellLayout:
                     if round((y1 - top) / GRID) < round(rule("hvtp.1") / GRID):
                         raise ValueError(f"{self.name}: hvtp strip above the window is under hvtp.1")
                     self.rect("hvtp", x0, top, x1, y1)
+            elif layer == "psdm" and psdm_cutouts:
+                bottom = psdm_window_bottom or y0
+                self._band("psdm", y0, bottom, psdm_cutouts)
+                if bottom < y1:
+                    self.rect("psdm", x0, bottom, x1, y1)
             elif layer == "npc" and npc_cutouts:
                 self._band("npc", y0, y1, npc_cutouts)
             else:
@@ -141,7 +147,7 @@ class CellLayout:
 
     def _band(self, layer, y0, y1, cutouts):
         """A full-width band less the given x ranges."""
-        least = {"hvtp": rule("hvtp.1"), "npc": rule("npc.1")}[layer]
+        least = {"hvtp": rule("hvtp.1"), "npc": rule("npc.1"), "psdm": rule("psd.1")}[layer]
         edges = [0.0]
         for x0, x1 in sorted(cutouts):
             edges += [x0, x1]

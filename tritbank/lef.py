@@ -46,6 +46,16 @@ def gate_areas(cdl_text, pins):
     return areas
 
 
+def diffusion_pins(cdl_text, pins):
+    """Pins that reach a source or drain in the schematic."""
+    found = set()
+    for line in cdl_text.splitlines():
+        if line.upper().startswith("M"):
+            fields = line.split()
+            found.update(pin for pin in (fields[1], fields[3]) if pin in pins)
+    return found
+
+
 def abstract(gds, cell_name, cdl_text):
     spec = catalog.cell(cell_name)
     layout = db.Layout()
@@ -86,10 +96,11 @@ def abstract(gds, cell_name, cdl_text):
 
     if not re.search(rf"^\.SUBCKT\s+{re.escape(cell_name)}\s", cdl_text, re.MULTILINE | re.IGNORECASE):
         raise ValueError(f"{cell_name}: the schematic has no .SUBCKT {cell_name}")
-    areas = gate_areas(cdl_text, [pin.name for pin in spec.inputs])
-    ungated = [pin for pin, area in areas.items() if area <= 0]
-    if ungated:
-        raise ValueError(f"{cell_name}: input {', '.join(ungated)} drives no gate in the schematic")
+    inputs = [pin.name for pin in spec.inputs]
+    areas = gate_areas(cdl_text, inputs)
+    unused = [pin for pin, area in areas.items() if area <= 0 and pin not in diffusion_pins(cdl_text, inputs)]
+    if unused:
+        raise ValueError(f"{cell_name}: input {', '.join(unused)} reaches no gate or diffusion in the schematic")
     nwell = _region(layout, cell, "nwell").bbox()
     lines = [f"MACRO {cell_name}",
              "  CLASS CORE ;",

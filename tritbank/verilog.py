@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -8,6 +9,9 @@ from tritbank.catalog import CELLS, MID_SUPPLY, cell as catalog_cell
 
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
+CLOCK_SLEW = "related_pin_transition"
+DATA_SLEW = "constrained_pin_transition"
+AXES = {SLEW: "slew", LOAD: "load", CLOCK_SLEW: "clock slew", DATA_SLEW: "data slew"}
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")  # the kit's order
 
 
@@ -155,9 +159,17 @@ def read_liberty(path):
 
 def _numbers(text, where):
     try:
-        return [float(item) for item in text.split(",")]
+        numbers = [float(item) for item in text.split(",")]
     except ValueError:
-        raise LibertyError(f"{where}: not a list of numbers: {text!r}") from None
+        numbers = None
+    if numbers is None or not all(math.isfinite(number) for number in numbers):
+        raise LibertyError(f"{where}: not a list of numbers: {text!r}")
+    return numbers
+
+
+def _middle(count):
+    """Middle index, the lower one of an even count."""
+    return (count - 1) // 2
 
 
 @dataclass(frozen=True)
@@ -167,19 +179,21 @@ class Table:
     values: tuple  # values[slew index][load index]
 
     def middle(self):
-        """Entry at the middle slew and load index, the lower one of an even count."""
-        slew = (len(self.slews) - 1) // 2
-        load = (len(self.loads) - 1) // 2
+        """Entry at the middle slew and load index."""
+        slew = _middle(len(self.slews))
+        load = _middle(len(self.loads))
         return self.values[slew][load], self.slews[slew], self.loads[load]
 
 
-def read_table(library, group, where):
+def read_grid(library, group, where, axes):
+    """Both indices and the rows of a table, turned if needed so that axes[0] is index_1."""
     template = library.child("lu_table_template", group.name)
     if template is None:
         raise LibertyError(f"{where}: no lu_table_template {group.name!r}")
     variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-    if sorted(variables, key=str) != sorted([SLEW, LOAD]):
-        raise LibertyError(f"{where}: template {group.name!r} is not a slew by load table: {variables}")
+    if sorted(variables, key=str) != sorted(axes):
+        shape = " by ".join(AXES[axis] for axis in axes)
+        raise LibertyError(f"{where}: template {group.name!r} is not a {shape} table: {variables}")
 
     indices = []
     for key in ("index_1", "index_2"):
@@ -197,11 +211,15 @@ def read_table(library, group, where):
         raise LibertyError(
             f"{where}: values do not fit a {len(indices[0])}x{len(indices[1])} table (rows of {shape})")
 
-    # Turn the table when the template puts the load first, so it is always indexed [slew][load].
-    if variables[0] == LOAD:
+    if variables[0] != axes[0]:
         indices.reverse()
         rows = [list(column) for column in zip(*rows)]
-    return Table(tuple(indices[0]), tuple(indices[1]), tuple(tuple(row) for row in rows))
+    return tuple(indices[0]), tuple(indices[1]), tuple(tuple(row) for row in rows)
+
+
+def read_table(library, group, where):
+    """Delay table, always indexed [slew][load]."""
+    return Table(*read_grid(library, group, where, (SLEW, LOAD)))
 
 
 # ARCS
@@ -216,35 +234,118 @@ class Arc:
     fall_at: tuple
 
 
-def liberty_arc(library, cell_name, related, output):
+def _cell_pin(library, cell_name, pin_name):
     where = f"cell {cell_name}"
     group = library.child("cell", cell_name)
     if group is None:
         raise LibertyError(f"{where}: not in the Liberty")
-    pin = group.child("pin", output)
+    pin = group.child("pin", pin_name)
     if pin is None:
-        raise LibertyError(f"{where}: no pin {output}")
+        raise LibertyError(f"{where}: no pin {pin_name}")
+    return pin
 
+
+def _timing(pin, related, timing_type, where):
     timings = [t for t in pin.children("timing") if related in t.attributes.get("related_pin", "").split()]
-    where = f"{where} arc {related} -> {output}"
+    if timing_type != "combinational":
+        timings = [t for t in timings if t.attributes.get("timing_type") == timing_type]
+        if not timings:
+            raise LibertyError(f"{where}: no {timing_type} timing group")
     if not timings:
         raise LibertyError(f"{where}: no timing group")
     if len(timings) > 1:
         raise LibertyError(f"{where}: {len(timings)} timing groups, state-dependent paths are not written")
-    timing = timings[0]
-    kind = timing.attributes.get("timing_type", "combinational")
-    if kind != "combinational":
+    kind = timings[0].attributes.get("timing_type", "combinational")
+    if kind != timing_type:
         raise LibertyError(f"{where}: timing_type {kind} is not written")
+    return timings[0]
+
+
+def _one(timing, kind, where):
+    found = timing.children(kind)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: expected one {kind}, found {len(found)}")
+    return found[0]
+
+
+def liberty_arc(library, cell_name, related, output, timing_type="combinational"):
+    pin = _cell_pin(library, cell_name, output)
+    where = f"cell {cell_name} arc {related} -> {output}"
+    timing = _timing(pin, related, timing_type, where)
 
     entries = {}
     for table in ("cell_rise", "cell_fall"):
-        found = timing.children(table)
-        if len(found) != 1:
-            raise LibertyError(f"{where}: expected one {table}, found {len(found)}")
-        value, slew, load = read_table(library, found[0], f"{where} {table}").middle()
+        value, slew, load = read_table(library, _one(timing, table, where), f"{where} {table}").middle()
         entries[table] = (value, (slew, load))
     return Arc(related, output, entries["cell_rise"][0], entries["cell_fall"][0],
                entries["cell_rise"][1], entries["cell_fall"][1])
+
+
+# FLIP-FLOPS
+
+@dataclass(frozen=True)
+class Check:
+    kind: str  # setup, hold
+    data: str
+    clock: str
+    value: float  # ns
+    table: str  # rise_constraint or fall_constraint, whichever is greater
+    at: tuple  # (clock slew ns, data slew ns) of the entry
+
+
+def liberty_check(library, cell_name, data, clock, kind):
+    """Setup or hold of a data pin on the rising clock, the greater of its two constraint tables."""
+    pin = _cell_pin(library, cell_name, data)
+    where = f"cell {cell_name} {kind} of {data} on {clock}"
+    timing = _timing(pin, clock, f"{kind}_rising", where)
+
+    entries = []
+    for table in ("rise_constraint", "fall_constraint"):
+        clock_slews, data_slews, rows = read_grid(library, _one(timing, table, where), f"{where} {table}",
+                                                  (CLOCK_SLEW, DATA_SLEW))
+        row, column = _middle(len(clock_slews)), _middle(len(data_slews))
+        entries.append((rows[row][column], table, (clock_slews[row], data_slews[column])))
+    value, table, at = max(entries, key=lambda entry: entry[0])
+    return Check(kind, data, clock, value, table, at)
+
+
+def _positive(value, where):
+    # $setup and $hold take no negative limit, and a zero would drop the check.
+    if value <= 0:
+        raise LibertyError(f"{where}: {value:g} ns at the middle entry, a flip-flop model needs a positive figure")
+
+
+def flop_arcs(library, cell):
+    arcs = []
+    for flop in cell.flops:
+        arc = liberty_arc(library, cell.name, cell.clock, flop.output, "rising_edge")
+        where = f"cell {cell.name} arc {cell.clock} -> {flop.output}"
+        _positive(arc.rise, f"{where} cell_rise")
+        _positive(arc.fall, f"{where} cell_fall")
+        arcs.append(arc)
+    return arcs
+
+
+def flop_checks(library, cell):
+    checks = []
+    for flop in cell.flops:
+        for kind in ("setup", "hold"):
+            check = liberty_check(library, cell.name, flop.data, cell.clock, kind)
+            _positive(check.value, f"cell {cell.name} {kind} of {flop.data} on {cell.clock} {check.table}")
+            checks.append(check)
+    return checks
+
+
+def liberty_flops(library, cell):
+    """Fails unless the Liberty stores each flop of the catalog as an ff group on the same clock and data."""
+    group = library.child("cell", cell.name)
+    if group is None:
+        raise LibertyError(f"cell {cell.name}: not in the Liberty")
+    for flop in cell.flops:
+        ff = group.child("ff", flop.state)
+        found = (ff.attributes.get("clocked_on"), ff.attributes.get("next_state")) if ff else None
+        if found != (cell.clock, flop.data):
+            raise LibertyError(f"cell {cell.name}: no ff {flop.state} clocked on {cell.clock} taking {flop.data}")
 
 
 # FUNCTIONS
@@ -367,7 +468,8 @@ def power_pins(cell):
     return list(POWER_PINS) + ([MID_SUPPLY] if cell.mid_supply else [])
 
 
-def module_text(cell, arcs, source):
+def function_lines(cell):
+    """TRIT INPUTS and FUNCTION sections of a combinational cell, each output ending in OUTPUT_logic."""
     names = bit_names(cell)
     expressions = output_expressions(cell)
     used_bits = []
@@ -375,6 +477,92 @@ def module_text(cell, arcs, source):
         for text in parts.values():
             used_bits += [n for n in verilog_expression(text, names)[1] if n not in used_bits]
 
+    lines = []
+    splits = []
+    for pin in cell.inputs:
+        if pin.kind == "trit":
+            splits += trit_split(pin.name, [bit for bit in "PN" if f"{pin.name}_{bit}" in used_bits])
+    if splits:
+        lines += ["", "    // TRIT INPUTS", "    // An x or z on a trit pin reads as the mid level.", *splits]
+
+    lines += ["", "    // FUNCTION"]
+    for output, parts in expressions.items():
+        if "" in parts:
+            lines.append(f"    wire {output}_logic = {verilog_expression(parts[''], names)[0]};")
+        else:
+            lines.append(f"    // {output} leaves the mid level as x because Verilog has no third level.")
+            for bit in "PN":
+                lines.append(f"    wire {output}_{bit} = {verilog_expression(parts[bit], names)[0]};")
+            lines.append(trit_assembly(f"{output}_logic", f"{output}_P", f"{output}_N"))
+    return lines
+
+
+def notifier(data):
+    return f"notifier_{data}"
+
+
+def flop_lines(cell):
+    """FLIP-FLOPS section: one state register per flop, each output showing its own state."""
+    if {p.name for p in cell.inputs} != {cell.clock} | {flop.data for flop in cell.flops}:
+        raise ValueError(f"{cell.name}: the inputs must be the clock and the data pins")
+    shown = sorted((flop.output, flop.state) for flop in cell.flops)
+    if sorted((p.name, cell.function.get(p.name)) for p in cell.outputs) != shown:
+        raise ValueError(f"{cell.name}: every output must show exactly one flop state")
+    if any(p.kind == "trit" for p in cell.pins):
+        raise ValueError(f"{cell.name}: a flip-flop cell with trit pins is not written")
+
+    lines = ["", "    // FLIP-FLOPS", "    // Each state starts as x because the cell has no reset."]
+    for number, flop in enumerate(cell.flops):
+        if number:
+            lines.append("")
+        lines += [
+            f"    reg {flop.state};",
+            f"    reg {notifier(flop.data)};  // toggled by the timing checks of {flop.data}",
+            f"    always @(posedge {cell.clock}) {flop.state} <= {flop.data};",
+            f"    always @({notifier(flop.data)}) {flop.state} <= 1'bx;",
+        ]
+    return lines
+
+
+def specify_lines(cell, arcs, checks):
+    if cell.sequential:
+        lines = [
+            "    // Clock-to-Q delays are cell_rise and cell_fall at the middle slew and load index of each table.",
+            "    // Setup and hold are the greater of rise_constraint and fall_constraint at the middle index.",
+            "    // Yosys takes no notifier in a timing check, so it reads this model only without -specify.",
+        ]
+    else:
+        lines = [
+            "    // Delays are cell_rise and cell_fall at the middle slew and load index of each table.",
+            "    // Unate polarity (-=>) is left out because Yosys reads it only with -specify.",
+        ]
+    lines.append("    specify")
+
+    data = {flop.output: flop.data for flop in cell.flops}
+    for arc in arcs:
+        if arc.rise_at == arc.fall_at:
+            at = _point(arc.rise_at)
+        else:
+            at = f"rise at {_point(arc.rise_at)}, fall at {_point(arc.fall_at)}"
+        if cell.sequential:
+            path = f"(posedge {arc.related} => ({arc.output} +: {data[arc.output]}))"
+        else:
+            path = f"({arc.related} => {arc.output})"
+        lines.append(f"        {path} = ({_number(arc.rise)}, {_number(arc.fall)});  // {at}")
+
+    for check in checks:
+        limit = f"{_number(check.value)}, {notifier(check.data)}"
+        if check.kind == "setup":
+            task = f"$setup({check.data}, posedge {check.clock}, {limit})"
+        else:
+            task = f"$hold(posedge {check.clock}, {check.data}, {limit})"
+        lines.append(f"        {task};  // {check.table} at clock slew {check.at[0]:g} ns "
+                     f"and data slew {check.at[1]:g} ns")
+    lines.append("    endspecify")
+    return lines
+
+
+def module_text(cell, arcs, source, checks=()):
     guard = f"TRITBANK_{cell.name.upper()}_V"
     description = cell.description[0].upper() + cell.description[1:]
     outputs = [p.name for p in cell.outputs]
@@ -407,22 +595,12 @@ def module_text(cell, arcs, source):
         "`endif",
     ]
 
-    splits = []
-    for pin in cell.inputs:
-        if pin.kind == "trit":
-            splits += trit_split(pin.name, [bit for bit in "PN" if f"{pin.name}_{bit}" in used_bits])
-    if splits:
-        lines += ["", "    // TRIT INPUTS", "    // An x or z on a trit pin reads as the mid level.", *splits]
-
-    lines += ["", "    // FUNCTION"]
-    for output, parts in expressions.items():
-        if "" in parts:
-            lines.append(f"    wire {output}_logic = {verilog_expression(parts[''], names)[0]};")
-        else:
-            lines.append(f"    // {output} leaves the mid level as x because Verilog has no third level.")
-            for bit in "PN":
-                lines.append(f"    wire {output}_{bit} = {verilog_expression(parts[bit], names)[0]};")
-            lines.append(trit_assembly(f"{output}_logic", f"{output}_P", f"{output}_N"))
+    if cell.sequential:
+        lines += flop_lines(cell)
+        sources = {flop.output: flop.state for flop in cell.flops}
+    else:
+        lines += function_lines(cell)
+        sources = {output: f"{output}_logic" for output in outputs}
 
     lines += ["", "    // OUTPUT DRIVERS"]
     if cell.mid_supply:
@@ -430,26 +608,19 @@ def module_text(cell, arcs, source):
                   "    // and a gate-level bench that rounds VPWR/2 drives it as 0."]
     lines.append("    wire power_good = (VPWR === 1'b1) && (VGND === 1'b0);")
     for output in outputs:
-        lines.append(f"    wire {output}_powered = power_good ? {output}_logic : 1'bx;")
+        lines.append(f"    wire {output}_powered = power_good ? {sources[output]} : 1'bx;")
     for number, output in enumerate(outputs):
         lines.append(f"    buf buf{number} ({output}, {output}_powered);")
 
-    if arcs:
-        lines += [
-            "",
-            "    // TIMING",
-            "    // Delays are cell_rise and cell_fall at the middle slew and load index of each table.",
-            "    // Unate polarity (-=>) is left out because Yosys reads it only with -specify.",
-            "    specify",
-        ]
-        for arc in arcs:
-            if arc.rise_at == arc.fall_at:
-                at = _point(arc.rise_at)
-            else:
-                at = f"rise at {_point(arc.rise_at)}, fall at {_point(arc.fall_at)}"
-            lines.append(f"        ({arc.related} => {arc.output}) = "
-                         f"({_number(arc.rise)}, {_number(arc.fall)});  // {at}")
-        lines.append("    endspecify")
+    if cell.sequential:
+        lines += ["", "    // SUPPLY LOSS",
+                  "    // A supply drop clears every state, which then reads x until the next clock edge.",
+                  "    always @(negedge power_good) begin",
+                  *[f"        {flop.state} <= 1'bx;" for flop in cell.flops],
+                  "    end"]
+
+    if arcs or checks:
+        lines += ["", "    // TIMING", *specify_lines(cell, arcs, checks)]
 
     lines += [
         "",
@@ -476,7 +647,11 @@ def _shown(path):
 
 
 def cell_text(cell, library, lib_path):
-    return module_text(cell, cell_arcs(library, cell), f"tritbank/catalog.py and {_shown(lib_path)}")
+    source = f"tritbank/catalog.py and {_shown(lib_path)}"
+    if cell.sequential:
+        liberty_flops(library, cell)
+        return module_text(cell, flop_arcs(library, cell), source, flop_checks(library, cell))
+    return module_text(cell, cell_arcs(library, cell), source)
 
 
 def main(argv=None):
