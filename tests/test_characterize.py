@@ -1,4 +1,6 @@
 import collections
+import copy
+import dataclasses
 import itertools
 import os
 import re
@@ -235,6 +237,24 @@ def test_model_without_leakage_is_not_written(tmp_path):
     with pytest.raises(CharacterizeError, match="no leakage"):
         write(tmp_path / "out.lib", CORNERS["tt"], [model])
     assert not (tmp_path / "out.lib").exists()
+
+
+def test_each_family_has_its_own_footprint(tmp_path):
+    slews, loads, tasks, results = xor_results(True)
+    model, = assemble([XOR], {"xor_test": 1.0}, slews, loads, tasks, results)
+    other = copy.copy(model)
+    other.cell = dataclasses.replace(XOR, name="xnor_test", family="other")
+    text = write(tmp_path / "out.lib", CORNERS["tt"], [model, other])
+    assert re.findall(r'cell_footprint : "([^"]+)";', text) == ["tritbank__test", "tritbank__other"]
+
+
+def test_the_committed_cells_keep_apart():
+    """The resizer may swap only cells of one footprint, so no two families of the library share one."""
+    for path in (ROOT / "lib").glob("*.lib"):
+        found = dict(re.findall(r'cell \("([^"]+)"\) \{\s*area : [^;]+;\s*cell_footprint : "([^"]+)";', path.read_text()))
+        assert set(found) == {name for name in catalog.CELLS if name in path.read_text()}, path
+        families = {catalog.cell(name).family: footprint for name, footprint in found.items()}
+        assert len(set(families.values())) == len(families), path
 
 
 # FUNCTIONS

@@ -9,7 +9,8 @@ import pytest
 from tritbank.catalog import Cell, Flop, Pin
 from tritbank import catalog
 from tritbank.characterize import CharacterizeError, RunLimitError, logic, runs, sequential, write
-from tritbank.characterize.constraints import ConstraintError, search, start
+from tritbank.characterize.constraints import ConstraintError, search, search_together, start
+from tritbank.characterize.errors import MeasurementError
 from tritbank.characterize.corners import CORNERS
 from tritbank.characterize.kit import KIT_FLOP, kit_area
 from tritbank.characterize.liberty import CellModel
@@ -40,6 +41,35 @@ def test_search_finds_the_flip_from_either_side(begin):
     found = search(works, begin, -1e-9, 3e-9, 20 * PS, 6)
     assert works(found)
     assert 123 * PS <= found < 123 * PS + 10 * PS
+
+
+@pytest.mark.parametrize("edges", [(37 * PS, 123 * PS), (123 * PS, 37 * PS)])
+def test_searches_side_by_side_share_their_runs(edges):
+    flips = {"D0": Flip(edges[0]), "D1": Flip(edges[1])}
+    runs = []
+
+    def works(values):
+        runs.append(dict(values))
+        return {key: flips[key](value) for key, value in values.items()}
+
+    found = search_together(works, {"D0": 0.0, "D1": 0.0}, -1e-9, 3e-9, 20 * PS, 6)
+    for key, edge in zip(("D0", "D1"), edges):
+        assert edge <= found[key] < edge + 10 * PS
+        assert found[key] == search(Flip(edge), 0.0, -1e-9, 3e-9, 20 * PS, 6)
+    assert len(runs) == max(len(flip.calls) for flip in flips.values()) < sum(len(flip.calls) for flip in flips.values())
+
+
+def test_one_search_that_never_flips_fails_the_others():
+    def works(values):
+        return {key: key == "D1" or value >= 50 * PS for key, value in values.items()}
+
+    with pytest.raises(ConstraintError, match="still works at the bound"):
+        search_together(works, {"D0": 0.0, "D1": 0.0}, -1e-9, 3e-9, 20 * PS, 6)
+
+
+def test_a_trial_without_every_result_fails():
+    with pytest.raises(ConstraintError, match="no result"):
+        search_together(lambda values: {"D0": True}, {"D0": 0.0, "D1": 0.0}, -1e-9, 3e-9, 20 * PS, 6)
 
 
 def test_search_never_flipping_fails():
@@ -161,6 +191,50 @@ def test_kit_area_of_an_unknown_cell_fails():
         kit_area("sky130_fd_sc_hd__nocell_1")
 
 
+# OBSERVING AN EDGE
+
+class Scripted:
+    """Answers each send with the next reply, as ngspice would print it."""
+
+    def __init__(self, *replies):
+        self.replies = list(replies)
+
+    def send(self, commands):
+        return self.replies.pop(0)
+
+
+CROSSINGS = "low0 = 1.1e-09\nmid0 = 1.2e-09\nhigh0 = 1.3e-09\n"
+
+
+def test_edge_from_the_stored_level_is_timed():
+    bench = runs.Bench(0, KIT_FLOP, Path("flop.spice"))
+    session = Scripted("end0 = 1.79\n", "before0 = 0.02\n", CROSSINGS)
+    seen = sequential.observe(session, bench, 1.8, {"Q": 1}, 1.0e-9, 0.9e-9)
+    assert seen["Q"][0] == pytest.approx(0.2e-9) and seen["Q"][1] == pytest.approx(0.2e-9)
+
+
+@pytest.mark.parametrize("level, before", [(1, 0.2), (1, 1.79), (0, 1.6), (0, 0.01)])
+def test_output_not_at_the_stored_level_before_the_edge_fails(level, before):
+    bench = runs.Bench(0, KIT_FLOP, Path("flop.spice"))
+    final = 1.79 if level else 0.01
+    session = Scripted(f"end0 = {final}\n", f"before0 = {before}\n", CROSSINGS)
+    with pytest.raises(MeasurementError, match="when the clock edge begins"):
+        sequential.observe(session, bench, 1.8, {"Q": level}, 1.0e-9, 0.9e-9)
+
+
+def test_output_that_misses_its_level_is_no_capture():
+    bench = runs.Bench(0, KIT_FLOP, Path("flop.spice"))
+    assert sequential.observe(Scripted("end0 = 0.5\n", "before0 = 0.02\n"), bench, 1.8, {"Q": 1}, 1.0e-9,
+                              0.9e-9) == {"Q": None}
+
+
+def test_garbled_crossing_fails():
+    bench = runs.Bench(0, KIT_FLOP, Path("flop.spice"))
+    session = Scripted("end0 = 1.79\n", "before0 = 0.02\n", "low0 = 1.1e-09\nmid0 = nan\nhigh0 = 1.3e-09\n")
+    with pytest.raises(MeasurementError):
+        sequential.observe(session, bench, 1.8, {"Q": 1}, 1.0e-9, 0.9e-9)
+
+
 # ASSEMBLY AND LIBERTY
 
 def fake_results(cell, slews, loads, wide_first):
@@ -171,7 +245,8 @@ def fake_results(cell, slews, loads, wide_first):
         if isinstance(task, sequential.ClockRow):
             results.append([(300 * PS, 50 * PS, 5e-15)] * len(loads))
         elif isinstance(task, sequential.Constraint):
-            results.append([[(10 + i + j) * PS for j in range(len(task.slews))] for i in range(len(task.slews))])
+            results.append({flop.data: [[(10 + i + j) * PS for j in range(len(task.slews))] for i in range(len(task.slews))]
+                            for flop in task.flops})
         elif isinstance(task, sequential.PulseWidth):
             wide = (task.captured == 1) == wide_first
             results.append([(400 if wide else 150) * PS] * len(task.slews))
@@ -241,7 +316,8 @@ TWO = Cell("tdff2_test", "test", (Pin("CLK", "input"), Pin("D0", "input"), Pin("
 
 def test_two_flops_on_one_clock(tmp_path):
     tasks, planned = sequential.plan(TWO, [1e-11], [1e-15])
-    assert {task.flop.data for task in tasks if isinstance(task, sequential.Constraint)} == {"D0", "D1"}
+    constraints = [task for task in tasks if isinstance(task, sequential.Constraint)]
+    assert len(constraints) == 4 and all(task.flops == TWO.flops for task in constraints)
     assert next(task for task in tasks if isinstance(task, sequential.StateLeakage)).runs == 16
     text = write(tmp_path / "two.lib", CORNERS["tt"], [flop_model(TWO)])
     assert text.count("ff (") == 2 and text.count("timing_type : setup_rising;") == 2
@@ -290,30 +366,39 @@ def kit_flop_netlist():
     return read_subckt(ROOT / "build" / "extracted" / f"{KIT_FLOP.name}.spice", KIT_FLOP.name, KIT_FLOP.ports)
 
 
+def tdff2_netlist():
+    cell = catalog.cell("tdff2_1")
+    return read_subckt(ROOT / "build" / "extracted" / "tdff2_1.spice", cell.name, cell.ports)
+
+
 @pytest.mark.slow
-def test_setup_against_a_finer_search(tmp_path, monkeypatch):
-    """Setup of D rising at 0.1225 ns clock and data slews, at tt, as the table finds it and again with a 1 ps time
-    step and 4 more halvings. The table's value must work, lie at most 1 ps above the finer one, and fail 30 % short."""
-    bench = runs.Bench(0, KIT_FLOP, kit_flop_netlist())
+@pytest.mark.parametrize("flop", ["sky130_fd_sc_hd__dfxtp_1", "tdff2_1"])
+def test_setup_against_a_finer_search(tmp_path, monkeypatch, flop):
+    """Setup of the first D rising at 0.1225 ns clock and data slews, at tt, as the table finds it and again with a
+    1 ps time step and 4 more halvings. The table's value must work, lie at most 1 ps above the finer one, and fail
+    30 % short. tdff2_1 is read from the extraction that make runs before the tests."""
+    cell = KIT_FLOP if flop == KIT_FLOP.name else catalog.cell(flop)
+    bench = runs.Bench(0, cell, kit_flop_netlist() if cell is KIT_FLOP else tdff2_netlist())
     slew = sequential.CONSTRAINT_SLEWS_NS[1] * 1e-9
-    task = sequential.Constraint(KIT_FLOP.name, "setup", KIT_FLOP.flops[0], 1, [slew], sequential.CONSTRAINT_LOAD)
+    task = sequential.Constraint(cell.name, "setup", cell.flops[:1], 1, [slew], sequential.CONSTRAINT_LOAD)
     session = Session(tmp_path / "worker0", runs.deck([bench], CORNERS["tt"]))
     try:
-        limit = RunLimit({KIT_FLOP.name: 200})
-        (coarse,), = task.run(session, limit, bench, 1.8)
-        assert limit.counts[KIT_FLOP.name] <= task.runs * 2
+        limit = RunLimit({cell.name: 200})
+        (coarse,), = task.run(session, limit, bench, 1.8)[cell.flops[0].data]
+        assert limit.counts[cell.name] <= task.runs * 2
 
         monkeypatch.setattr(sequential, "MAX_STEP", 1e-12)
         monkeypatch.setattr(sequential, "STEPS", sequential.STEPS + 4)
-        (fine,), = task.run(session, limit, bench, 1.8)
+        (fine,), = task.run(session, limit, bench, 1.8)[cell.flops[0].data]
 
         ample = sequential.AMPLE + 1.5 * sequential.ramp_of(slew)
-        reference, lasted = sequential.capture(session, limit, bench, 1.8, KIT_FLOP.flops, 1, slew, slew,
+        flops = cell.flops[:1]
+        reference, lasted = sequential.capture(session, limit, bench, 1.8, flops, 1, slew, slew,
                                                sequential.CONSTRAINT_LOAD, ample)
         after = sequential.tail(reference, lasted)
 
         def met(setup):
-            return sequential.met(sequential.capture(session, limit, bench, 1.8, KIT_FLOP.flops, 1, slew, slew,
+            return sequential.met(sequential.capture(session, limit, bench, 1.8, flops, 1, slew, slew,
                                                      sequential.CONSTRAINT_LOAD, setup, after=after), reference)
 
         short = coarse - 0.3 * abs(coarse)

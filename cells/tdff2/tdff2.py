@@ -28,7 +28,7 @@ LEVELS = {"L": LEVEL_L, "MID": LEVEL_MID, "H": LEVEL_H}
 
 # ROW CONTACTS
 # The mcon of a strap keeps m1.2 from the rail's met1, with its m1.4 enclosure.
-N_LICON = snap(template.LI_BOTTOM + LI_LICON_END)
+N_LICON = snap(template.LI_BOTTOM + LI_LICON_END)  # as low as the VGND li allows
 P_LICON = snap((P_Y[0] + P_Y[1] - LICON) / 2)
 N_MCON = snap(template.RAIL_MET1_HALF + rule("m1.2") + rule("m1.4"))
 P_MCON = snap(template.HEIGHT - template.RAIL_MET1_HALF - rule("m1.2") - rule("m1.4") - MCON)
@@ -43,11 +43,12 @@ PAD_HEIGHT = snap(LICON + 2 * POLY_LICON_END)
 PAD_PAD = snap(PAD_WIDTH + rule("poly.2"))  # two pads whose heights overlap
 PAD_LINE = snap(PAD_WIDTH / 2 + rule("poly.2") + LENGTH / 2)  # a pad beside a gate that passes it
 LI_PAD = snap(LICON + 2 * LI_LICON_END)  # li of a pad on its own, along its long side
-LI_PAIR = snap(LI_PAD + rule("li.3"))  # two such pads side by side
 LI_COLUMN = snap(HALF + rule("li.3") + HALF)  # two li columns over licons
+LI_PAIR = snap(LI_PAD + rule("li.3"))  # two pads long across, side by side
 PAD_MET1 = snap(MCON / 2 + rule("m1.4"))  # met1 of an mcon, across a line through it
 STRAP = rule("m1.1")
 PAD_STRAP = snap(PAD_MET1 + rule("m1.2") + STRAP / 2)
+M_SHIFT = LI_LICON_END  # the inverter's mcon moves off the strap beside it, inside the pad's li
 BREAK = snap(HALF + rule("licon.5a") + rule("difftap.3") + rule("licon.5a") + HALF)
 EDGE = snap(HALF + rule("licon.5a") + rule("difftap.3") / 2)
 
@@ -111,15 +112,15 @@ def bit_columns():
         Contact("VGND", "VPWR", tag="rail_s"),
         Gate("Sb", "Sb", tag="invert_s"),
         Contact("S", "S", tag="s"),
-        Break(pad="L", tag="bridge"),
+        Break(pad="MID", tag="bridge"),
         Contact("VGND", "VPWR", tag="rail_q"),
         Gate("Sb", "Sb", tag="out"),
         Contact("Q", "Q", tag="q"),
     ]
 
 
-BIT_GAPS = {("keep_data", "invert_m"): LI_PAIR, ("invert_m", "mb"): PAD_STRAP, ("s", "bridge"): LI_COLUMN,
-            ("s", "rail_q"): BREAK}
+BIT_GAPS = {("keep_data", "invert_m"): LI_PAIR, ("invert_m", "mb"): snap(PAD_STRAP - M_SHIFT),
+            ("s", "bridge"): LI_COLUMN, ("s", "rail_q"): BREAK}
 
 
 def driver_columns():
@@ -300,6 +301,11 @@ def strap(block, x, low=N_MCON_Y, high=P_MCON_Y):
     met1_line(block, x, low, x, high)
 
 
+def li_upright(block, x, y):
+    """li over a pad licon, long upwards."""
+    return block.rect("li1", x - HALF, y - HALF - LI_LICON_END, x + HALF, y + HALF + LI_LICON_END)
+
+
 def li_pad(block, x, y, extra=(0.0, 0.0)):
     """li over a pad licon, long across, reaching extra further left and right in the block's x."""
     left, right = extra
@@ -322,13 +328,14 @@ def route_bit(block):
 
     # M: the nfet contact, the pfet contact one column on, and the inverter's MID pad
     gate = xs["invert_m"]
+    via = snap(gate - M_SHIFT)
     for tag, y in (("m_n", N_MCON_Y), ("m_p", P_MCON_Y)):
         mcon(block, xs[tag], y)
         met1_line(block, xs[tag], y, xs[tag], LOW_RUN)
-    met1_line(block, xs["m_n"], LOW_RUN, gate, LOW_RUN)
+    met1_line(block, xs["m_n"], LOW_RUN, via, LOW_RUN)
     li_pad(block, gate, LEVEL_MID)
-    mcon(block, gate, LEVEL_MID, across=False)
-    met1_line(block, gate, LOW_RUN, gate, LEVEL_MID)
+    mcon(block, via, LEVEL_MID, across=False)
+    met1_line(block, via, LOW_RUN, via, LEVEL_MID)
 
     # MB: the keeper's MID pad, over the inverter's pad, to the strap
     gate = xs["keep_data"]
@@ -343,14 +350,15 @@ def route_bit(block):
     for tag, y in (("sb_n", N_MCON_Y), ("sb_p", P_MCON_Y)):
         mcon(block, xs[tag], y)
         met1_line(block, xs[tag], y, xs[tag], LOW_RUN)
+    level = LEVELS[block.columns[block.tags["bridge"]].pad]
     met1_line(block, xs["sb_n"], LOW_RUN, bridge, LOW_RUN)
-    pad(block, bridge, LEVEL_L)
-    block.rect("li1", bridge - HALF, LEVEL_L - HALF - LI_LICON_END, bridge + HALF, LEVEL_L + HALF + LI_LICON_END)
-    mcon(block, bridge, LEVEL_L)
-    met1_line(block, bridge, LOW_RUN, bridge, LEVEL_L)
-    block.rect("poly", xs["invert_s"] - LENGTH / 2, LEVEL_L - LENGTH / 2, xs["out"] + LENGTH / 2, LEVEL_L + LENGTH / 2)
+    pad(block, bridge, level)
+    li_upright(block, bridge, level)
+    mcon(block, bridge, level, across=False)
+    met1_line(block, bridge, LOW_RUN, bridge, level)
+    block.rect("poly", xs["invert_s"] - LENGTH / 2, level - LENGTH / 2, xs["out"] + LENGTH / 2, level + LENGTH / 2)
     if xs["out"] - bridge < PAD_LINE:  # fill the notch between the pad and the output gate
-        block.rect("poly", bridge, LEVEL_L - PAD_HEIGHT / 2, xs["out"], LEVEL_L + PAD_HEIGHT / 2)
+        block.rect("poly", bridge, level - PAD_HEIGHT / 2, xs["out"], level + PAD_HEIGHT / 2)
 
     # S: the keeper's H pad to the column of the inverter's contacts
     li_pad(block, xs["keep_data_s"], LEVEL_H, (0.0, xs["s"] - xs["keep_data_s"]))

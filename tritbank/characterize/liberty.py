@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from ..catalog import LIBRARY
 from .corners import DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER
 from .errors import CharacterizeError
 from .runs import supply_volts
@@ -175,6 +176,7 @@ def cell_group(writer, model):
     size = f"{len(model.slews)}x{len(model.loads)}"
     writer.open(f'cell ("{cell.name}")')
     writer.attribute("area", number(model.area))
+    writer.attribute("cell_footprint", f"{LIBRARY}__{cell.family}", quoted=True)  # drives of one family swap
     writer.attribute("cell_leakage_power", number(model.cell_leakage * NW))
     for when, watts in model.leakage:
         writer.open("leakage_power ()")

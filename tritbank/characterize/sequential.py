@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import logic
-from .constraints import search, start
+from .constraints import search, search_together, start
 from .corners import DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS
 from .errors import CharacterizeError, MeasurementError
 from .ngspice import values
@@ -24,9 +24,13 @@ AMPLE = 1e-9  # setup and hold of the reference run beyond both edges
 # STIMULUS TIMES (s)
 FAST_RAMP = 20e-12  # 0 to 100 % of the edges that only set the state
 LOAD_AT = 0.1e-9  # a clock pulse here stores the old state
-LOAD_WIDTH = 0.3e-9
-QUIET = 0.6e-9  # the load pulse is over, and the measured events follow
-MAX_STEP = 5e-12
+LOAD_WIDTH = 1.0e-9  # long enough for the slowest slave at ss to take the state
+# The inner clock phases of tdff2_1 take about half a nanosecond at ss to settle after the load pulse falls, and a
+# master that is not yet open then reads as a setup failure, so the measured events wait a full nanosecond.
+CLOCK_SETTLE = 1.0e-9
+QUIET = LOAD_AT + LOAD_WIDTH + CLOCK_SETTLE  # unless the outputs need longer
+MAX_STEP = 20e-12
+RUN_STEPS = 400  # a run takes steps no longer than its length over this
 
 # Nodes held only by off transistors take a tenth of a millisecond to settle after the state is stored, and at 10 ns
 # the supply current is still a hundred times the leakage. The leakage run lasts 1 ms with long steps once the edges
@@ -79,7 +83,7 @@ def simulate(session, limit, bench, vdd, waves, load, stop, gmin=None, longest=N
     commands += [f"alter {bench.load(pin)} = {load:.6g}" for pin in bench.outputs]
     if gmin:
         commands.append(f"option gmin={gmin:g}")
-    step = longest or min(stop / 1000, MAX_STEP)
+    step = longest or min(stop / RUN_STEPS, MAX_STEP)
     commands += [f"tran {min(step, MAX_STEP):.6g} {stop:.9g} 0 {step:.6g}", "let tend = time[length(time)-1]", "print tend"]
     if gmin:
         commands.append("option gmin=1e-12")
@@ -100,24 +104,37 @@ def settled(volts, level, vdd):
     return abs(volts - level * vdd) <= LEVEL_MARGIN * vdd
 
 
-def observe(session, bench, vdd, wanted, clock_middle, begin):
-    """{output: (delay from clock_middle, transition, 50 % time)}, or None when an output did not end at its level.
+class Unstored(MeasurementError):
+    """An output had not reached its stored level when the measured clock edge began."""
 
-    The last crossing towards the wanted level is taken, so that a glitch before it does not count.
-    """
+
+def observe(session, bench, vdd, wanted, clock_middle, begin):
+    """{output: (delay from clock_middle, transition, 50 % time)}, with None for an output that did not end at its
+    level. The last crossing towards the wanted level is taken, so that a glitch before it does not count."""
     final = ends(session, bench, list(wanted))
-    if not all(settled(final[pin], level, vdd) for pin, level in wanted.items()):
-        return None
-    commands, names = [], []
+
+    # Every output must still hold the old level when the edge begins, or it has not settled since it was stored.
+    names = [f"before{k}" for k in range(len(wanted))]
+    commands = [f"meas tran before{k} find v({bench.node(pin)}) at={begin:.9g}" for k, pin in enumerate(wanted)]
+    before = values(session.send(commands), names)
     for k, (pin, level) in enumerate(wanted.items()):
+        if not settled(before[f"before{k}"], 1 - level, vdd):
+            raise Unstored(f"{bench.cell.name}: {pin} is {before[f'before{k}']:.3g} V when the clock edge begins, "
+                           f"not the stored {1 - level}")
+
+    moved = {pin: level for pin, level in wanted.items() if settled(final[pin], level, vdd)}
+    commands, names = [], []
+    for k, (pin, level) in enumerate(moved.items()):
         direction = "rise" if level else "fall"
         for name, share in (("low", SLEW_LOWER), ("mid", DELAY_THRESHOLD), ("high", SLEW_UPPER)):
             commands.append(f"meas tran {name}{k} when v({bench.node(pin)})={share * vdd:.6g} {direction}=last "
                             f"from={begin:.9g}")
             names.append(f"{name}{k}")
-    found = values(session.send(commands), names)
-    return {pin: (found[f"mid{k}"] - clock_middle, abs(found[f"high{k}"] - found[f"low{k}"]), found[f"mid{k}"])
-            for k, pin in enumerate(wanted)}
+    found = values(session.send(commands), names) if commands else {}
+    seen = dict.fromkeys(wanted)
+    for k, pin in enumerate(moved):
+        seen[pin] = (found[f"mid{k}"] - clock_middle, abs(found[f"high{k}"] - found[f"low{k}"]), found[f"mid{k}"])
+    return seen
 
 
 def switching_energy(session, bench, vdd, begin, turn, stop):
@@ -146,42 +163,68 @@ def stored_first(cell, levels, clock_edges=None):
 
 
 def clocked(session, limit, bench, vdd, waves, wanted, clock_middle, begin, load, stop):
-    """(observe() of the last run, its stop), running longer while the outputs have not settled."""
+    """(observe() of the last run, its stop), running longer while some output has not settled."""
     for _ in range(MAX_TRIES):
         simulate(session, limit, bench, vdd, waves, load, stop)
         seen = observe(session, bench, vdd, wanted, clock_middle, begin)
-        if seen is not None:
+        if all(found is not None for found in seen.values()):
             return seen, stop
         session.send(["destroy all"])
         stop = begin + 4 * (stop - begin)
     raise MeasurementError(f"{bench.cell.name}: {', '.join(wanted)} did not settle within {MAX_TRIES} runs")
 
 
-def capture(session, limit, bench, vdd, flops, captured, clock_slew, data_slew, load, setup, hold=None, after=None):
-    """(worst clock-to-Q delay, how long the run went on after the last edge) with the data moving setup before the
-    clock's 50 % and, with hold, back again hold after it. None when some Q did not take the data."""
+def settling(attempt, quiet=QUIET):
+    """(attempt(quiet), quiet), with the quiet time after the load pulse doubled while an output is unsettled."""
+    for _ in range(MAX_TRIES):
+        try:
+            return attempt(quiet), quiet
+        except Unstored:
+            quiet = LOAD_AT + LOAD_WIDTH + 2 * (quiet - LOAD_AT - LOAD_WIDTH)
+    raise MeasurementError(f"an output did not settle after the load pulse within {MAX_TRIES} runs")
+
+
+def capture_each(session, limit, bench, vdd, trials, captured, clock_slew, data_slew, load, quiet=QUIET, after=None):
+    """({output: clock-to-Q, or None where Q did not take the data}, how long the run went on after the last edge).
+
+    trials gives each flop under test its (setup, hold): the data moves setup before the clock's 50 % and, unless
+    hold is None, back again hold after it. The other flops keep their data still.
+    """
     clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
     old = 1 - captured
-    clock_middle = QUIET + max(clock_ramp / 2, setup + data_ramp / 2) + FAST_RAMP
-    waves = stored_first(bench.cell, {flop.data: old for flop in flops})
+    lead = max(setup for setup, _ in trials.values())
+    clock_middle = quiet + max(clock_ramp / 2, lead + data_ramp / 2) + FAST_RAMP
+    waves = stored_first(bench.cell, {flop.data: old for flop in trials})
     waves[bench.cell.clock][1].append((clock_middle, 1, clock_ramp))
-    for flop in flops:
+    last_edge = clock_ramp / 2
+    for flop, (setup, hold) in trials.items():
         edges = [(clock_middle - setup, captured, data_ramp)]
         if hold is not None:
             edges.append((clock_middle + hold, old, data_ramp))
+            last_edge = max(last_edge, hold + data_ramp / 2)
         waves[flop.data] = (old, edges)
-    wanted = {flop.output: captured for flop in flops}
+    wanted = {flop.output: captured for flop in trials}
     begin = clock_middle - clock_ramp / 2
-    last_edge = max(clock_ramp / 2, hold + data_ramp / 2 if hold is not None else 0)
     return run_edge(session, limit, bench, vdd, waves, wanted, clock_middle, begin, last_edge, load, after)
 
 
-def pulse(session, limit, bench, vdd, flops, captured, level, clock_slew, width, load, after=None):
+def capture(session, limit, bench, vdd, flops, captured, clock_slew, data_slew, load, setup, hold=None, after=None,
+            quiet=QUIET):
+    """(worst clock-to-Q of the flops, how long the run went on after the last edge), or None when some Q did not
+    take the data, with every flop's data moving alike."""
+    seen, lasted = capture_each(session, limit, bench, vdd, {flop: (setup, hold) for flop in flops}, captured,
+                                clock_slew, data_slew, load, quiet, after)
+    if any(delay is None for delay in seen.values()):
+        return None
+    return max(seen.values()), lasted
+
+
+def pulse(session, limit, bench, vdd, flops, captured, level, clock_slew, width, load, after=None, quiet=QUIET):
     """As capture(), for a clock pulse of width (50 % to 50 %): high (level 1) from the capturing edge, or low
     (level 0) before it. The data is ample on both sides."""
     ramp = ramp_of(clock_slew)
     old = 1 - captured
-    first = QUIET + AMPLE + ramp / 2
+    first = quiet + AMPLE + ramp / 2
     if level:
         edges = [(LOAD_AT, 1, FAST_RAMP), (LOAD_AT + LOAD_WIDTH, 0, FAST_RAMP), (first, 1, ramp), (first + width, 0, ramp)]
         clock_middle = first
@@ -190,15 +233,19 @@ def pulse(session, limit, bench, vdd, flops, captured, level, clock_slew, width,
         clock_middle = first + width
     waves = stored_first(bench.cell, {flop.data: old for flop in flops}, edges)
     for flop in flops:
-        waves[flop.data] = (old, [(QUIET, captured, FAST_RAMP)])
+        waves[flop.data] = (old, [(quiet, captured, FAST_RAMP)])
     wanted = {flop.output: captured for flop in flops}
     begin = clock_middle - ramp / 2
     last_edge = (width if level else 0) + ramp / 2
-    return run_edge(session, limit, bench, vdd, waves, wanted, clock_middle, begin, last_edge, load, after)
+    seen, lasted = run_edge(session, limit, bench, vdd, waves, wanted, clock_middle, begin, last_edge, load, after)
+    if any(delay is None for delay in seen.values()):
+        return None
+    return max(seen.values()), lasted
 
 
 def run_edge(session, limit, bench, vdd, waves, wanted, clock_middle, begin, last_edge, load, after):
-    """(worst clock-to-Q, time allowed after the last edge) of one run, or None when an output misses."""
+    """({output: clock-to-Q or None}, time allowed after the last edge) of one run. With no time given, the run
+    goes on until every output has settled."""
     try:
         if after is None:
             seen, stop = clocked(session, limit, bench, vdd, waves, wanted, clock_middle, begin, load,
@@ -207,11 +254,10 @@ def run_edge(session, limit, bench, vdd, waves, wanted, clock_middle, begin, las
             stop = clock_middle + last_edge + after
             simulate(session, limit, bench, vdd, waves, load, stop)
             seen = observe(session, bench, vdd, wanted, clock_middle, begin)
-            if seen is None:
-                return None
     finally:
         session.send(["destroy all"])
-    return max(delay for delay, _, _ in seen.values()), stop - clock_middle - last_edge
+    delays = {pin: None if found is None else found[0] for pin, found in seen.items()}
+    return delays, stop - clock_middle - last_edge
 
 
 def met(found, reference):
@@ -237,32 +283,38 @@ class ClockRow:
 
     def run(self, session, limit, bench, vdd):
         ramp = ramp_of(self.slew)
-        clock_middle = QUIET + AMPLE + ramp / 2
+        wanted = {self.flop.output: self.edge}
+        found, guess, quiet = [], FIRST_GUESS, QUIET
+        for load, heavier in zip(self.loads, self.loads[1:] + [None]):
+            (delay, transition, energy), quiet = settling(
+                lambda quiet: self.one(session, limit, bench, vdd, ramp, wanted, load, quiet, guess), quiet)
+            found.append((delay, transition, energy - load * vdd**2 / 2))
+
+            # The next load takes about as much longer to settle as it is heavier, after the load pulse too.
+            if heavier is not None:
+                guess = max(FIRST_GUESS / 5, (delay + (SETTLE_SLEWS + 2) * transition) * heavier / load)
+                quiet = max(quiet, LOAD_AT + LOAD_WIDTH + guess)
+        return found
+
+    def one(self, session, limit, bench, vdd, ramp, wanted, load, quiet, guess):
+        """(delay, transition, energy) at one load."""
+        clock_middle = quiet + AMPLE + ramp / 2
         begin = clock_middle - ramp / 2
         waves = stored_first(bench.cell, {flop.data: 0 for flop in bench.cell.flops})
         waves[bench.cell.clock][1].append((clock_middle, 1, ramp))
-        waves[self.flop.data] = (1 - self.edge, [(QUIET, self.edge, FAST_RAMP)])
-        wanted = {self.flop.output: self.edge}
-        found, guess = [], FIRST_GUESS
-        for load, heavier in zip(self.loads, self.loads[1:] + [None]):
-            stop = begin + ramp + guess
-            for _ in range(MAX_TRIES):
-                try:
-                    seen, stop = clocked(session, limit, bench, vdd, waves, wanted, clock_middle, begin, load, stop)
-                    delay, transition, crossing = seen[self.flop.output]
-                    latest = crossing + transition + SETTLE_SLEWS * transition
-                    if stop >= latest:
-                        energy = switching_energy(session, bench, vdd, begin, crossing, stop)
-                        break
-                finally:
-                    session.send(["destroy all"])
-                stop = begin + 1.5 * (latest - begin)
-            else:
-                raise MeasurementError(f"{self.cell}: {self.flop.output} did not settle within {MAX_TRIES} runs")
-            found.append((delay, transition, energy - load * vdd**2 / 2))
-            if heavier is not None:
-                guess = max(FIRST_GUESS / 5, (delay + (SETTLE_SLEWS + 2) * transition) * heavier / load)
-        return found
+        waves[self.flop.data] = (1 - self.edge, [(quiet, self.edge, FAST_RAMP)])
+        stop = begin + ramp + guess
+        for _ in range(MAX_TRIES):
+            try:
+                seen, stop = clocked(session, limit, bench, vdd, waves, wanted, clock_middle, begin, load, stop)
+                delay, transition, crossing = seen[self.flop.output]
+                latest = crossing + transition + SETTLE_SLEWS * transition
+                if stop >= latest:
+                    return delay, transition, switching_energy(session, bench, vdd, begin, crossing, stop)
+            finally:
+                session.send(["destroy all"])
+            stop = begin + 1.5 * (latest - begin)
+        raise MeasurementError(f"{self.cell}: {self.flop.output} did not settle within {MAX_TRIES} runs")
 
     @property
     def runs(self):
@@ -271,43 +323,53 @@ class ClockRow:
 
 @dataclass
 class Constraint:
-    """A setup or hold table of one data pin and data edge: clock slew by data slew."""
+    """Setup or hold tables of every data pin for one data edge: clock slew by data slew. The flops are searched
+    side by side, each with its own data edge in the same runs."""
 
     cell: str
     kind: str  # setup, hold
-    flop: object
+    flops: tuple
     edge: int  # 1 for the rise_constraint, where the constrained data edge rises
     slews: list
     load: float
 
     def run(self, session, limit, bench, vdd):
+        """{data pin: table}."""
         captured = self.edge if self.kind == "setup" else 1 - self.edge
         low, high = CONSTRAINT_RANGE
-        table = []
+        tables = {flop.data: [] for flop in self.flops}
+        quiet = QUIET
         for i, clock in enumerate(self.slews):
-            row = []
+            for table in tables.values():
+                table.append([])
             for j, data in enumerate(self.slews):
                 ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
-                reference, lasted = capture(session, limit, bench, vdd, [self.flop], captured, clock, data, self.load,
-                                            ample, ample if self.kind == "hold" else None)
-                after = tail(reference, lasted)
-                if self.kind == "setup":
-                    def works(value):
-                        return met(capture(session, limit, bench, vdd, [self.flop], captured, clock, data, self.load,
-                                           value, after=after), reference)
-                else:
-                    def works(value):
-                        return met(capture(session, limit, bench, vdd, [self.flop], captured, clock, data, self.load,
-                                           ample, value, after=after), reference)
-                begin = start([row[j - 1] if j else None, table[i - 1][j] if i else None], 0.0)
+                trials = {flop: (ample, ample if self.kind == "hold" else None) for flop in self.flops}
+                (references, lasted), quiet = settling(
+                    lambda quiet: capture_each(session, limit, bench, vdd, trials, captured, clock, data, self.load,
+                                               quiet), quiet)
+                after = tail(max(references.values()), lasted)
+
+                def works(values, clock=clock, data=data, ample=ample, references=references, after=after,
+                          quiet=quiet):
+                    tried = {flop: (value, None) if self.kind == "setup" else (ample, value)
+                             for flop, value in values.items()}
+                    seen, _ = capture_each(session, limit, bench, vdd, tried, captured, clock, data, self.load, quiet,
+                                           after)
+                    return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
+                                      references[flop.output]) for flop in values}
+
+                begins = {flop: start([tables[flop.data][i][j - 1] if j else None,
+                                       tables[flop.data][i - 1][j] if i else None], 0.0) for flop in self.flops}
                 try:
-                    row.append(search(works, begin, low, high, SPAN, STEPS))
+                    found = search_together(works, begins, low, high, SPAN, STEPS)
                 except CharacterizeError as error:
-                    raise CharacterizeError(f"{self.cell}: {self.kind} of {self.flop.data} "
+                    raise CharacterizeError(f"{self.cell}: {self.kind} of {', '.join(tables)} "
                                             f"{'rising' if self.edge else 'falling'} at clock slew {clock * 1e9:g} ns "
                                             f"and data slew {data * 1e9:g} ns: {error}") from None
-            table.append(row)
-        return table
+                for flop in self.flops:
+                    tables[flop.data][i].append(found[flop])
+        return tables
 
     @property
     def runs(self):
@@ -326,17 +388,18 @@ class PulseWidth:
     load: float
 
     def run(self, session, limit, bench, vdd):
-        found = []
+        found, quiet = [], QUIET
         for clock in self.slews:
             floor = ramp_of(clock) + 1e-12
             ample = AMPLE + ramp_of(clock)
-            reference, lasted = pulse(session, limit, bench, vdd, self.flops, self.captured, self.level, clock, ample,
-                                      self.load)
+            (reference, lasted), quiet = settling(
+                lambda quiet: pulse(session, limit, bench, vdd, self.flops, self.captured, self.level, clock, ample,
+                                    self.load, quiet=quiet), quiet)
             after = tail(reference, lasted)
 
-            def works(width):
+            def works(width, clock=clock, after=after, reference=reference, quiet=quiet):
                 return met(pulse(session, limit, bench, vdd, self.flops, self.captured, self.level, clock, width,
-                                 self.load, after), reference)
+                                 self.load, after, quiet), reference)
 
             begin = start([found[-1] if found else None], floor)
             try:
@@ -436,9 +499,8 @@ def plan(cell, slews, loads):
     check(cell)
     constraint_slews = [slew * 1e-9 for slew in CONSTRAINT_SLEWS_NS]
     tasks = []
-    for flop in cell.flops:
-        for kind in ("setup", "hold"):
-            tasks += [Constraint(cell.name, kind, flop, edge, constraint_slews, CONSTRAINT_LOAD) for edge in (1, 0)]
+    for kind in ("setup", "hold"):
+        tasks += [Constraint(cell.name, kind, cell.flops, edge, constraint_slews, CONSTRAINT_LOAD) for edge in (1, 0)]
     for level in (1, 0):
         tasks += [PulseWidth(cell.name, level, captured, cell.flops, constraint_slews, CONSTRAINT_LOAD) for captured in (1, 0)]
     for flop in cell.flops:
@@ -459,7 +521,8 @@ def fill(model, done):
             rows[task.flop.output, task.edge, task.slew] = result
         elif isinstance(task, Constraint):
             model.constraint_slews = list(task.slews)
-            model.constraints.setdefault((task.flop.data, task.kind), {})["rise" if task.edge else "fall"] = result
+            for data, table in result.items():
+                model.constraints.setdefault((data, task.kind), {})["rise" if task.edge else "fall"] = table
         elif isinstance(task, PulseWidth):
             pulses.setdefault(task.level, []).append((task.captured, result))
         elif isinstance(task, PinCharge):
