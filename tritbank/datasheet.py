@@ -11,8 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .catalog import CELLS, MID_SUPPLY, cell as catalog_cell
-from .verilog import LibertyError, output_expressions, bit_names, read_liberty, read_table, related_inputs, \
-    verilog_expression
+from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, output_expressions, bit_names, liberty_flops, read_grid, \
+    read_liberty, read_table, related_inputs, verilog_expression
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/tritbank.toml"
@@ -88,6 +88,7 @@ FIGURES = {
         Figure("swing", "tsti_mid_error_vdd", "mid error, worse step", "VDD"),
         Figure("swing", "tsti_mid_settle_ns", "time to enter VMID +- 0.1 VDD, slower step", "ns"),
     ],
+    "tdff2_1": [],  # no bench reports it yet
 }
 
 BENCH_TITLES = {
@@ -244,27 +245,111 @@ def _grid_index(values, wanted, where):
     raise DatasheetError(f"{where}: {wanted:g} is not on the table index {list(values)}")
 
 
-def arc_figures(library, group, related, output, where):
-    """cell_rise, cell_fall, rise_transition and fall_transition at SLEW_NS and LOAD_PF."""
-    pin = group.child("pin", output)
+def timing_group(group, pin_name, related, timing_type, where):
+    """The one timing group of a pin towards a related pin, of the given timing_type unless that is None."""
+    pin = group.child("pin", pin_name)
     if pin is None:
-        raise DatasheetError(f"{where}: no pin {output}")
+        raise DatasheetError(f"{where}: no pin {pin_name}")
     timings = [t for t in pin.children("timing") if related in t.attributes.get("related_pin", "").split()]
+    if timing_type is None:
+        if len(timings) != 1:
+            raise DatasheetError(f"{where}: {len(timings)} timing groups from {related} to {pin_name}")
+        return timings[0]
+    timings = [t for t in timings if t.attributes.get("timing_type") == timing_type]
     if len(timings) != 1:
-        raise DatasheetError(f"{where}: {len(timings)} timing groups from {related} to {output}")
+        raise DatasheetError(f"{where}: pin {pin_name} has {len(timings) or 'no'} {timing_type} timing "
+                             f"group{'s' if timings else ''} related to {related}, expected one")
+    return timings[0]
 
+
+def _one_table(timing, kind, label):
+    tables = timing.children(kind)
+    if len(tables) != 1:
+        raise DatasheetError(f"{label}: expected one table, found {len(tables)}")
+    return tables[0]
+
+
+def arc_figures(library, group, related, output, where, timing_type=None):
+    """cell_rise, cell_fall, rise_transition and fall_transition at SLEW_NS and LOAD_PF."""
+    timing = timing_group(group, output, related, timing_type, where)
     found = {}
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        tables = timings[0].children(kind)
         label = f"{where} {related} -> {output} {kind}"
-        if len(tables) != 1:
-            raise DatasheetError(f"{label}: expected one table, found {len(tables)}")
         try:
-            table = read_table(library, tables[0], label)
+            table = read_table(library, _one_table(timing, kind, label), label)
         except LibertyError as error:
             raise DatasheetError(str(error)) from None
         found[kind] = table.values[_grid_index(table.slews, SLEW_NS, label)][_grid_index(table.loads, LOAD_PF, label)]
     return found
+
+
+# FLIP-FLOPS
+
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+
+
+def constraint_figures(library, group, data, clock, timing_type, where):
+    """rise_constraint and fall_constraint of a setup or hold check at SLEW_NS on both the clock and the data."""
+    timing = timing_group(group, data, clock, timing_type, where)
+    found = {}
+    for kind in CONSTRAINTS:
+        label = f"{where} {timing_type} of {data} on {clock} {kind}"
+        try:
+            clock_slews, data_slews, rows = read_grid(library, _one_table(timing, kind, label), label,
+                                                      (CLOCK_SLEW, DATA_SLEW))
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
+        found[kind] = rows[_grid_index(clock_slews, SLEW_NS, label)][_grid_index(data_slews, SLEW_NS, label)]
+    return found
+
+
+def _numbers(text, where):
+    numbers = [_float(item, where) for item in text.split(",")]
+    if not all(math.isfinite(number) for number in numbers):
+        raise DatasheetError(f"{where}: not a list of finite numbers: {text!r}")
+    return numbers
+
+
+def read_vector(library, table, where):
+    """(clock slews, values) of a table over the clock slew alone."""
+    template = library.child("lu_table_template", table.name)
+    if template is None:
+        raise DatasheetError(f"{where}: no lu_table_template {table.name!r}")
+    variables = [template.attributes.get(key) for key in ("variable_1", "variable_2")]
+    if variables != [CLOCK_SLEW, None]:
+        raise DatasheetError(f"{where}: template {table.name!r} is not a table over the clock slew: {variables}")
+    found = table.complex.get("index_1") or template.complex.get("index_1")
+    if not found or len(found[0]) != 1:
+        raise DatasheetError(f"{where}: no index_1")
+    slews = _numbers(found[0][0], f"{where} index_1")
+    rows = table.complex.get("values")
+    if not rows or len(rows[0]) != 1:
+        raise DatasheetError(f"{where}: expected one row of values")
+    values = _numbers(rows[0][0], f"{where} values")
+    if len(values) != len(slews):
+        raise DatasheetError(f"{where}: {len(values)} values for {len(slews)} clock slews")
+    return slews, values
+
+
+def pulse_figures(library, group, clock, where):
+    """Least high (rise_constraint) and low (fall_constraint) pulse on the clock at SLEW_NS."""
+    timing = timing_group(group, clock, clock, "min_pulse_width", where)
+    found = {}
+    for kind in CONSTRAINTS:
+        label = f"{where} min_pulse_width of {clock} {kind}"
+        slews, values = read_vector(library, _one_table(timing, kind, label), label)
+        found[kind] = values[_grid_index(slews, SLEW_NS, label)]
+    return found
+
+
+def check_flops(library, group, cell, where):
+    clock = group.child("pin", cell.clock)
+    if clock is None or clock.attributes.get("clock") != "true":
+        raise DatasheetError(f"{where}: pin {cell.clock} is not marked as a clock")
+    try:
+        liberty_flops(library, cell)
+    except LibertyError as error:
+        raise DatasheetError(f"{where}: {error}") from None
 
 
 @dataclass(frozen=True)
@@ -278,6 +363,8 @@ class CornerView:
     arcs: dict  # (related, output) -> figures
     states: list  # (when, nW)
     worst: tuple
+    checks: dict = None  # (setup or hold, data pin) -> {rise_constraint, fall_constraint}, flip-flops only
+    pulse: dict = None  # {rise_constraint: high, fall_constraint: low}, flip-flops only
 
 
 def corner_view(library, cell, vpwr, where):
@@ -314,13 +401,26 @@ def corner_view(library, cell, vpwr, where):
                                                f"{where} pin {pin.name} max_capacitance")
             functions[pin.name] = found.attributes.get("function", "")
 
+    states, worst = leakage_states(group, where)
+    area = _float(group.attributes.get("area"), f"{where} area")
+
     arcs = {}
+    if cell.sequential:
+        check_flops(library, group, cell, where)
+        checks = {}
+        for flop in cell.flops:
+            arcs[(cell.clock, flop.output)] = arc_figures(library, group, cell.clock, flop.output, where,
+                                                          "rising_edge")
+            for kind in ("setup", "hold"):
+                checks[(kind, flop.data)] = constraint_figures(library, group, flop.data, cell.clock,
+                                                               f"{kind}_rising", where)
+        pulse = pulse_figures(library, group, cell.clock, where)
+        return CornerView(vpwr, supplies, area, capacitance, max_capacitance, functions, arcs, states, worst,
+                          checks, pulse)
+
     for output, inputs in related_inputs(cell).items():
         for related in inputs:
             arcs[(related, output)] = arc_figures(library, group, related, output, where)
-
-    states, worst = leakage_states(group, where)
-    area = _float(group.attributes.get("area"), f"{where} area")
     return CornerView(vpwr, supplies, area, capacitance, max_capacitance, functions, arcs, states, worst)
 
 
@@ -655,6 +755,20 @@ def _state_text(cell, when):
     return when
 
 
+def _flop_state_text(cell, when):
+    """Liberty when of a flip-flop cell with CLK low as its stored bits and data."""
+    levels = {}
+    for literal in when.split("&"):
+        literal = literal.strip()
+        levels[literal.lstrip("!")] = int(not literal.startswith("!"))
+    outputs = [flop.output for flop in cell.flops]
+    data = [flop.data for flop in cell.flops]
+    if set(levels) != {cell.clock, *outputs, *data} or levels[cell.clock]:
+        return when
+    return (f"{' '.join(outputs)} at {' '.join(str(levels[name]) for name in outputs)}, "
+            f"{' '.join(data)} at {' '.join(str(levels[name]) for name in data)}")
+
+
 def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(field) for field in row) + " |" for row in rows]
@@ -719,6 +833,8 @@ def sources_line(cell, config, runs):
     files = [lib for _, lib in config.corners.values()]
     files += [config.cells[cell.name]["schematic"], config.cells[cell.name]["lef"], "tritbank/catalog.py", PENDING]
     commands = [run.command for bench in runs.values() for run in bench.values()]
+    if not commands:
+        return f"<!-- Generated by tritbank/datasheet.py from {', '.join(files)}; do not edit -->"
     return (f"<!-- Generated by tritbank/datasheet.py from {', '.join(files)} and the runs "
             f"{', '.join(commands)}; do not edit -->")
 
@@ -726,40 +842,34 @@ def sources_line(cell, config, runs):
 def datasheet(cell, sources):
     views, config = sources.views, sources.config
     tt, ss = CORNERS
+    verb = "contains" if cell.sequential else "is a"
     lines = [sources_line(cell, config, sources.runs),
              f"# {cell.name}", "",
-             f"{cell.name} is a {cell.description}. It is drawn on the unithd row of sky130A and abuts "
+             f"{cell.name} {verb} {cell.description}. It is drawn on the unithd row of sky130A and abuts "
              "sky130_fd_sc_hd.", ""]
 
     # FUNCTION
     lines += ["## Function", ""]
-    for output, function in views[tt].functions.items():
-        lines.append(f"At the rails the Liberty function of {output} is `{function}`.")
-    lines += ["The table gives the function at the three trit levels. Verilog has no third level, so the "
-              "models carry the mid level as x. An x or z on a trit input therefore reads as mid, and a mid "
-              "output is driven as x.", ""]
-    header = [f"{pin.name}" for pin in cell.inputs] + [f"{pin.name} in Verilog" for pin in cell.inputs]
-    header += [f"{pin.name}" for pin in cell.outputs] + [f"{pin.name} in Verilog" for pin in cell.outputs]
-    rows = []
-    for combination, outputs in trit_rows(cell):
-        rows.append([_level(pin, level) for pin, level in combination]
-                    + [level[2] for _, level in combination]
-                    + [_level(pin, level) for pin, level in outputs]
-                    + [level[2] for _, level in outputs])
-    lines += _table(header, rows) + [""]
+    if cell.sequential:
+        lines += _flop_function(cell, views[tt])
+    else:
+        lines += _trit_function(cell, views[tt])
 
     # PINS AND SUPPLIES
     lines += ["## Pins", ""]
+    roles = _flop_roles(cell) if cell.sequential else {}
     rows = []
     for pin in cell.pins:
+        role = [roles[pin.name]] if roles else []
         if pin.direction == "input":
             load = [number(views[corner].capacitance[pin.name] * 1000) for corner in CORNERS]
-            rows.append([pin.name, pin.direction, pin.kind, *load, ""])
+            rows.append([pin.name, pin.direction, pin.kind, *role, *load, ""])
         else:
-            rows.append([pin.name, pin.direction, pin.kind, "", "",
+            rows.append([pin.name, pin.direction, pin.kind, *role, "", "",
                          number(views[tt].max_capacitance[pin.name] * 1000)])
-    lines += _table(["pin", "direction", "kind", f"capacitance {tt} (fF)", f"capacitance {ss} (fF)",
-                     "max load (fF)"], rows) + [""]
+    header = ["pin", "direction", "kind", *(["role"] if roles else []),
+              f"capacitance {tt} (fF)", f"capacitance {ss} (fF)", "max load (fF)"]
+    lines += _table(header, rows) + [""]
 
     lines += ["## Supplies", ""]
     rows = [[name, views[tt].supplies[name][0], number(views[tt].supplies[name][1]),
@@ -789,37 +899,22 @@ def datasheet(cell, sources):
         lines.append("")
 
     # TIMING AND LEAKAGE
-    lines += ["## Timing", "",
-              f"Delay and transition are read from the Liberty tables at an input slew of {SLEW_NS:g} ns and a "
-              f"load of {LOAD_PF:g} pF, with 50 % delay and 20 to 80 % slew thresholds. Trit pins are "
-              "characterised rail to rail only.", ""]
-    rows = []
-    for (related, output) in views[tt].arcs:
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            rows.append([f"{related} to {output}", kind,
-                         *[number(views[corner].arcs[(related, output)][kind]) for corner in CORNERS]])
-    lines += _table(["arc", "table", f"{tt} (ns)", f"{ss} (ns)"], rows) + [""]
-
-    lines += ["## Leakage", "",
-              "Leakage is the Liberty value per input state, in nW, and cell_leakage_power is the worst state. "
-              "Liberty has no state for a mid input."]
-    if cell.mid_supply:
-        lines.append(f"The value is the net power of VPWR and {MID_SUPPLY}, which includes the static current "
-                     "of any always-on path to the mid supply.")
-    lines.append("")
-    rows = []
-    for when, _ in views[tt].states:
-        values = [dict(views[corner].states).get(when) for corner in CORNERS]
-        if None in values:
-            raise DatasheetError(f"{cell.name}: leakage state {when} is missing at a corner")
-        rows.append([_state_text(cell, when), f"`{when}`", *[number(value) for value in values]])
-    rows.append(["worst state", "", *[f"{number(views[c].worst[1])} (`{views[c].worst[0]}`)" for c in CORNERS]])
-    lines += _table(["state", "when", f"{tt} (nW)", f"{ss} (nW)"], rows) + [""]
+    if cell.sequential:
+        lines += _flop_timing(cell, views, config)
+    else:
+        lines += _arc_timing(cell, views)
+    lines += _leakage(cell, views)
+    if cell.sequential:
+        lines += _flop_notes(cell)
 
     # BENCH FIGURES
-    lines += ["## Bench figures", "",
-              "The benches run on the extracted netlist. Each figure is printed by the run named above its "
-              "table, and a limit is the spec row of the sign-off configuration that judges it.", ""]
+    lines += ["## Bench figures", ""]
+    if not sources.runs:
+        lines += [f"No bench of `{config.path}` reports a figure of {cell.name} yet, so every figure of this "
+                  "datasheet comes from the Liberty.", ""]
+    else:
+        lines += ["The benches run on the extracted netlist. Each figure is printed by the run named above its "
+                  "table, and a limit is the spec row of the sign-off configuration that judges it.", ""]
     for bench, by_corner in sources.runs.items():
         lines += [f"### {BENCH_TITLES.get(bench, bench)}", ""]
         lines += [f"- `{by_corner[corner].command}`" for corner in CORNERS] + [""]
@@ -842,6 +937,134 @@ def datasheet(cell, sources):
     else:
         lines += [f"No row of `{PENDING}` names {cell.name}.", ""]
     return "\n".join(lines)
+
+
+def _trit_function(cell, view):
+    lines = [f"At the rails the Liberty function of {output} is `{function}`."
+             for output, function in view.functions.items()]
+    lines += ["The table gives the function at the three trit levels. Verilog has no third level, so the "
+              "models carry the mid level as x. An x or z on a trit input therefore reads as mid, and a mid "
+              "output is driven as x.", ""]
+    header = [f"{pin.name}" for pin in cell.inputs] + [f"{pin.name} in Verilog" for pin in cell.inputs]
+    header += [f"{pin.name}" for pin in cell.outputs] + [f"{pin.name} in Verilog" for pin in cell.outputs]
+    rows = []
+    for combination, outputs in trit_rows(cell):
+        rows.append([_level(pin, level) for pin, level in combination]
+                    + [level[2] for _, level in combination]
+                    + [_level(pin, level) for pin, level in outputs]
+                    + [level[2] for _, level in outputs])
+    return lines + _table(header, rows) + [""]
+
+
+def _flop_function(cell, view):
+    lines = [f"Each output shows the state of its own flip-flop, which takes its data pin on the rising edge of "
+             f"{cell.clock}. The Liberty describes each bit as an ff group:", ""]
+    rows = [[flop.state, cell.clock, flop.data, flop.output, f"`{view.functions[flop.output]}`"]
+            for flop in cell.flops]
+    lines += _table(["state", "clocked_on", "next_state", "output", "function"], rows) + [""]
+    lines += ["Every pin is binary, so the table of trit levels of the decoders has no counterpart here. A trit "
+              f"enters on {' and '.join(flop.data for flop in cell.flops)} and leaves on "
+              f"{' and '.join(flop.output for flop in cell.flops)} as its bit pair.", ""]
+    return lines
+
+
+def _flop_roles(cell):
+    roles = {cell.clock: "clock, rising edge"}
+    for flop in cell.flops:
+        roles[flop.data] = f"data of {flop.state}"
+        roles[flop.output] = f"shows {flop.state}"
+    return roles
+
+
+def _arc_timing(cell, views):
+    tt, ss = CORNERS
+    lines = ["## Timing", "",
+             f"Delay and transition are read from the Liberty tables at an input slew of {SLEW_NS:g} ns and a "
+             f"load of {LOAD_PF:g} pF, with 50 % delay and 20 to 80 % slew thresholds. Trit pins are "
+             "characterised rail to rail only.", ""]
+    rows = []
+    for (related, output) in views[tt].arcs:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows.append([f"{related} to {output}", kind,
+                         *[number(views[corner].arcs[(related, output)][kind]) for corner in CORNERS]])
+    return lines + _table(["arc", "table", f"{tt} (ns)", f"{ss} (ns)"], rows) + [""]
+
+
+def _flop_timing(cell, views, config):
+    tt, ss = CORNERS
+    libs = " and ".join(f"`{lib}`" for _, lib in config.corners.values())
+    lines = ["## Timing", "",
+             f"Every figure of this section is read from the Liberty of its corner ({libs}). Clock-to-Q delay "
+             f"and output transition are taken at a {cell.clock} slew of {SLEW_NS:g} ns and a load of "
+             f"{LOAD_PF:g} pF, with 50 % delay and 20 to 80 % slew thresholds.", ""]
+    rows = []
+    for flop in cell.flops:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows.append([f"{cell.clock} rising to {flop.output}", kind,
+                         *[number(views[corner].arcs[(cell.clock, flop.output)][kind]) for corner in CORNERS]])
+    lines += _table(["arc", "table", f"{tt} (ns)", f"{ss} (ns)"], rows) + [""]
+
+    lines += ["### Setup and hold", "",
+              f"Setup and hold are the middle entries of the 3 by 3 constraint tables, at a {cell.clock} slew "
+              f"and a data slew of {SLEW_NS:g} ns. rise_constraint applies to a rising data pin and "
+              "fall_constraint to a falling one. A negative setup lets the data change after the clock edge, and "
+              "a negative hold lets it change before the edge.", ""]
+    rows = []
+    for flop in cell.flops:
+        for check in ("setup", "hold"):
+            for kind in CONSTRAINTS:
+                rows.append([flop.data, f"{check}_rising", kind,
+                             *[number(views[corner].checks[(check, flop.data)][kind]) for corner in CORNERS]])
+    lines += _table(["pin", "timing_type", "table", f"{tt} (ns)", f"{ss} (ns)"], rows) + [""]
+
+    lines += ["### Minimum pulse width", "",
+              f"The least pulse of {cell.clock} that still stores the data is taken at a {cell.clock} slew of "
+              f"{SLEW_NS:g} ns.", ""]
+    rows = [[f"{cell.clock} {level}", kind, *[number(views[corner].pulse[kind]) for corner in CORNERS]]
+            for level, kind in zip(("high", "low"), CONSTRAINTS)]
+    lines += _table(["pulse", "table", f"{tt} (ns)", f"{ss} (ns)"], rows) + [""]
+    return lines
+
+
+def _leakage(cell, views):
+    tt, ss = CORNERS
+    if cell.sequential:
+        data = " and ".join(flop.data for flop in cell.flops)
+        lines = ["## Leakage", "",
+                 f"Leakage is the Liberty value per state, in nW, taken with {cell.clock} low for each stored pair "
+                 f"and each level of {data}. cell_leakage_power is the worst state."]
+        state_text = _flop_state_text
+    else:
+        lines = ["## Leakage", "",
+                 "Leakage is the Liberty value per input state, in nW, and cell_leakage_power is the worst state. "
+                 "Liberty has no state for a mid input."]
+        state_text = _state_text
+    if cell.mid_supply:
+        lines.append(f"The value is the net power of VPWR and {MID_SUPPLY}, which includes the static current "
+                     "of any always-on path to the mid supply.")
+    lines.append("")
+    rows = []
+    for when, _ in views[tt].states:
+        values = [dict(views[corner].states).get(when) for corner in CORNERS]
+        if None in values:
+            raise DatasheetError(f"{cell.name}: leakage state {when} is missing at a corner")
+        rows.append([state_text(cell, when), f"`{when}`", *[number(value) for value in values]])
+    rows.append(["worst state", "", *[f"{number(views[c].worst[1])} (`{views[c].worst[0]}`)" for c in CORNERS]])
+    return lines + _table(["state", "when", f"{tt} (nW)", f"{ss} (nW)"], rows) + [""]
+
+
+def _flop_notes(cell):
+    data = " and ".join(flop.data for flop in cell.flops)
+    outputs = " and ".join(flop.output for flop in cell.flops)
+    return ["## Notes for use", "",
+            f"- {data} drive the diffusion of a pass gate, because the cell has no input inverter. Each must "
+            "come from a gate output.",
+            f"- There is no reset. A {cell.family} powers up holding any pair, including the illegal pair "
+            "(P, N) = (0, 1), which turns on both rail devices of a plain tdrv (design review, finding 6). "
+            f"{outputs} are undefined until the first rising edge of {cell.clock}, and the Verilog model shows "
+            "them as x until then.",
+            "- Every pin is binary and is characterised rail to rail. A trit must reach the cell as its bit pair.",
+            ""]
 
 
 # COMMAND LINE

@@ -127,22 +127,41 @@ The cell has no mid plateau. Its transfer curve is a single transition whose gai
 | mid error after 10 ns, 5 fF load (swing bench) | 0.078 VPWR | 0.077 VPWR |
 | time to enter VMID +- 0.1 VPWR | 1.0 ns | 6.7 ns |
 
-### tdff2_1 (schematic only)
+### tdff2_1
 
-tdff2_1 stores a trit as its bit pair in two rising-edge flip-flops that share one clock driver (CLK to clkneg to clkpos). Each bit has a pass-gate master with a clocked-inverter keeper, a pass-gate slave with its own keeper, and an output inverter, so the load on Q stays outside the storage loop. All 40 devices are nfet_01v8 or pfet_01v8_hvt at 0.42/0.15, against 48 in two sky130_fd_sc_hd__dfxtp_1. There is no input inverter, so D drives a pass-gate diffusion and must come from a gate.
+tdff2_1 stores a trit as its bit pair in two rising-edge flip-flops that share one clock driver (CLK to clkneg to clkpos). Each bit has a pass-gate master with a clocked-inverter keeper, a pass-gate slave with its own keeper, and an output inverter, so the load on Q stays outside the storage loop. All 40 devices are nfet_01v8 or pfet_01v8_hvt at 0.42/0.15, against 48 in two sky130_fd_sc_hd__dfxtp_1. There is no input inverter, so D drives a pass-gate diffusion and must come from a gate. The cell has no reset, so Q is undefined until the first clock edge.
 
-The capture bench (`python3 tests/test_tdff2_schematic.py`, schematic level, 5 fF on each Q, 100 ps edges, setup and hold from a sweep in 20 ps steps) gives:
+| pin | direction | function |
+|---|---|---|
+| CLK | input | rising edge stores D0 and D1 |
+| D0, D1 | input | the P and N bits to store |
+| Q0, Q1 | output | the stored bits |
 
-| design | corner | clock-to-Q rise | clock-to-Q fall | setup | hold |
-|---|---|---|---|---|---|
-| tdff2_1 | tt | 305 ps | 239 ps | 40 ps | 40 ps |
-| tdff2_1 | ss | 502 ps | 400 ps | 60 ps | 60 ps |
-| two dfxtp_1 | tt | 222 ps | 191 ps | 100 ps | -20 ps |
-| two dfxtp_1 | ss | 351 ps | 300 ps | 160 ps | -60 ps |
+#### Layout
 
-With CLK low the pair leaks 16.2 to 16.3 pA at tt in every stored state, against 15.8 to 18.6 pA for two dfxtp_1. The minimum-size output inverter makes clock-to-Q slower than the kit's.
+The cell is 29 sites (13.34 um, 36.28 um2). In each bit the nfet row reads D [clkneg] M [clkpos] dn [Mb] G [M] Mb [clkpos] Sb [clkneg] dn2 [S] G [Sb] S and the pfet row D [clkpos] M [clkneg] up [Mb] V [M] Mb [clkneg] Sb [clkpos] up2 [S] V [Sb] S, with the output inverter on a diffusion of its own. Each clocked pair is staggered by one column against the other row, so that no gate column carries both clock phases: six columns per bit hold one clock each, and four of them have a device in one row only. The first bit is mirrored and the clock driver sits between the bits.
 
-The layout is not drawn. In each bit eight gate columns are split, because their nfet and pfet halves take opposite clock phases, and the two halves cannot both be contacted at one x in the npc band. Their contacts must sit side by side, which is likely to set the cell width, and the two clock phases need two met1 tracks along the cell.
+The pfet row is drawn as high as the rail contacts allow (2.065 to 2.485 um), which leaves three levels of gate contacts in the channel: L just above the nfets (licon.14), H just below the pfets (licon.14 and licon.9, with the psdm edge raised to 1.94 um over the H contacts), and MID between them. clkpos runs on a li1 track at L and clkneg on one at H, from the last clocked gate of one bit to that of the other, and every clock gate is contacted on its own track. The gates of the master and slave data (M, Mb) are contacted at MID. The nodes whose two rows must meet (D, M, Mb, Sb) are joined on met1 straps, because a li1 column through the channel would cross both clock tracks. Beyond the clock tracks, S and Q join their rows on li1, and the slave node Sb reaches both its inverters through one poly bridge with its contact in the gap between the diffusions. D, Q and CLK are li1 pins, and D's pfet contact reaches into the cell where the router can land an mcon clear of the strap.
+
+Two gates with contacts at overlapping heights must sit 0.48 um apart (pad width plus poly.2), against 0.43 um between gates with a contact between them, so the MID contacts cost three widened gaps per bit. The nfet row keeps the kit's bottom edge (0.235 um): a lower row puts the poly end caps within poly.2 of a flipped row below.
+
+#### Figures after extraction
+
+From the committed Liberty (our characteriser on the netlist of `signoff extract`), at 0.1225 ns input slew and 7.07 fF on Q:
+
+| figure | tt | ss |
+|---|---|---|
+| clock-to-Q rise / fall | 0.553 / 0.406 ns | 0.929 / 0.688 ns |
+| Q transition rise / fall | 0.205 / 0.110 ns | 0.327 / 0.185 ns |
+| setup, D rising / falling | -0.080 / 0.069 ns | -0.121 / 0.115 ns |
+| hold, D rising / falling | 0.134 / -0.025 ns | 0.204 / -0.024 ns |
+| minimum pulse width, CLK high / low | 0.242 / 0.357 ns | 0.435 / 0.563 ns |
+| capacitance CLK / D0 | 1.68 / 5.08 fF | 1.62 / 5.13 fF |
+| leakage, worst stored state with CLK low | 36.9 pW | 39.4 pW |
+
+The shared clock driver is two minimum inverters that drive ten gates and two li1 tracks each, so the inner clock phases take about half a nanosecond to settle at ss, and clock-to-Q is about twice the kit's. The characteriser therefore waits 1 ns after the pulse that stores the old state before it times an edge (section Characterisation).
+
+The schematic-level capture bench (`python3 tests/test_tdff2_schematic.py`, 5 fF on each Q, 100 ps edges) gave 305 / 239 ps clock-to-Q at tt and 502 / 400 ps at ss before the layout existed. The extracted figures above are about 1.8 times slower, at a slightly larger load and with the layout's wiring. The comparison with two sky130_fd_sc_hd__dfxtp_1 on one bench is in `doc/dff_compare.md`.
 
 ### Always-on devices
 
@@ -189,7 +208,14 @@ The Liberty files come from `python3 -m tritbank.characterize` on the netlists t
 
 Internal energy follows the convention of OpenSTA and of the arcs check of `signoff`: the energy drawn from the supplies over an edge, less the standing current of each state and less C VPWR^2 / 2 for the load, because the timing tool adds that term for every transition. tsti_1's output stops short of the rails and its gate to VMID carries tens of uA, so its internal energy turns negative at the heaviest loads (about -0.12 pJ rise plus fall at 0.1 pF and tt). That is correct under this convention: the sum that the tool forms still equals what the supplies deliver. A split by the true swing was tried and dropped, because it makes the tool's total too high by C (VPWR^2 - dV^2) / 2.
 
-Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
+Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. The two flops of tdff2_1 are searched side by side, each with its own data edge in the same runs, so one run serves both tables. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
+
+Every clocked run first stores the old state with a 1 ns clock pulse, then waits 1 ns before the data moves, because the inner clock phases of tdff2_1 take about half a nanosecond to settle at ss. With a shorter wait the master was not yet open when the data moved, and the setup table came out 68 ps too large at one point of the ss table (the arcs check of `signoff` found it working at 88.6 ps where the table said 156.2 ps). A run fails when an output is not at its stored level as the measured edge begins, and the clock-to-Q rows then wait longer at the heavier loads. A run's time step is at most 20 ps or a 400th of the run. One setup figure of each flop cell is compared with a search at a 1 ps step and 4 more halvings, and must lie within 1 ps of it (`tests/test_constraints.py`).
+
+| cell | corner | ngspice runs | time, 2 workers on 2 cores |
+|---|---|---|---|
+| tdff2_1 | tt | 718 | 164 s |
+| tdff2_1 | ss | 766 | 168 s |
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 

@@ -98,4 +98,9 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 ## Known misses
 
-No row of `signoff/pending` names tnti_1.
+These rows of `signoff/pending` name tnti_1 or one of its spec rows.
+
+| key | reason |
+|---|---|
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
+| `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |

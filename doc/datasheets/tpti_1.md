@@ -105,5 +105,7 @@ These rows of `signoff/pending` name tpti_1 or one of its spec rows.
 | key | reason |
 |---|---|
 | `skew:spec:tpti_margin_high` | 0.0756 VDD at fs (limit 0.1 VDD): VIH of tpti_1 rises to 1.664 V at fs (1.496 V at tt), leaving 0.136 V against 0.180 V; fs is studied, not signed off |
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
 | `plan:fault:tpti_always_on_svt` | not built: tpti_1 has no always-on pfet to redraw (dropped after the sizing sweep, see the specification, section Always-on devices); the same kind of fault, a device drawn at a leakier threshold, is planted as tnti_pull_down_lvt and caught by lvs and spec:tnti_leakage_low_tt |
 | `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VIL - VMID of tpti_1: 0.099 V left at tt and 0.097 V at ss, against 0.18 and 0.16 V (levels bench prints mid_bin_margin_vdd = 0.055 and 0.061) |
+| `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |
