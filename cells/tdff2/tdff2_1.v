@@ -60,11 +60,11 @@ module tdff2_1 (
     // Setup and hold are the greater of rise_constraint and fall_constraint at the middle index.
     // Yosys takes no notifier in a timing check, so it reads this model only without -specify.
     specify
-        (posedge CLK => (Q0 +: D0)) = (0.5527629, 0.4063088);  // slew 0.1225 ns and load 0.007071 pF
-        (posedge CLK => (Q1 +: D1)) = (0.5527601, 0.4065372);  // slew 0.1225 ns and load 0.007071 pF
+        (posedge CLK => (Q0 +: D0)) = (0.5528654, 0.4064363);  // slew 0.1225 ns and load 0.007071 pF
+        (posedge CLK => (Q1 +: D1)) = (0.5528816, 0.4067053);  // slew 0.1225 ns and load 0.007071 pF
         $setup(D0, posedge CLK, 0.06875, notifier_D0);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
         $hold(posedge CLK, D0, 0.134375, notifier_D0);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
-        $setup(D1, posedge CLK, 0.06875, notifier_D1);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
+        $setup(D1, posedge CLK, 0.069375, notifier_D1);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
         $hold(posedge CLK, D1, 0.134375, notifier_D1);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
     endspecify
 

@@ -30,7 +30,7 @@ LOAD_WIDTH = 1.0e-9  # long enough for the slowest slave at ss to take the state
 CLOCK_SETTLE = 1.0e-9
 QUIET = LOAD_AT + LOAD_WIDTH + CLOCK_SETTLE  # unless the outputs need longer
 MAX_STEP = 20e-12
-RUN_STEPS = 400  # a run takes steps no longer than its length over this
+RUN_STEPS = 1000  # a run takes steps no longer than its length over this
 
 # Nodes held only by off transistors take a tenth of a millisecond to settle after the state is stored, and at 10 ns
 # the supply current is still a hundred times the leakage. The leakage run lasts 1 ms with long steps once the edges
