@@ -72,7 +72,7 @@ vtc: doc/vtc.md build/vtc/vtc.png
 doc/vtc.md build/vtc/vtc.png &: $(GDS) benches/vtc.sp benches/vtc_post.py tritbank/vtc.py tritbank/vtc_report.py $(CONFIG) signoff/skew.toml
 	$(PYTHON) -m tritbank.vtc_report --out doc/vtc.md --plot build/vtc/vtc.png
 
-compare: doc/cells.md
+compare: doc/cells.md doc/dff_compare.md
 
 DATASHEETS := $(CELLS:%=doc/datasheets/%.md)
 datasheets: $(DATASHEETS)
@@ -85,6 +85,9 @@ $(DATASHEETS) &: $(CORNERS:%=lib/tritbank__%.lib) $(GDS) benches/vtc.sp benches/
 
 doc/cells.md: $(CORNERS:%=lib/tritbank__%.lib) tritbank/compare.py $(wildcard tritbank/characterize/*.py)
 	$(PYTHON) -m tritbank.compare --jobs $(JOBS) --out $@
+
+doc/dff_compare.md: build/extracted/tdff2_1.spice cells/tdff2/tdff2_1.lef tritbank/dff_compare.py $(wildcard tritbank/characterize/*.py)
+	$(PYTHON) -m tritbank.dff_compare --jobs $(JOBS) --out $@
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending
