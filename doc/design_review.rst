@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - high
      - Characterisation as first planned (a process per point, 7 by 7 constraint tables) does not fit the CI budget.
-     - One ngspice process per worker that loops over its points, one thread, one run folder per worker, and a run cap per cell of twice the planned runs. Constraint tables are 3 by 3, each search warm-started from its neighbour with 6 halvings. On the kit's dfxtp_1 this took 574 runs and 135 s at tt and 636 runs and 167 s at ss with 2 workers, so about 7 minutes per corner are expected for tdff2_1.
-     - ``tests/test_characterize.py`` and ``tests/test_constraints.py`` (run cap just past its limit, a search that never flips, a bound past the range, garbled and missing netlists). The CI split is measured again when tdff2_1 lands (``plan:cell:tdff2_1``).
+     - One ngspice process per worker that loops over its points, one thread, one run folder per worker, and a run cap per cell of twice the planned runs. Constraint tables are 3 by 3, each search warm-started from its neighbour with 6 halvings, and the two flops of tdff2_1 are searched side by side in the same runs. tdff2_1 took 718 runs and 221 s at tt and 766 runs and 247 s at ss on 2 workers, and the whole CI 1113 s on 2 cores. The CI budget is split again in the specification, section CI and budgets.
+     - ``tests/test_characterize.py`` and ``tests/test_constraints.py`` (run cap just past its limit, a search that never flips, a bound past the range, searches side by side in both orders, garbled and missing netlists, one setup figure of tdff2_1 against a 1 ps search).
    * - 9
      - medium
      - The storage part of the sleep current differs by about 1 pA between states, below ngspice's default tolerance on the total.

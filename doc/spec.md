@@ -161,7 +161,18 @@ From the committed Liberty (our characteriser on the netlist of `signoff extract
 
 The shared clock driver is two minimum inverters that drive ten gates and two li1 tracks each, so the inner clock phases take about half a nanosecond to settle at ss, and clock-to-Q is about twice the kit's. The characteriser therefore waits 1 ns after the pulse that stores the old state before it times an edge (section Characterisation).
 
-The schematic-level capture bench (`python3 tests/test_tdff2_schematic.py`, 5 fF on each Q, 100 ps edges) gave 305 / 239 ps clock-to-Q at tt and 502 / 400 ps at ss before the layout existed. The extracted figures above are about 1.8 times slower, at a slightly larger load and with the layout's wiring. The comparison with two sky130_fd_sc_hd__dfxtp_1 on one bench is in `doc/dff_compare.md`.
+The schematic-level capture bench (`python3 tests/test_tdff2_schematic.py`, 5 fF on each Q, 100 ps edges) gave 305 / 239 ps clock-to-Q at tt and 502 / 400 ps at ss before the layout existed. The extracted figures above are about 1.8 times slower, at a slightly larger load and with the layout's wiring. The comparison with two sky130_fd_sc_hd__dfxtp_1 on one bench (`python3 -m tritbank.dff_compare`, both designs extracted, 0.1225 ns edges and 7.07 fF on each Q) is in `doc/dff_compare.md`:
+
+| figure | tt, tdff2_1 / two dfxtp_1 | ss, tdff2_1 / two dfxtp_1 |
+|---|---|---|
+| area | 36.28 / 40.04 um2 | |
+| clock-to-Q rise, fall | 553 / 365 ps, 406 / 359 ps | 930 / 577 ps, 688 / 581 ps |
+| setup, D rising and falling, worse bit | -80 / 70 ps, 70 / 126 ps | -121 / 138 ps, 116 / 215 ps |
+| hold, D rising and falling, worse bit | 135 / -41 ps, -25 / -54 ps | 205 / -78 ps, -24 / -66 ps |
+| clock energy per cycle, D held, worst stored pair | 56.8 / 82.5 fJ | 45.2 / 65.9 fJ |
+| leakage with CLK low, worst stored pair and D | 36.8 / 36.3 pW | 39.4 / 60.4 pW |
+
+The shared clock driver gives tdff2_1 about two thirds of the clock energy of two dfxtp_1 and an equal leakage at tt, at the price of a slower Q and a positive hold time. D must stay 135 ps (tt) and 205 ps (ss) past the clock edge. The slice's own feedback from Q can reach D only after a clock-to-Q of at least 406 ps. The kit's Liberty gives dfxtp_1 14.65 nW of leakage at ss_100C_1v60, which the combined models do not reproduce (16.5 pA from VPWR at an operating point of the extracted cell, CLK and D low), so we compare only what both designs give on one bench.
 
 ### Always-on devices
 
@@ -212,12 +223,32 @@ Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 cl
 
 Every clocked run first stores the old state with a 1 ns clock pulse, then waits 1 ns before the data moves, because the inner clock phases of tdff2_1 take about half a nanosecond to settle at ss. With a shorter wait the master was not yet open when the data moved, and the setup table came out 68 ps too large at one point of the ss table (the arcs check of `signoff` found it working at 88.6 ps where the table said 156.2 ps). A run fails when an output is not at its stored level as the measured edge begins, and the clock-to-Q rows then wait longer at the heavier loads. A run's time step is at most 20 ps or a 400th of the run. One setup figure of each flop cell is compared with a search at a 1 ps step and 4 more halvings, and must lie within 1 ps of it (`tests/test_constraints.py`).
 
-| cell | corner | ngspice runs | time, 2 workers on 2 cores |
+| cells | corner | ngspice runs | time, 2 workers on 2 cores |
 |---|---|---|---|
-| tdff2_1 | tt | 718 | 164 s |
-| tdff2_1 | ss | 766 | 168 s |
+| tdff2_1 | tt | 718 | 221 s |
+| tdff2_1 | ss | 766 | 247 s |
+| tpti_1, tnti_1, tsti_1 | tt | 348 | 26 s |
+
+These come from `python3 -m tritbank.characterize --jobs 2` pinned to two cores with `taskset`, one cell set at a time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
+
+## CI and budgets
+
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores, took 1113 s at the commit that added tdff2_1's comparison. The plan gave characterisation 15 minutes for ten cells, which the flip-flops alone would now use up, so the 60 minutes are split again:
+
+| step | measured, 4 cells | budget on 2 cores |
+|---|---|---|
+| characterisation at tt and ss (`make lib`) | 314 + 344 s | 25 min |
+| pytest, including the rule test and the device-size test | 323 s | 10 min |
+| apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, both `signoff run` | 132 s together | 15 min |
+| block place and route | not built | 6 min |
+| margin | | 4 min |
+| total | 1113 s | 60 min |
+
+The characteriser and pytest print their own times in the CI log, and the third row is what is left of the total.
+
+tdff2_2 will cost about as much as tdff2_1 (8 minutes for both corners), and the five combinational cells still to come will cost about as much as the decoders each.
 
 ## Limits so far
 
