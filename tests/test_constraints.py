@@ -72,6 +72,28 @@ def test_a_trial_without_every_result_fails():
         search_together(lambda values: {"D0": True}, {"D0": 0.0, "D1": 0.0}, -1e-9, 3e-9, 20 * PS, 6)
 
 
+@pytest.mark.parametrize("references", [(300 * PS, 500 * PS), (500 * PS, 300 * PS)])
+def test_constraint_tables_of_two_flops_side_by_side(monkeypatch, references):
+    """Each flop gets its own table from shared runs, and every trial runs long enough for the slower flop."""
+    edges = {"Q0": 37 * PS, "Q1": 123 * PS}
+    reference = dict(zip(("Q0", "Q1"), references))
+    afters = []
+
+    def capture_each(session, limit, bench, vdd, trials, captured, clock, data, load, quiet=None, after=None):
+        if after is None:
+            return {flop.output: reference[flop.output] for flop in trials}, 0.0
+        afters.append(after)
+        return {flop.output: reference[flop.output] if setup >= edges[flop.output] else None
+                for flop, (setup, hold) in trials.items()}, after
+
+    monkeypatch.setattr(sequential, "capture_each", capture_each)
+    task = sequential.Constraint("tdff2_test", "setup", TWO.flops, 1, [1e-11, 1e-10], 7e-15)
+    tables = task.run(None, None, runs.Bench(0, TWO, Path("two.spice")), 1.8)
+    for data, output in (("D0", "Q0"), ("D1", "Q1")):
+        assert all(edges[output] <= value < edges[output] + 1 * PS for row in tables[data] for value in row)
+    assert min(afters) == pytest.approx(2 * (1 + sequential.DEGRADE) * 500 * PS)
+
+
 def test_search_never_flipping_fails():
     for always in (True, False):
         calls = []
