@@ -12,8 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tritbank.rules import MODELS  # noqa: E402
-from tritbank.sizes import BUILD, CORNERS, PREFIX, model_library, run_ngspice  # noqa: E402
+from tritbank.sizes import BUILD, CORNERS, PREFIX, SchematicError, kit_devices, model_library, run_ngspice  # noqa: E402
 from tritbank.sizing import read_raw  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "tdff2" / "tdff2_1.cdl"
@@ -50,23 +49,10 @@ class BenchError(Exception):
 # NETLISTS
 def schematic_subckt(text, source="<cdl>"):
     """The CDL with every M card made an instance of the kit's device subcircuit."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if words and words[0].startswith("+"):
-            raise BenchError(f"{source}:{number}: continuation lines are not read")
-        if not words or words[0][0] not in "Mm":
-            lines.append(line)
-            continue
-        if len(words) < 6:
-            raise BenchError(f"{source}:{number}: device card too short: {line}")
-        name, drain, gate, source_net, body, model, *params = words
-        if model not in MODELS:
-            raise BenchError(f"{source}:{number}: unknown device model {model!r}")
-        if not any(p.lower().startswith("w=") for p in params) or not any(p.lower().startswith("l=") for p in params):
-            raise BenchError(f"{source}:{number}: {name} has no W or L")
-        lines.append(f"X{name[1:]} {drain} {gate} {source_net} {body} {PREFIX}{model} {' '.join(params)}")
-    return "\n".join(lines) + "\n"
+    try:
+        return kit_devices(text, source)
+    except SchematicError as error:
+        raise BenchError(str(error)) from None
 
 
 def kit_netlist():

@@ -18,8 +18,7 @@ from .characterize.errors import CharacterizeError, MeasurementError, SpiceError
 from .characterize.kit import KIT_FLOP, kit_area
 from .characterize.netlist import read_subckt
 from .characterize.ngspice import INIT, RunLimit, errors, values
-from .rules import MODELS
-from .sizes import PREFIX
+from .sizes import SchematicError, kit_devices
 from .sizing import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,24 +102,10 @@ def shown(path):
 
 def schematic_subckt(text, where):
     """The CDL with each M card made an instance of the kit's device subcircuit."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if words and words[0].startswith("+"):
-            raise DffCompareError(f"{where}:{number}: continuation lines are not read")
-        if not words or words[0][0] not in "Mm":
-            lines.append(line)
-            continue
-        if len(words) < 6:
-            raise DffCompareError(f"{where}:{number}: device card too short: {line}")
-        name, drain, gate, source, body, model, *parameters = words
-        if model not in MODELS:
-            raise DffCompareError(f"{where}:{number}: unknown device model {model!r}")
-        given = {parameter.split("=")[0].lower() for parameter in parameters}
-        if not {"w", "l"} <= given:
-            raise DffCompareError(f"{where}:{number}: {name} has no W or L")
-        lines.append(f"X{name[1:]} {drain} {gate} {source} {body} {PREFIX}{model} {' '.join(parameters)}")
-    return "\n".join(lines) + "\n"
+    try:
+        return kit_devices(text, where)
+    except SchematicError as error:
+        raise DffCompareError(str(error)) from None
 
 
 def kind_of(path):

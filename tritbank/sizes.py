@@ -158,6 +158,32 @@ def parse_cdl(text, source="<cdl>"):
     return devices
 
 
+class SchematicError(ValueError):
+    pass
+
+
+def kit_devices(text, where="<cdl>"):
+    """The CDL with each M card made an instance of the kit's device subcircuit, as ngspice needs it."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0].startswith("+"):
+            raise SchematicError(f"{where}:{number}: continuation lines are not read")
+        if not words or words[0][0] not in "Mm":
+            lines.append(line)
+            continue
+        if len(words) < 6:
+            raise SchematicError(f"{where}:{number}: device card too short: {line}")
+        name, drain, gate, source, body, model, *parameters = words
+        if model not in MODELS:
+            raise SchematicError(f"{where}:{number}: unknown device model {model!r}")
+        given = {parameter.split("=")[0].lower() for parameter in parameters}
+        if not {"w", "l"} <= given:
+            raise SchematicError(f"{where}:{number}: {name} has no W or L")
+        lines.append(f"X{name[1:]} {drain} {gate} {source} {body} {PREFIX}{model} {' '.join(parameters)}")
+    return "\n".join(lines) + "\n"
+
+
 def cell_netlists(root=ROOT):
     return sorted(Path(root).glob("cells/*/*.cdl"))
 
