@@ -16,9 +16,19 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/tritbank__%.lib)
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(call family,$(cell))/$(cell).v)
 
-.PHONY: all gds lef extract lib verilog vtc install compare datasheets test pytest signoff pending clean
+.PHONY: all packages gds lef extract lib verilog vtc install compare datasheets test pytest signoff pending clean
 
-all: gds lef lib verilog vtc
+all: packages gds lef lib verilog vtc
+
+# PYTHON PACKAGES
+# Only the packages that tritbank imports are installed. tritbank itself runs from this checkout through
+# PYTHONPATH, so a copy of the project that make builds in (a planted fault) never moves the installed code.
+packages: build/packages.stamp
+
+build/packages.stamp: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install -q $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	touch $@
 
 gds: $(GDS)
 lef: $(LEF)
@@ -46,10 +56,17 @@ $(NETLISTS) &: $(GDS) $(foreach cell,$(CELLS),cells/$(call family,$(cell))/$(cel
 	signoff extract $(CONFIG) $(CELLS)
 
 # CHARACTERISATION
+# Every output's max_capacitance is the load where its transition reaches max_transition at ss, in both files,
+# so the other corners wait for the ss file.
+DRIVE_LIB := build/lib/tritbank__ss_100C_1v60.lib
+drive_from = $(if $(filter $(DRIVE_LIB),$(1)),,--drive-from $(DRIVE_LIB))
+
 build/lib/tritbank__%.lib: $(NETLISTS) $(CELLS:%=build/lef/cells/%.lef) $(wildcard tritbank/characterize/*.py)
 	@mkdir -p build/lib
 	$(PYTHON) -m tritbank.characterize --corner $(call corner,$*) --cells $(CELLS) \
-		--netlists build/extracted --lef-dir build/lef/cells --jobs $(JOBS) --out $@
+		--netlists build/extracted --lef-dir build/lef/cells --jobs $(JOBS) --out $@ $(call drive_from,$@)
+
+$(filter-out $(DRIVE_LIB),$(LIBS)): $(DRIVE_LIB)
 
 # VERILOG MODELS
 $(VERILOG) &: build/lib/tritbank__tt_025C_1v80.lib tritbank/verilog.py tritbank/catalog.py

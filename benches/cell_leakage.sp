@@ -1,4 +1,4 @@
-* cell_leakage: VPWR current of tpti_1 and tnti_1 with the input held at each level
+* cell_leakage: VPWR current of tpti_1 and tnti_1, awake at each input level and asleep at both rails
 .param vmid={vdd/2}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-6
 
@@ -7,35 +7,72 @@ Vlow alow 0 0
 Vmid amid 0 {vmid}
 Vhigh ahigh 0 {vdd}
 
+* SLEEP PINS
+* They have sources of their own, so that the supplies below carry only the VPWR and VPB current.
+Vgate_low gate_low 0 0
+Vgate_high gate_high 0 {vdd}
+
 * ONE SUPPLY PER INSTANCE
 Vp1 p1 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp3 p3 0 {vdd}
+Vp4 p4 0 {vdd}
+Vp5 p5 0 {vdd}
 Vn1 n1 0 {vdd}
 Vn2 n2 0 {vdd}
 Vn3 n3 0 {vdd}
+Vn4 n4 0 {vdd}
+Vn5 n5 0 {vdd}
 
-* CELLS (A VGND VNB VPB VPWR Y)
-Xp1 alow 0 0 p1 p1 yp1 tpti_1
-Xp2 amid 0 0 p2 p2 yp2 tpti_1
-Xp3 ahigh 0 0 p3 p3 yp3 tpti_1
-Xn1 alow 0 0 n1 n1 yn1 tnti_1
-Xn2 amid 0 0 n2 n2 yn2 tnti_1
-Xn3 ahigh 0 0 n3 n3 yn3 tnti_1
+* TPTI_1 AWAKE, SLEEP LOW (A SLEEP VGND VNB VPB VPWR Y)
+Xp1 alow gate_low 0 0 p1 p1 yp1 tpti_1
+Xp2 amid gate_low 0 0 p2 p2 yp2 tpti_1
+Xp3 ahigh gate_low 0 0 p3 p3 yp3 tpti_1
 
+* TPTI_1 ASLEEP, SLEEP HIGH
+Xp4 alow gate_high 0 0 p4 p4 yp4 tpti_1
+Xp5 ahigh gate_high 0 0 p5 p5 yp5 tpti_1
+
+* TNTI_1 AWAKE, SLEEP_B HIGH (A SLEEP_B VGND VNB VPB VPWR Y)
+Xn1 alow gate_high 0 0 n1 n1 yn1 tnti_1
+Xn2 amid gate_high 0 0 n2 n2 yn2 tnti_1
+Xn3 ahigh gate_high 0 0 n3 n3 yn3 tnti_1
+
+* TNTI_1 ASLEEP, SLEEP_B LOW
+Xn4 alow gate_low 0 0 n4 n4 yn4 tnti_1
+Xn5 ahigh gate_low 0 0 n5 n5 yn5 tnti_1
+
+* The fight figures repeat the awake current at the rail where the always-on device works against the
+* inverter (tpti_1 at +1, tnti_1 at -1) in uA, with the output voltage that biases that device.
 .control
 op
 let tpti_low_pa = -i(vp1) * 1e12
 let tpti_mid_pa = -i(vp2) * 1e12
 let tpti_high_pa = -i(vp3) * 1e12
+let tpti_sleep_low_pa = -i(vp4) * 1e12
+let tpti_sleep_high_pa = -i(vp5) * 1e12
 let tnti_low_pa = -i(vn1) * 1e12
 let tnti_mid_pa = -i(vn2) * 1e12
 let tnti_high_pa = -i(vn3) * 1e12
+let tnti_sleep_low_pa = -i(vn4) * 1e12
+let tnti_sleep_high_pa = -i(vn5) * 1e12
+let tpti_fight_ua = -i(vp3) * 1e6
+let tnti_fight_ua = -i(vn1) * 1e6
+let tpti_fight_y_v = v(yp3)
+let tnti_fight_y_v = v(yn1)
 echo "tpti_low_pa = $&tpti_low_pa"
 echo "tpti_mid_pa = $&tpti_mid_pa"
 echo "tpti_high_pa = $&tpti_high_pa"
+echo "tpti_sleep_low_pa = $&tpti_sleep_low_pa"
+echo "tpti_sleep_high_pa = $&tpti_sleep_high_pa"
 echo "tnti_low_pa = $&tnti_low_pa"
 echo "tnti_mid_pa = $&tnti_mid_pa"
 echo "tnti_high_pa = $&tnti_high_pa"
+echo "tnti_sleep_low_pa = $&tnti_sleep_low_pa"
+echo "tnti_sleep_high_pa = $&tnti_sleep_high_pa"
+echo "tpti_fight_ua = $&tpti_fight_ua"
+echo "tnti_fight_ua = $&tnti_fight_ua"
+echo "tpti_fight_y_v = $&tpti_fight_y_v"
+echo "tnti_fight_y_v = $&tnti_fight_y_v"
 .endc
 .end

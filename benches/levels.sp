@@ -1,4 +1,4 @@
-* levels: every trit cell at every input level, with the decoder sweeps that set the output bins
+* levels: every trit cell at every input level, awake and asleep, with the decoder sweeps that set the output bins
 .param vmid={vdd/2}
 
 * SUPPLIES
@@ -6,17 +6,23 @@ Vdd vpwr 0 {vdd}
 Vmid vmid 0 {vmid}
 Vsweep sweep 0 0
 
-* DECODER SWEEPS (A VGND VNB VPB VPWR Y)
-Xsweep_tpti_1 sweep 0 0 vpwr vpwr sweep_tpti_1 tpti_1
-Xsweep_tnti_1 sweep 0 0 vpwr vpwr sweep_tnti_1 tnti_1
+* DECODER SWEEPS, AWAKE (A SLEEP VGND VNB VPB VPWR Y, tnti_1 with SLEEP_B)
+Xsweep_tpti_1 sweep 0 0 0 vpwr vpwr sweep_tpti_1 tpti_1
+Xsweep_tnti_1 sweep vpwr 0 0 vpwr vpwr sweep_tnti_1 tnti_1
 
-* EVERY INPUT LEVEL (A VGND VNB VPB VPWR Y)
-Xtpti_1_low 0 0 0 vpwr vpwr y_tpti_1_low tpti_1
-Xtpti_1_mid vmid 0 0 vpwr vpwr y_tpti_1_mid tpti_1
-Xtpti_1_high vpwr 0 0 vpwr vpwr y_tpti_1_high tpti_1
-Xtnti_1_low 0 0 0 vpwr vpwr y_tnti_1_low tnti_1
-Xtnti_1_mid vmid 0 0 vpwr vpwr y_tnti_1_mid tnti_1
-Xtnti_1_high vpwr 0 0 vpwr vpwr y_tnti_1_high tnti_1
+* DECODERS AWAKE, SLEEP LOW AND SLEEP_B HIGH
+Xtpti_1_low_awake 0 0 0 0 vpwr vpwr y_tpti_1_low_awake tpti_1
+Xtpti_1_mid_awake vmid 0 0 0 vpwr vpwr y_tpti_1_mid_awake tpti_1
+Xtpti_1_high_awake vpwr 0 0 0 vpwr vpwr y_tpti_1_high_awake tpti_1
+Xtnti_1_low_awake 0 vpwr 0 0 vpwr vpwr y_tnti_1_low_awake tnti_1
+Xtnti_1_mid_awake vmid vpwr 0 0 vpwr vpwr y_tnti_1_mid_awake tnti_1
+Xtnti_1_high_awake vpwr vpwr 0 0 vpwr vpwr y_tnti_1_high_awake tnti_1
+
+* DECODERS ASLEEP AT THE RAILS, SLEEP HIGH AND SLEEP_B LOW
+Xtpti_1_low_asleep 0 vpwr 0 0 vpwr vpwr y_tpti_1_low_asleep tpti_1
+Xtpti_1_high_asleep vpwr vpwr 0 0 vpwr vpwr y_tpti_1_high_asleep tpti_1
+Xtnti_1_low_asleep 0 0 0 0 vpwr vpwr y_tnti_1_low_asleep tnti_1
+Xtnti_1_high_asleep vpwr 0 0 0 vpwr vpwr y_tnti_1_high_asleep tnti_1
 
 * TRIT OUTPUTS (A VGND VMID VNB VPB VPWR Y)
 Xtsti_1_low 0 0 vmid 0 vpwr vpwr y_tsti_1_low tsti_1
@@ -32,6 +38,6 @@ set wr_singlescale
 run
 wrdata levels_sweep.txt v(sweep_tpti_1) v(sweep_tnti_1)
 op
-wrdata levels_op.txt v(y_tpti_1_low) v(y_tpti_1_mid) v(y_tpti_1_high) v(y_tnti_1_low) v(y_tnti_1_mid) v(y_tnti_1_high) v(y_tsti_1_low) v(y_tsti_1_mid) v(y_tsti_1_high)
+wrdata levels_op.txt v(y_tpti_1_low_awake) v(y_tpti_1_mid_awake) v(y_tpti_1_high_awake) v(y_tnti_1_low_awake) v(y_tnti_1_mid_awake) v(y_tnti_1_high_awake) v(y_tpti_1_low_asleep) v(y_tpti_1_high_asleep) v(y_tnti_1_low_asleep) v(y_tnti_1_high_asleep) v(y_tsti_1_low) v(y_tsti_1_mid) v(y_tsti_1_high)
 .endc
 .end

@@ -3,9 +3,9 @@ Vdd vpwr 0 {vdd}
 Vmid vmid 0 {vdd/2}
 Vin a 0 0
 
-* CELLS (A VGND VNB VPB VPWR Y, tsti_1 with VMID after VGND)
-Xpti a 0 0 vpwr vpwr ypti tpti_1
-Xnti a 0 0 vpwr vpwr ynti tnti_1
+* CELLS, AWAKE (A SLEEP VGND VNB VPB VPWR Y, tnti_1 with SLEEP_B, tsti_1 with VMID after VGND)
+Xpti a 0 0 0 vpwr vpwr ypti tpti_1
+Xnti a vpwr 0 0 vpwr vpwr ynti tnti_1
 Xsti a 0 vmid 0 vpwr vpwr ysti tsti_1
 Xinv a 0 0 vpwr vpwr yinv sky130_fd_sc_hd__inv_1
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the design review of the architecture, a row per finding, and the second review of the plan, a row per case that held for the plan. Each row says what we did and what covers it. A row whose cover does not exist yet names its pending row in ``signoff/pending``.
+These tables follow the design review of the architecture, a row per finding, and the second review of the plan, a row per case that held for the plan and a row per finding. The last table holds the decisions on the always-on devices of the decoders. Each row says what we did and what covers it. A row whose cover does not exist yet names its pending row in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -23,18 +23,18 @@ Findings of the design review
    * - 2
      - high
      - tnti's always-on nfet gated from VPWR carries 7 uA at tt, so the macro would burn about 118 uW in sleep.
-     - The sizing sweep showed that the always-on devices buy no margin in this process. Both decoders are built without them. tnti_1 draws 0.11 pA at tt with A = -1 (extracted).
-     - cell_leakage bench, rows ``tnti_fight_tt`` and ``tnti_fight_ss``. The sleep_leakage study is pending (``plan:bench:sleep_leakage``).
+     - tnti_1's always-on nfet (MN2, 0.42/6) has its gate on SLEEP_B, so it is off in sleep. Awake with A = -1 it carries 9.40 uA at tt, held in a window, and asleep the cell draws 0.35 pA there (extracted).
+     - cell_leakage rows ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt`` and ``tnti_sleep_low_ss``. The sleep_leakage study is pending (``plan:bench:sleep_leakage``).
    * - 3
      - high
      - An always-on pfet of tpti drawn as pfet_01v8 changes the slice's leakage by only 3 %, which no budget of the slice can catch.
-     - Per-cell leakage rows exist (cell_leakage bench). tpti_1 has no always-on pfet, so the planted fault of the plan has nothing to redraw.
-     - ``tpti_fight_tt`` and ``tpti_fight_ss``. The fault entry is pending (``plan:fault:tpti_always_on_svt``).
+     - The awake fight current of each cell is held in a window of 0.85 to 1.15 times its design figure. The fault raises the fight of tpti_1 1.23 times at tt and 1.28 times at ss and leaves its sleep current where it was.
+     - Fault ``tpti_always_on_svt``, caught by ``lvs`` and by ``tpti_fight_tt`` (3.83 uA against at most 3.6 uA) and ``tpti_fight_ss`` (2.13 uA against at most 1.93 uA).
    * - 4
      - high
      - tpti with an hvt pull-up has VIL - VMID = 0.02 V at tt against a 0.18 V limit, and the full-width hvtp band cannot draw another flavour.
      - tpti_1's pull-up is pfet_01v8_lvt (2 x 0.42/0.35) against a 0.42/6 nfet. The template cuts an hvtp window that stops 0.38 um below the row edge, and the lvt strip sits in a local step of nwell and psdm. The noise margin and the bins are defined together in the specification.
-     - Sizing sweep (schematic level): least margin 0.257 V at tt and ss. Drawn-check rows drc, lvs and abutment pass for tpti_1. The vtc bench on the extracted netlist is pending (``plan:bench:vtc``).
+     - Sizing sweep (schematic level). Drawn-check rows drc, lvs and abutment, and the vtc bench on the extracted netlist (``tpti_margin_low`` and ``tpti_margin_high``).
    * - 5
      - high
      - Thresholds set by sizing move apart at sf and fs, so a cell that passes at tt can misread a level at a skew corner.
@@ -79,11 +79,11 @@ Cases of the second review
      - covered by
    * - 1
      - The always-on devices of the decoders keep fighting in sleep, so every slice draws microamps where the stored bits need picoamps.
-     - Fixed at the cause: tpti_1 and tnti_1 have no always-on device, so a rail input draws only off-state leakage (6.2 nA and 0.11 pA at tt, extracted). tmux3's decoder will reuse these cells.
-     - cell_leakage rows. The slice-level figure is pending (``plan:bench:sleep_leakage``).
+     - Each always-on device has its gate on a sleep pin (SLEEP on tpti_1, SLEEP_B on tnti_1) and is off in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.35 pA at tt (extracted). tmux3's decoder will reuse these cells.
+     - cell_leakage rows ``tpti_sleep_low_*``, ``tpti_sleep_high_*``, ``tnti_sleep_low_*`` and ``tnti_sleep_high_*``. The slice-level figure is pending (``plan:bench:sleep_leakage``).
    * - 2
      - The stock flow may buffer trit nets with binary kit cells, and every check would still pass.
-     - Not built yet. The block must turn off port buffering, set dont_touch on trit nets and our instances, and fail its build if a trit net reaches a kit cell.
+     - Not built yet. The block must turn off port buffering, set dont_touch on trit nets and on instances with a trit pin (finding 11), and fail its build if a trit net reaches a kit cell.
      - ``review:2:trit_buffers``.
    * - 3
      - The plan's rail bins accept a +1 that a tpti reads as 0, and a -1 that a tnti reads as 0.
@@ -101,3 +101,53 @@ Cases of the second review
      - A heavy load on Q slows the mid level inside the hold loop, and nothing limits it.
      - Not built yet. Each trit output gets a stated maximum load, mid_timing runs with it, and the block's extracted loads are checked against it.
      - ``review:6:q_load``.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - 11
+     - high
+     - dont_touch on every tritbank instance stops clock tree synthesis.
+     - Not built yet. dont_touch goes only on trit nets and on instances with a trit pin.
+     - The routed block in CI, run through CTS (``tritbank:routed``).
+   * - 12
+     - high
+     - The kit's section named sf gives a faster nfet and a slower pfet than tt, and the skew study ran each section at one voltage and temperature only (sf at 1.60 V and 100 C, fs at 1.80 V and 25 C).
+     - Not built yet, and kept as an issue of its own. Each skew section will run at both voltage and temperature points, with a test that reads which device each section slows.
+     - ``own:skew_points``.
+   * - 13
+     - medium
+     - The parked state is a load, so a clock edge that comes before OP is back at 0 loses the stored word.
+     - Not built yet. The order of entry into sleep and exit from it will be stated, and a transient bench will run a whole sleep cycle.
+     - ``plan:bench:sleep_leakage``.
+   * - 14
+     - low
+     - A tpti whose always-on gate is tied to VGND instead of SLEEP passes every awake row.
+     - cell_leakage rows asleep at the fighting rail of each decoder. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
+     - ``tpti_sleep_high_tt`` and ``tpti_sleep_high_ss``, and for tnti_1 ``tnti_sleep_low_tt`` and ``tnti_sleep_low_ss``.
+
+Decisions
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - decision
+     - reason
+     - covered by
+   * - tpti_1 keeps an always-on pfet_01v8_hvt (MP2, 0.42/3) from VPWR to Y, with its gate on SLEEP.
+     - Awake the cell is the reference circuit. SLEEP at VPWR turns MP2 off, so the 3.12 uA fight at A = +1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
+     - ``tpti_fight_tt``, ``tpti_fight_ss``, ``tpti_sleep_high_tt``, ``tpti_sleep_high_ss``, the asleep cases of the levels bench, and the fault ``tpti_always_on_svt``.
+   * - tnti_1 keeps an always-on nfet_01v8 (MN2, 0.42/6) from Y to VGND, with its gate on SLEEP_B.
+     - Awake the cell is the reference circuit. SLEEP_B at 0 V turns MN2 off, so the 9.40 uA fight at A = -1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
+     - ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt``, ``tnti_sleep_low_ss`` and the asleep cases of the levels bench.

@@ -18,7 +18,7 @@ from tritbank.characterize import (
 )
 from tritbank.characterize.__main__ import lef_area, main
 from tritbank.characterize.corners import CORNERS, Corner
-from tritbank.characterize.liberty import CellModel
+from tritbank.characterize.liberty import CellModel, drive_limits, max_load, read_drive
 from tritbank.characterize.netlist import read_subckt
 from tritbank.characterize.ngspice import RunLimit, Session, errors, values
 
@@ -193,7 +193,7 @@ XOR = Cell("xor_test", "test", (Pin("A", "input"), Pin("B", "input"), Pin("Y", "
 
 def xor_results(first_slower):
     """Tasks and results of a two-input cell whose side states differ in every figure."""
-    slews, loads = [1e-11], [1e-15]
+    slews, loads = [1e-10], [1e-15]
     tasks = runs.plan(XOR, slews, loads)[0]
     results = []
     for task in tasks:
@@ -257,6 +257,49 @@ def test_the_committed_cells_keep_apart():
         assert len(set(families.values())) == len(families), path
 
 
+# DRIVE LIMIT
+
+LOADS = [1e-15, 1e-14, 1e-13]
+LIMIT = 1.5e-9
+
+
+def test_load_limit_is_interpolated_where_the_transition_crosses():
+    assert max_load(LOADS, [[[0.5e-9, 1.0e-9, 2.0e-9]]], LIMIT) == pytest.approx(1e-14 + 0.5 * 9e-14)
+
+
+@pytest.mark.parametrize("rows", [[[0.5e-9, 1.0e-9, 2.0e-9], [0.5e-9, 1.9e-9, 3.0e-9]],
+                                  [[0.5e-9, 1.9e-9, 3.0e-9], [0.5e-9, 1.0e-9, 2.0e-9]]])
+def test_load_limit_takes_the_least_row_in_either_order(rows):
+    assert max_load(LOADS, [rows], LIMIT) == pytest.approx(1e-15 + (1.0 / 1.4) * 9e-15)
+
+
+def test_load_limit_of_a_table_that_stays_within_is_its_last_load():
+    assert max_load(LOADS, [[[0.1e-9, 0.2e-9, LIMIT]]], LIMIT) == 1e-13
+
+
+def test_transition_just_past_the_limit_at_the_lightest_load_fails():
+    with pytest.raises(CharacterizeError, match="at the lightest load"):
+        max_load(LOADS, [[[LIMIT + 1e-12, 2e-9, 3e-9]]], LIMIT)
+
+
+@pytest.mark.parametrize("tables", [[], [[[0.1e-9, 0.2e-9]]]])
+def test_missing_or_short_transition_tables_fail(tables):
+    with pytest.raises(CharacterizeError):
+        max_load(LOADS, tables, LIMIT)
+
+
+def test_drive_limits_read_back_from_another_corner(tmp_path):
+    slews, loads, tasks, results = xor_results(True)
+    model, = assemble([XOR], {"xor_test": 1.0}, slews, loads, tasks, results)
+    write(tmp_path / "ss.lib", CORNERS["ss"], [model])
+    assert read_drive(tmp_path / "ss.lib", [XOR]) == {"xor_test": pytest.approx(drive_limits(model))}
+    with pytest.raises(CharacterizeError, match="no cell"):
+        read_drive(tmp_path / "ss.lib", [dataclasses.replace(XOR, name="other_test")])
+    (tmp_path / "garbled.lib").write_text("library (x) { cell (")
+    with pytest.raises(CharacterizeError):
+        read_drive(tmp_path / "garbled.lib", [XOR])
+
+
 # FUNCTIONS
 
 @pytest.mark.parametrize("text, sense", [("!A", "negative_unate"), ("A", "positive_unate"), ("(A)'", "negative_unate"),
@@ -285,9 +328,13 @@ def test_sequential_function_is_refused():
 
 
 def test_catalog_cells_invert():
+    """The decoders' sleep pins enter no arc, only the side states of A's arcs."""
     for name in ("tpti_1", "tnti_1", "tsti_1"):
-        arc, = logic.arcs(catalog.cell(name))
-        assert (arc.input, arc.output, logic.sense([arc])) == ("A", "Y", "negative_unate")
+        cell = catalog.cell(name)
+        arcs = logic.arcs(cell)
+        assert {(arc.input, arc.output) for arc in arcs} == {("A", "Y")}
+        assert logic.sense(arcs) == "negative_unate"
+        assert len(arcs) == 2 ** (len(cell.inputs) - 1)
 
 
 # SUPPLIES IN THE DECK

@@ -13,7 +13,7 @@ from tritbank.characterize.constraints import ConstraintError, search, search_to
 from tritbank.characterize.errors import MeasurementError
 from tritbank.characterize.corners import CORNERS
 from tritbank.characterize.kit import KIT_FLOP, kit_area
-from tritbank.characterize.liberty import CellModel
+from tritbank.characterize.liberty import CellModel, drive_limits
 from tritbank.characterize.netlist import read_subckt
 from tritbank.characterize.ngspice import RunLimit, Session
 
@@ -306,6 +306,8 @@ def flop_model(cell=KIT_FLOP, slews=(1e-11, 1e-10), loads=(1e-15, 1e-14), leave_
     done = [(task, result) for task, result in zip(tasks, results) if not (leave_out and leave_out(task))]
     model = CellModel(cell, 20.0, list(slews), list(loads))
     sequential.fill(model, done)
+    if not leave_out:
+        model.max_capacitance = drive_limits(model)
     return model
 
 

@@ -154,8 +154,9 @@ def test_trit_function_reads_a_mid_input_as_x():
     assert shown == [("0", 1, "1"), ("x", 0, "x"), ("1", -1, "0")]
     tpti = [(inputs[0][1][2], outputs[0][1][2]) for inputs, outputs in trit_rows(CELLS["tpti_1"])]
     tnti = [(inputs[0][1][2], outputs[0][1][2]) for inputs, outputs in trit_rows(CELLS["tnti_1"])]
-    assert tpti == [("0", "1"), ("x", "1"), ("1", "0")]
-    assert tnti == [("0", "1"), ("x", "0"), ("1", "0")]
+    # The sleep pin is the second input, so each level of A comes twice and Y does not follow the sleep pin.
+    assert tpti == [("0", "1")] * 2 + [("x", "1")] * 2 + [("1", "0")] * 2
+    assert tnti == [("0", "1")] * 2 + [("x", "0")] * 2 + [("1", "0")] * 2
 
 
 # FLIP-FLOPS

@@ -75,7 +75,7 @@ def test_allowed_size_is_accepted(size):
     ("nfet_01v8", 0.42, 6.0 + GRID),
     ("nfet_01v8", 0.65, 0.35 - GRID),
     ("nfet_01v8", 6.0, 0.42),  # W and L swapped
-    ("pfet_01v8_hvt", 0.65, 0.35),  # an nfet size on a pfet
+    ("pfet_01v8_hvt", 0.65, 0.5),  # an nfet size on a pfet
     ("pfet_01v8", 0.42, 0.35),  # known model with no allowed size
 ])
 def test_size_off_the_table_is_refused(model, w, l):
@@ -170,8 +170,10 @@ def test_hvtp_strip_under_the_width_rule_is_refused():
 
 @pytest.mark.parametrize("family, options", [
     ("tpti", {"pull_down": (0.42, 5.0)}),
+    ("tpti", {"always_on": (0.42, 4.0)}),
+    ("tnti", {"always_on": (0.42, 5.0)}),
     ("tpti", {"pull_up_l": 0.35 - GRID}),
-    ("tnti", {"pull_up": (0.42, 5.0)}),
+    ("tnti", {"pull_up": (0.42, 4.0)}),
     ("tnti", {"pull_down": (0.65 + GRID, 0.35)}),
 ])
 def test_generator_refuses_a_size_off_the_table(family, options):

@@ -1,5 +1,6 @@
 import math
 import subprocess
+from dataclasses import dataclass
 
 import pytest
 
@@ -9,9 +10,14 @@ CONFIG = "signoff/tritbank.toml"
 BENCH = "cell_leakage"
 RUN = ROOT / "build" / "signoff" / f"tritbank.sim.{BENCH}" / "spec" / BENCH / "tt"
 WORK = ROOT / "build" / "leakage_bench"
-FIGURES = ["tpti_low_pa", "tpti_mid_pa", "tpti_high_pa", "tnti_low_pa", "tnti_mid_pa", "tnti_high_pa"]
-CHECKED = {"tpti_high_pa": ("tpti_1", 1), "tnti_low_pa": ("tnti_1", 0)}  # figure: (cell, input level)
+FIGURES = ["tpti_low_pa", "tpti_mid_pa", "tpti_high_pa", "tpti_sleep_low_pa", "tpti_sleep_high_pa",
+           "tnti_low_pa", "tnti_mid_pa", "tnti_high_pa", "tnti_sleep_low_pa", "tnti_sleep_high_pa",
+           "tpti_fight_ua", "tnti_fight_ua", "tpti_fight_y_v", "tnti_fight_y_v"]
+ASLEEP = {"tpti_sleep_high_pa": ("tpti_1", 1), "tnti_sleep_low_pa": ("tnti_1", 0)}  # figure: (cell, input level)
+FIGHTS = {"tpti_fight_ua": ("tpti_1", 1, "tpti_fight_y_v"), "tnti_fight_ua": ("tnti_1", 0, "tnti_fight_y_v")}
+SLEEP_PINS = {"SLEEP": (0.0, 1.0), "SLEEP_B": (1.0, 0.0)}  # pin: (awake, asleep) as a share of VDD
 SHARE = 0.3
+FIGHT_SHARE = 0.05
 
 
 def bench_figures(text, names, bench=BENCH, corner="tt"):
@@ -43,60 +49,109 @@ def bench_figures(text, names, bench=BENCH, corner="tt"):
 
 # HAND CALCULATION
 
+@dataclass
+class Check:
+    devices: list
+    volts: dict  # port: V
+    supplied: set  # ports whose current the bench's VPWR source delivers
+
+
 def supplied(level):
     """Ports whose current the cell draws from VPWR. Y counts when it is high, because the on pull-up feeds it."""
     return {"VPWR", "VPB"} | ({"Y"} if level == 0 else set())
 
 
+def sleep_volts(mode, vdd):
+    return {pin: levels[mode == "asleep"] * vdd for pin, levels in SLEEP_PINS.items()}
+
+
+def always_on(devices):
+    """The one device whose gate is a sleep pin."""
+    found = [device for device in devices if device.nodes[1].upper() in SLEEP_PINS]
+    if len(found) != 1:
+        raise FigureError(f"expected one device gated by a sleep pin, found {len(found)}")
+    return found[0]
+
+
+def asleep_check(devices, level, vdd):
+    """Every off device of a decoder asleep with its input at a rail."""
+    return Check(off_devices(devices, level), port_volts(level, vdd) | sleep_volts("asleep", vdd), supplied(level))
+
+
+def fight_check(devices, level, output, vdd):
+    """The always-on device of a decoder awake at its fighting rail, with Y at the bench's level."""
+    volts = port_volts(level, vdd) | sleep_volts("awake", vdd) | {"Y": output}
+    return Check([always_on(devices)], volts, supplied(level))
+
+
 def hand_deck(checks, corner=TT):
-    """One operating point of every off device of each checked state, each terminal on its own source."""
-    lines = [f"* off devices of cell_leakage at {corner.name}", corner.models(), f".temp {corner.temp}",
+    """One operating point of the devices of each check, each terminal on its own source."""
+    lines = [f"* devices of cell_leakage alone at {corner.name}", corner.models(), f".temp {corner.temp}",
              ".option gmin=1e-15 abstol=1e-15 reltol=1e-6"]
     names = []
-    for figure, (devices, level) in checks.items():
-        volts = port_volts(level, corner.vdd)
-        for k, device in enumerate(off_devices(devices, level)):
+    for figure, check in checks.items():
+        for k, device in enumerate(check.devices):
             terminals = [f"{figure}_{k}_{t}" for t in "dgsb"]
             lines.append(f"x{figure}_{k} {' '.join(terminals)} {device.model} {device.parameters}")
-            lines += [f"v{terminal} {terminal} 0 {volts[port.upper()]}" for terminal, port in zip(terminals, device.nodes)]
+            lines += [f"v{terminal} {terminal} 0 {check.volts[port.upper()]}"
+                      for terminal, port in zip(terminals, device.nodes)]
             names += [f"i(v{terminal})" for terminal in terminals]
     return "\n".join(lines + [".control", "op", f"print {' '.join(names)}", ".endc", ".end"]) + "\n", names
 
 
 def hand_currents(checks, found):
-    """VPWR current of each checked state in pA, from the printed terminal currents."""
+    """VPWR current of each check in A, from the printed terminal currents."""
     currents = {}
-    for figure, (devices, level) in checks.items():
+    for figure, check in checks.items():
         total = 0.0
-        for k, device in enumerate(off_devices(devices, level)):
+        for k, device in enumerate(check.devices):
             for t, port in zip("dgsb", device.nodes):
-                if port.upper() in supplied(level):
+                if port.upper() in check.supplied:
                     total -= found[f"i(v{figure}_{k}_{t})"]
-        currents[figure] = total * 1e12
+        currents[figure] = total
     return currents
+
+
+def run_bench(corner="tt"):
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # signoff sim judges every row at the corner it runs, the ss windows too, and exits with 1 when one is missed.
+    # The figures come from its first line, which a failed run does not print.
+    if result.returncode not in (0, 1):
+        raise FigureError(f"{' '.join(command)} exited with {result.returncode}: {result.stderr[-300:]}")
+    return bench_figures(result.stdout, FIGURES, corner=corner)
 
 
 @pytest.fixture(scope="module")
 def leakage_run():
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", "tt"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
-        raise FigureError(f"{' '.join(command)} exited with {result.returncode}: {result.stderr[-300:]}")
-    figures = bench_figures(result.stdout, FIGURES)
+    figures = run_bench()
 
     # The hand calculation reads the netlist that the bench ran on, not build/extracted.
-    checks = {figure: (read_netlist(RUN / "cells.spice", cell)[0], level) for figure, (cell, level) in CHECKED.items()}
+    netlists = {cell: read_netlist(RUN / "cells.spice", cell)[0] for cell in ("tpti_1", "tnti_1")}
+    checks = {figure: asleep_check(netlists[cell], level, TT.vdd) for figure, (cell, level) in ASLEEP.items()}
+    checks |= {figure: fight_check(netlists[cell], level, figures[output], TT.vdd)
+               for figure, (cell, level, output) in FIGHTS.items()}
     deck, names = hand_deck(checks)
     hand = hand_currents(checks, run_ngspice(deck, WORK, names))
     return figures, hand
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("figure", sorted(CHECKED))
-def test_bench_leakage_against_the_off_devices(leakage_run, figure):
+@pytest.mark.parametrize("figure", sorted(ASLEEP))
+def test_bench_sleep_leakage_against_the_off_devices(leakage_run, figure):
     figures, hand = leakage_run
-    assert hand[figure] > 0 and figures[figure] > 0, (figure, figures[figure], hand[figure])
-    assert agrees(figures[figure], hand[figure], SHARE), (figure, figures[figure], hand[figure])
+    picoamps = hand[figure] * 1e12
+    assert picoamps > 0 and figures[figure] > 0, (figure, figures[figure], picoamps)
+    assert agrees(figures[figure], picoamps, SHARE), (figure, figures[figure], picoamps)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("figure", sorted(FIGHTS))
+def test_bench_fight_against_the_always_on_device_alone(leakage_run, figure):
+    figures, hand = leakage_run
+    microamps = hand[figure] * 1e6
+    assert microamps > 0 and figures[figure] > 0, (figure, figures[figure], microamps)
+    assert agrees(figures[figure], microamps, FIGHT_SHARE), (figure, figures[figure], microamps)
 
 
 # READING THE PRINTED FIGURES
@@ -106,7 +161,7 @@ NAMES = ["tpti_high_pa", "tnti_low_pa"]
 
 
 def test_figures_are_read():
-    text = f"{LINE}\nrow tpti_leakage_high_tt, met: 6216.26 pA (at most 10000) at tt\n"
+    text = f"{LINE}\nrow tpti_sleep_high_tt, met: 6216.26 pA (at most 9400) at tt\n"
     assert bench_figures(text, NAMES) == {"tpti_high_pa": 6216.3, "tnti_low_pa": 0.10963}
 
 
@@ -128,17 +183,48 @@ def test_garbled_figures_raise(text, problem):
 
 # SUPPLY CURRENT OF THE OFF DEVICES
 
+NFET = Device("X1", ("Y", "A", "VGND", "VNB"), "sky130_fd_pr__nfet_01v8", "w=0.65 l=0.35")
+PFET = Device("X0", ("VPWR", "A", "Y", "VPB"), "sky130_fd_pr__pfet_01v8_lvt", "w=0.42 l=0.35")
+HOLDER_P = Device("X2", ("VPWR", "SLEEP", "Y", "VPB"), "sky130_fd_pr__pfet_01v8_hvt", "w=0.42 l=3")
+HOLDER_N = Device("X3", ("VGND", "SLEEP_B", "Y", "VNB"), "sky130_fd_pr__nfet_01v8", "w=0.42 l=6")
+
+
 def test_y_counts_only_when_high():
-    nfet = Device("X1", ("Y", "A", "VGND", "VNB"), "sky130_fd_pr__nfet_01v8", "w=0.65 l=0.35")
-    pfet = Device("X0", ("VPWR", "A", "Y", "VPB"), "sky130_fd_pr__pfet_01v8_lvt", "w=0.42 l=0.35")
     found = {f"i(v{figure}_0_{t})": current for figure in ("low", "high")
              for t, current in zip("dgsb", (-1e-13, 0.0, 2e-13, 5e-15))}
-    hand = hand_currents({"low": ([nfet, pfet], 0), "high": ([nfet, pfet], 1)}, found)
+    checks = {"low": asleep_check([NFET, PFET], 0, 1.8), "high": asleep_check([NFET, PFET], 1, 1.8)}
+    hand = hand_currents(checks, found)
     # low: the nfet drain (Y, high) counts. high: the pfet drain (VPWR) and body (VPB) count.
-    assert hand["low"] == pytest.approx(0.1)
-    assert hand["high"] == pytest.approx(0.1 - 0.005)
+    assert hand["low"] == pytest.approx(1e-13)
+    assert hand["high"] == pytest.approx(1e-13 - 5e-15)
+
+
+def test_asleep_check_holds_the_sleep_pins_off():
+    check = asleep_check([NFET, PFET, HOLDER_P], 1, 1.8)
+    assert check.devices == [PFET, HOLDER_P]
+    assert (check.volts["SLEEP"], check.volts["SLEEP_B"], check.volts["A"], check.volts["Y"]) == (1.8, 0.0, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("devices, level, output, supplied_terminals", [
+    ([PFET, HOLDER_P, NFET], 1, 0.096, "sb"),  # tpti_1: source at VPWR, body at VPB
+    ([NFET, PFET, HOLDER_N], 0, 1.68, "s"),  # tnti_1: Y, which the pull-up feeds from VPWR
+])
+def test_fight_check_takes_the_always_on_device_awake(devices, level, output, supplied_terminals):
+    check = fight_check(devices, level, output, 1.8)
+    assert check.devices == [devices[1] if level else devices[2]]
+    assert (check.volts["SLEEP"], check.volts["SLEEP_B"], check.volts["Y"]) == (0.0, 1.8, output)
+    found = {f"i(vfight_0_{t})": -1e-6 for t in "dgsb"}
+    assert hand_currents({"fight": check}, found)["fight"] == pytest.approx(1e-6 * len(supplied_terminals))
+
+
+@pytest.mark.parametrize("devices", [[NFET, PFET], [NFET, HOLDER_P, HOLDER_N]])
+def test_fight_check_needs_exactly_one_always_on_device(devices):
+    with pytest.raises(FigureError, match="one device gated by a sleep pin"):
+        fight_check(devices, 1, 0.1, 1.8)
 
 
 def test_factor_of_two_is_caught():
     assert agrees(1.29, 1.0, SHARE) and agrees(0.71, 1.0, SHARE)
     assert not agrees(2.0, 1.0, SHARE) and not agrees(0.5, 1.0, SHARE)
+    assert agrees(1.049, 1.0, FIGHT_SHARE) and agrees(0.951, 1.0, FIGHT_SHARE)
+    assert not agrees(2.0, 1.0, FIGHT_SHARE) and not agrees(0.5, 1.0, FIGHT_SHARE)

@@ -5,9 +5,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from test_figures import ROOT, TT, FigureError, run_ngspice
+from test_figures import ROOT, TT, FigureError, liberty, run_ngspice
 from test_leakage_bench import bench_figures
-from tritbank import catalog, levels
+from tritbank import catalog, levels, verilog
 from tritbank.catalog import Cell, Pin
 from tritbank.levels import Bins, LevelsError, bins_from, compare, highest_vih, lowest_vil, mid_bin_margin
 from tritbank.vtc import Transfer
@@ -144,6 +144,33 @@ def test_operating_point_has_one_row(tmp_path):
         levels.read_operating_point(path)
 
 
+# CASES OF A CELL
+
+SLEEP_CELL = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("SLEEP", "input"),
+                                                         Pin("Y", "output")), function={"Y": "!A"}, description="")
+
+
+def test_cell_with_a_sleep_pin_runs_awake_everywhere_and_asleep_at_the_rails():
+    assert levels.combinations(SLEEP_CELL) == [
+        ("low", "awake"), ("mid", "awake"), ("high", "awake"), ("low", "asleep"), ("high", "asleep")]
+    assert levels.combinations(catalog.cell("tsti_1")) == [("low",), ("mid",), ("high",)]
+
+
+@pytest.mark.parametrize("pin, awake, asleep", [("SLEEP", 0, 1), ("SLEEP_B", 1, 0)])
+def test_sleep_pin_levels(pin, awake, asleep):
+    assert levels.sleep_level(Pin(pin, "input"), "awake") == awake
+    assert levels.sleep_level(Pin(pin, "input"), "asleep") == asleep
+    with pytest.raises(LevelsError):
+        levels.sleep_level(Pin(pin, "input"), "mid")
+
+
+def test_binary_input_that_is_no_sleep_pin_raises():
+    cell = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("EN", "input"),
+                                                       Pin("Y", "output")), function={"Y": "!A"}, description="")
+    with pytest.raises(LevelsError, match="EN is no sleep pin"):
+        levels.combinations(cell)
+
+
 # VERILOG MODELS
 
 TRIT_MODEL = """`timescale 1ns / 1ps
@@ -155,16 +182,46 @@ TRIT_CELL = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit")
                  function={"Y": "!A"}, description="trit inverter for the tests")
 
 
-def committed():
-    return levels.committed_models(DECODERS)
+def write_models(root, cells=DECODERS):
+    """Models of the catalog cells as tritbank.verilog writes them from the committed tt Liberty."""
+    lib = liberty(TT)
+    library = verilog.read_liberty(lib)
+    paths = []
+    for cell in cells:
+        path = root / cell.folder / f"{cell.name}.v"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(verilog.cell_text(cell, library, lib))
+        paths.append(path)
+    return paths
 
 
-def test_committed_models_give_the_decoder_truth_tables(tmp_path):
-    found = levels.model_levels(DECODERS, committed().values(), tmp_path)
+def test_decoder_models_give_the_truth_tables_awake_and_asleep(tmp_path):
+    found = levels.model_levels(DECODERS, write_models(tmp_path / "root"), tmp_path / "run")
     assert found == {
-        ("tpti_1", ("low",), "Y"): 1, ("tpti_1", ("mid",), "Y"): 1, ("tpti_1", ("high",), "Y"): -1,
-        ("tnti_1", ("low",), "Y"): 1, ("tnti_1", ("mid",), "Y"): -1, ("tnti_1", ("high",), "Y"): -1,
+        ("tpti_1", ("low", "awake"), "Y"): 1, ("tpti_1", ("mid", "awake"), "Y"): 1,
+        ("tpti_1", ("high", "awake"), "Y"): -1, ("tpti_1", ("low", "asleep"), "Y"): 1,
+        ("tpti_1", ("high", "asleep"), "Y"): -1,
+        ("tnti_1", ("low", "awake"), "Y"): 1, ("tnti_1", ("mid", "awake"), "Y"): -1,
+        ("tnti_1", ("high", "awake"), "Y"): -1, ("tnti_1", ("low", "asleep"), "Y"): 1,
+        ("tnti_1", ("high", "asleep"), "Y"): -1,
     }
+
+
+SLEEP_MODEL = """`timescale 1ns / 1ps
+module tcase_1 (output wire Y, input wire A, input wire PIN);
+    assign Y = PIN;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("pin, awake, asleep", [("SLEEP", -1, 1), ("SLEEP_B", 1, -1)])
+def test_models_see_the_sleep_pin_driven(tmp_path, pin, awake, asleep):
+    cell = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin(pin, "input"),
+                                                       Pin("Y", "output")), function={"Y": pin}, description="")
+    (tmp_path / "tcase_1.v").write_text(SLEEP_MODEL.replace("PIN", pin))
+    found = levels.model_levels([cell], [tmp_path / "tcase_1.v"], tmp_path / "run")
+    assert found == {("tcase_1", (state, "awake"), "Y"): awake for state in ("low", "mid", "high")} | {
+        ("tcase_1", (state, "asleep"), "Y"): asleep for state in ("low", "high")}
 
 
 @pytest.mark.parametrize("mid, level", [("1'bx", 0), ("1'bz", None)])
@@ -193,18 +250,21 @@ def test_model_without_a_file_is_not_committed(tmp_path):
 
 # COMPARISON
 
-MODELS = {("tpti_1", (s,), "Y"): level for s, level in (("low", 1), ("mid", 1), ("high", -1))}
+MODELS = {("tpti_1", (s, mode), "Y"): level for s, mode, level in (
+    ("low", "awake", 1), ("mid", "awake", 1), ("high", "awake", -1), ("low", "asleep", 1), ("high", "asleep", -1))}
 TPTI = [catalog.cell("tpti_1")]
 
 
-def op(mid=1.78):
-    return {"v(y_tpti_1_low)": 1.8, "v(y_tpti_1_mid)": mid, "v(y_tpti_1_high)": 0.0004}
+def op(mid=1.78, high_asleep=0.0002):
+    return {"v(y_tpti_1_low_awake)": 1.8, "v(y_tpti_1_mid_awake)": mid, "v(y_tpti_1_high_awake)": 0.096,
+            "v(y_tpti_1_low_asleep)": 1.8, "v(y_tpti_1_high_asleep)": high_asleep}
 
 
 def test_matching_cases():
     cases = compare(TPTI, op(), BINS, MODELS)
     assert [(case.name, case.binned, case.mismatch) for case in cases] == [
-        ("tpti_1_low_y", 1, False), ("tpti_1_mid_y", 1, False), ("tpti_1_high_y", -1, False)]
+        ("tpti_1_low_awake_y", 1, False), ("tpti_1_mid_awake_y", 1, False), ("tpti_1_high_awake_y", -1, False),
+        ("tpti_1_low_asleep_y", 1, False), ("tpti_1_high_asleep_y", -1, False)]
 
 
 @pytest.mark.parametrize("mid, binned", [(0.95, 0), (1.30, None), (BINS.high_bottom - EPSILON, None)])
@@ -217,20 +277,29 @@ def test_wrong_or_no_level_is_a_mismatch(mid, binned):
     assert f"reads {levels.trit_name(binned)}, the model gives +1" in case.describe()
 
 
+@pytest.mark.parametrize("volts, binned", [(BINS.low_top + EPSILON, None), (0.9, 0)])
+def test_asleep_output_off_its_rail_is_a_mismatch(volts, binned):
+    case = compare(TPTI, op(high_asleep=volts), BINS, MODELS)[4]
+    assert (case.name, case.binned, case.mismatch) == ("tpti_1_high_asleep_y", binned, True)
+    assert case.describe().startswith("tpti_1 with A at +1, asleep (SLEEP at 1): Y at ")
+
+
 def test_model_without_a_level_is_a_mismatch():
-    cases = compare(TPTI, op(), BINS, MODELS | {("tpti_1", ("mid",), "Y"): None})
-    assert [case.mismatch for case in cases] == [False, True, False]
+    cases = compare(TPTI, op(), BINS, MODELS | {("tpti_1", ("mid", "awake"), "Y"): None})
+    assert [case.mismatch for case in cases] == [False, True, False, False, False]
 
 
-@pytest.mark.parametrize("change", ["missing", "extra", "nan"])
+@pytest.mark.parametrize("change", ["missing", "missing_asleep", "extra", "nan"])
 def test_garbled_operating_points_raise(change):
     volts = op()
     if change == "missing":
-        del volts["v(y_tpti_1_mid)"]
+        del volts["v(y_tpti_1_mid_awake)"]
+    elif change == "missing_asleep":
+        del volts["v(y_tpti_1_high_asleep)"]
     elif change == "extra":
-        volts["v(y_tsti_1_mid)"] = 0.9
+        volts["v(y_tpti_1_mid_asleep)"] = 1.8
     else:
-        volts["v(y_tpti_1_mid)"] = math.nan
+        volts["v(y_tpti_1_mid_awake)"] = math.nan
     with pytest.raises(LevelsError):
         compare(TPTI, volts, BINS, MODELS)
 
@@ -243,16 +312,15 @@ def tanh_curve(sweep, centre):
 
 def bench_folder(tmp_path, mid=1.785, sweep_stop=VDD):
     root = tmp_path / "root"
-    for cell in DECODERS:
-        (root / cell.folder).mkdir(parents=True)
-        shutil.copyfile(ROOT / cell.folder / f"{cell.name}.v", root / cell.folder / f"{cell.name}.v")
+    write_models(root)
     folder = tmp_path / "run"
     folder.mkdir()
     sweep = np.round(np.arange(0, sweep_stop + 5e-4, 1e-3), 6)
     rows = np.column_stack([sweep, tanh_curve(sweep, 0.72 * VDD), tanh_curve(sweep, 0.3 * VDD)])
     write_vectors(folder / "levels_sweep.txt", ["v-sweep", "v(sweep_tpti_1)", "v(sweep_tnti_1)"], rows)
-    names = ["vpwr"] + [f"v(y_{c}_{s})" for c in ("tpti_1", "tnti_1") for s in ("low", "mid", "high")]
-    write_vectors(folder / "levels_op.txt", names, [[VDD, 1.8, mid, 0.0004, 1.8, 2e-5, 0.0]])
+    states = ["low_awake", "mid_awake", "high_awake", "low_asleep", "high_asleep"]
+    names = ["vpwr"] + [f"v(y_{c}_{s})" for c in ("tpti_1", "tnti_1") for s in states]
+    write_vectors(folder / "levels_op.txt", names, [[VDD, 1.8, mid, 0.096, 1.8, 0.0002, 1.68, 2e-5, 0.0, 1.8, 0.0]])
     return folder, root
 
 
@@ -275,8 +343,9 @@ def test_bench_files_give_the_figures(tmp_path):
     assert found["tpti_vih_worst_v"] == pytest.approx(vih, abs=1e-3)
     assert found["bin_high_from_v"] == pytest.approx(vih + 0.18, abs=1e-3)
     assert found["bin_low_to_v"] == pytest.approx(vil - 0.18, abs=1e-3)
-    assert found["tpti_1_mid_y_v"] == 1.785 and found["tpti_1_mid_y_level"] == 1
-    assert len(cases) == 6 and notes == left_out()
+    assert found["tpti_1_mid_awake_y_v"] == 1.785 and found["tpti_1_mid_awake_y_level"] == 1
+    assert found["tnti_1_low_asleep_y_level"] == 1 and found["tpti_1_high_asleep_y_level"] == -1
+    assert len(cases) == 10 and notes == left_out()
 
 
 def test_value_between_bins_is_counted_and_noted(tmp_path):
@@ -284,8 +353,9 @@ def test_value_between_bins_is_counted_and_noted(tmp_path):
     cases, bins, tpti, tnti, notes = levels.bench(folder, VDD, root)
     found = figures(levels.report(cases, bins, tpti, tnti))
     assert found["levels_mismatches"] == 1
-    assert "tpti_1_mid_y_level" not in found
-    assert notes == left_out() + ["mismatch: tpti_1 with A at 0: Y at 1.3000 V reads no level, the model gives +1"]
+    assert "tpti_1_mid_awake_y_level" not in found
+    assert notes == left_out() + [
+        "mismatch: tpti_1 with A at 0, awake (SLEEP at 0): Y at 1.3000 V reads no level, the model gives +1"]
 
 
 def test_cell_in_the_deck_without_a_model_raises(tmp_path):
@@ -315,13 +385,13 @@ def test_garbled_bench_files_raise(tmp_path, garble):
 
 def hand_deck(netlist, corner=TT):
     return "\n".join([
-        f"* tpti_1 with A at VMID, {corner.name}",
+        f"* tpti_1 awake with A at VMID, {corner.name}",
         corner.models(),
         f".temp {corner.temp}",
         f".include {netlist}",
         f"Vdd vpwr 0 {corner.vdd}",
         f"Va a 0 {corner.vdd / 2}",
-        "X1 a 0 0 vpwr vpwr y tpti_1",
+        "X1 a 0 0 0 vpwr vpwr y tpti_1",
         ".control",
         "op",
         "print v(y)",
@@ -341,9 +411,9 @@ def test_bench_bins_tpti_mid_as_a_hand_operating_point():
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode:
         raise FigureError(f"{' '.join(command)} exited with {result.returncode}: {result.stderr[-300:]}")
-    names = ["tpti_1_mid_y_v", "tpti_1_mid_y_level", "bin_low_to_v", "bin_high_from_v"]
+    names = ["tpti_1_mid_awake_y_v", "tpti_1_mid_awake_y_level", "bin_low_to_v", "bin_high_from_v"]
     printed = bench_figures(result.stdout, names, bench=BENCH)
 
     bins = Bins(TT.vdd, printed["bin_low_to_v"], printed["bin_high_from_v"])
-    assert printed["tpti_1_mid_y_v"] == pytest.approx(hand, abs=1e-3)
-    assert bins.level(hand) == printed["tpti_1_mid_y_level"] == 1
+    assert printed["tpti_1_mid_awake_y_v"] == pytest.approx(hand, abs=1e-3)
+    assert bins.level(hand) == printed["tpti_1_mid_awake_y_level"] == 1

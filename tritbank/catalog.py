@@ -70,7 +70,7 @@ CELLS = {
     "tpti_1": Cell(
         name="tpti_1",
         family="tpti",
-        pins=(Pin("A", "input", "trit"), Pin("Y", "output")),
+        pins=(Pin("A", "input", "trit"), Pin("SLEEP", "input"), Pin("Y", "output")),
         function={"Y": "!A"},
         description="positive ternary inverter, Y = 1 unless A = +1",
         trit_model={"Y": "A_P"},
@@ -78,7 +78,7 @@ CELLS = {
     "tnti_1": Cell(
         name="tnti_1",
         family="tnti",
-        pins=(Pin("A", "input", "trit"), Pin("Y", "output")),
+        pins=(Pin("A", "input", "trit"), Pin("SLEEP_B", "input"), Pin("Y", "output")),
         function={"Y": "!A"},
         description="negative ternary inverter, Y = 1 only when A = -1",
         trit_model={"Y": "A_N"},

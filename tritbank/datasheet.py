@@ -63,9 +63,13 @@ def _decoder_figures(prefix, low, high):
         Figure("vtc", f"{prefix}_nm_high_v", f"high margin ({high})", "V"),
         Figure("vtc", f"{prefix}_nm_low_vdd", "low margin", "VDD"),
         Figure("vtc", f"{prefix}_nm_high_vdd", "high margin", "VDD"),
-        Figure("cell_leakage", f"{prefix}_low_pa", "VPWR current, A at -1", "pA"),
-        Figure("cell_leakage", f"{prefix}_mid_pa", "VPWR current, A at VMID", "pA"),
-        Figure("cell_leakage", f"{prefix}_high_pa", "VPWR current, A at +1", "pA"),
+        Figure("cell_leakage", f"{prefix}_low_pa", "VPWR current awake, A at -1", "pA"),
+        Figure("cell_leakage", f"{prefix}_mid_pa", "VPWR current awake, A at VMID", "pA"),
+        Figure("cell_leakage", f"{prefix}_high_pa", "VPWR current awake, A at +1", "pA"),
+        Figure("cell_leakage", f"{prefix}_sleep_low_pa", "VPWR current asleep, A at -1", "pA"),
+        Figure("cell_leakage", f"{prefix}_sleep_high_pa", "VPWR current asleep, A at +1", "pA"),
+        Figure("cell_leakage", f"{prefix}_fight_ua", "always-on device's current awake at its fighting rail", "uA"),
+        Figure("cell_leakage", f"{prefix}_fight_y_v", "Y awake at the fighting rail", "V"),
     ]
 
 

@@ -14,7 +14,10 @@ from .vtc import analyse
 
 ROOT = Path(__file__).resolve().parents[1]
 MARGIN_FRACTION = 0.1  # of VDD, beyond the worst decoder threshold and around VMID
-STATES = {"low": -1, "mid": 0, "high": 1}  # input state in node names -> trit
+STATES = {"low": -1, "mid": 0, "high": 1}  # trit input state in node names -> trit
+RAIL_STATES = ("low", "high")
+SLEEP_PINS = {"SLEEP": 1, "SLEEP_B": 0}  # binary level of each sleep pin asleep, the other one awake
+MODES = ("awake", "asleep")  # state of a sleep pin in node names
 VERILOG_INPUTS = {-1: "1'b0", 0: "1'bx", 1: "1'b1"}
 VERILOG_OUTPUTS = {"0": -1, "x": 0, "1": 1}  # z is no level
 MODEL_WAIT_NS = 100  # Icarus time before the outputs are printed, well past every specify delay
@@ -167,7 +170,7 @@ class Case:
 
     def describe(self):
         pins = catalog.cell(self.cell).inputs
-        inputs = ", ".join(f"{pin.name} at {trit_name(STATES[state])}" for pin, state in zip(pins, self.states))
+        inputs = ", ".join(state_text(pin, state) for pin, state in zip(pins, self.states))
         return (f"{self.cell} with {inputs}: {self.output} at {self.volts:.4f} V reads "
                 f"{trit_name(self.binned)}, the model gives {trit_name(self.expected)}")
 
@@ -177,8 +180,48 @@ def trit_cells():
     return sorted((c for c in catalog.CELLS.values() if any(p.kind == "trit" for p in c.inputs)), key=lambda c: c.name)
 
 
+def sleep_pins(cell):
+    """Binary inputs of a trit cell, each of which must be a sleep pin."""
+    pins = [pin for pin in cell.inputs if pin.kind != "trit"]
+    for pin in pins:
+        if pin.name not in SLEEP_PINS:
+            raise LevelsError(f"{cell.name}: the binary input {pin.name} is no sleep pin ({', '.join(SLEEP_PINS)})")
+    return pins
+
+
+def sleep_level(pin, mode):
+    """Binary level of a sleep pin in a mode."""
+    if mode not in MODES:
+        raise LevelsError(f"{pin.name}: no mode {mode!r}")
+    return SLEEP_PINS[pin.name] if mode == "asleep" else 1 - SLEEP_PINS[pin.name]
+
+
 def combinations(cell):
-    return list(itertools.product(STATES, repeat=len(cell.inputs)))
+    """Input states of every case of a cell, in pin order.
+
+    A cell without a sleep pin runs at every level of its trit inputs. A cell with one runs awake at every level,
+    and asleep with every trit input at a rail.
+    """
+    trits = sum(pin.kind == "trit" for pin in cell.inputs)
+    modes = {"awake": list(STATES), "asleep": list(RAIL_STATES)} if sleep_pins(cell) else {None: list(STATES)}
+    found = []
+    for mode, states in modes.items():
+        for levels in itertools.product(states, repeat=trits):
+            remaining = iter(levels)
+            found.append(tuple(next(remaining) if pin.kind == "trit" else mode for pin in cell.inputs))
+    return found
+
+
+def state_text(pin, state):
+    if pin.kind == "trit":
+        return f"{pin.name} at {trit_name(STATES[state])}"
+    return f"{state} ({pin.name} at {sleep_level(pin, state)})"
+
+
+def verilog_input(pin, state):
+    if pin.kind == "trit":
+        return VERILOG_INPUTS[STATES[state]]
+    return f"1'b{sleep_level(pin, state)}"
 
 
 def node(cell, states, output):
@@ -209,7 +252,7 @@ def model_levels(cells, sources, folder):
         for states in combinations(cell):
             index = len(instances)
             instances[cell.name, states] = index
-            ports = [f".{pin.name}({VERILOG_INPUTS[STATES[state]]})" for pin, state in zip(cell.inputs, states)]
+            ports = [f".{pin.name}({verilog_input(pin, state)})" for pin, state in zip(cell.inputs, states)]
             for pin in cell.outputs:
                 lines.append(f"    wire out_{index}_{pin.name};")
                 ports.append(f".{pin.name}(out_{index}_{pin.name})")

@@ -152,6 +152,10 @@ ALLOWED_SIZES = [
     Size("nfet_01v8", 0.55, 0.6),
     Size("nfet_01v8", 0.42, 1.5),
     Size("pfet_01v8_hvt", 0.42, 1.5),
+    Size("nfet_01v8", 0.42, 3.0),
+    Size("pfet_01v8_hvt", 0.42, 5.0),
+    Size("pfet_01v8_hvt", 0.65, 0.35),
+    Size("nfet_01v8", 0.65, 0.5),
 ]
 
 MODELS = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p", "pfet_01v8_lvt": "p"}

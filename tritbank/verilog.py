@@ -486,6 +486,10 @@ def function_lines(cell):
         lines += ["", "    // TRIT INPUTS", "    // An x or z on a trit pin reads as the mid level.", *splits]
 
     lines += ["", "    // FUNCTION"]
+    read = {names[name] for name in used_bits}
+    unread = [pin.name for pin in cell.inputs if pin.name not in read]
+    if unread:
+        lines.append(f"    // {' and '.join(unread)} {'does' if len(unread) == 1 else 'do'} not enter the function.")
     for output, parts in expressions.items():
         if "" in parts:
             lines.append(f"    wire {output}_logic = {verilog_expression(parts[''], names)[0]};")

@@ -10,7 +10,8 @@
 `celldefine
 module tnti_1 (
     output wire Y,
-    input  wire A
+    input  wire A,
+    input  wire SLEEP_B
 `ifdef USE_POWER_PINS
   , input  wire VPWR
   , input  wire VGND
@@ -31,6 +32,7 @@ module tnti_1 (
     wire A_N = (A === 1'b0);  // A is -1
 
     // FUNCTION
+    // SLEEP_B does not enter the function.
     wire Y_logic = A_N;
 
     // OUTPUT DRIVERS
@@ -42,7 +44,7 @@ module tnti_1 (
     // Delays are cell_rise and cell_fall at the middle slew and load index of each table.
     // Unate polarity (-=>) is left out because Yosys reads it only with -specify.
     specify
-        (A => Y) = (8.258106, 0.1422907);  // slew 0.1225 ns and load 0.007071 pF
+        (A => Y) = (0.5498741, 0.1188943);  // slew 0.1225 ns and load 0.007071 pF
     endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-"""Positive ternary inverter: lvt pull-up against a long, weak pull-down."""
+"""Positive ternary inverter: lvt pull-up against a long pull-down, and a long always-on pfet off in sleep."""
 
 import sys
 
@@ -10,6 +10,8 @@ from tritbank.rules import ALLOWED_SIZES, rule
 LVT_ENCLOSURE = rule("lvtn.4b")
 LVT_HVTP = rule("lvtn.9")
 LVT_NWELL = rule("lvtn.10")
+HVTP_GATE = rule("hvtp.3")
+HVTP_SPACE = rule("hvtp.4")
 HVTP_WIDTH = rule("hvtp.1")
 DIFF_SPACE = rule("difftap.3")
 NWELL_PDIFF = rule("difftap.8")
@@ -34,9 +36,12 @@ class LowStrip(Strip):
         return LVT_BOTTOM
 
 
-def tpti(name="tpti_1", fingers=2, pull_up_l=0.35, pull_down=(0.42, 6.0)):
-    """fingers x pfet_01v8_lvt 0.42/pull_up_l in parallel, nfet_01v8 pull_down (W, L)."""
+def tpti(name="tpti_1", fingers=2, pull_up_l=0.35, pull_down=(0.42, 3.0), always_on=(0.42, 5.0),
+         always_on_model="pfet_01v8_hvt"):
+    """fingers x pfet_01v8_lvt 0.42/pull_up_l in parallel, nfet_01v8 pull_down (W, L), and an always-on pfet
+    always_on (W, L) from VPWR to Y with its gate on SLEEP."""
     wn, ln = pull_down
+    wa, la = always_on
     drawing = CellLayout(name, 0)
 
     # LVT PULL-UP
@@ -53,14 +58,42 @@ def tpti(name="tpti_1", fingers=2, pull_up_l=0.35, pull_down=(0.42, 6.0)):
     lvt = (snap(gates[0].x0 - LVT_ENCLOSURE), snap(gates[-1].x1 + LVT_ENCLOSURE))
     window = (snap(lvt[0] - LVT_HVTP), snap(lvt[1] + LVT_HVTP))
 
+    # ALWAYS-ON PULL-UP
+    # It sits in the pfet row beyond the window, where the hvtp band covers its gate, unless it is drawn in
+    # another flavour, which then takes a window of its own.
+    holder_x0 = snap(max(switch.x1 + DIFF_SPACE, window[1] + HVTP_GATE - CONTACT_TO_GATE))
+    holder = drawing.strip("p", wa, holder_x0, [("c", "Y"), ("g", Gate("SLEEP", la, always_on_model)), ("c", "VPWR")])
+    cutouts = [window]
+    if always_on_model != "pfet_01v8_hvt":
+        gate = holder.gates[0]
+        cutouts.append((snap(gate.x0 - HVTP_SPACE), snap(gate.x1 + HVTP_SPACE)))
+
     # PULL-DOWN
     down_x0 = snap(gates[0].x0 - CONTACT_TO_GATE)
     down = drawing.strip("n", wn, down_x0, [("c", "VGND"), ("g", Gate("A", ln, "nfet_01v8")), ("c", "Y")])
-    drawing.width = template.width_for(max(down.x1, window[1] + HVTP_WIDTH) + DIFF_SPACE / 2)
+
+    # SLEEP CONTACT
+    # under the always-on gate, beyond the end of the Y bar and the pull-down's Y contact
+    sleep_gate = holder.gates[0]
+    y_end = drawing.contact_li(down, 2)[2]
+    sleep_x = snap(max(sleep_gate.x0 + PAD_HALF_LONG, y_end + LI_SPACE + LICON / 2 + LI_LICON_END))
+    if sleep_x + PAD_HALF_LONG > sleep_gate.x1:
+        raise ValueError(f"{name}: the always-on gate is too short to take its contact beyond the Y bar")
+    drawing.width = template.width_for(max(down.x1, holder.x1, sleep_x + PAD_HALF_LONG) + DIFF_SPACE / 2)
 
     # TEMPLATE WITH THE LVT WINDOW
+    # A window that would leave a piece of hvtp narrower than hvtp.1 takes that piece in.
+    merged = [list(cutouts[0])]
+    for left, right in cutouts[1:]:
+        if left - merged[-1][1] < HVTP_WIDTH:
+            merged[-1][1] = right
+        else:
+            merged.append([left, right])
+    if drawing.width - merged[-1][1] < HVTP_WIDTH:
+        merged[-1][1] = drawing.width
+    cutouts = [tuple(window) for window in merged]
     nwell_step = (snap(lvt[0] - LVT_NWELL), snap(lvt[1] + LVT_NWELL))
-    drawing.draw_template(hvtp_cutouts=[window], hvtp_window_top=template.HEIGHT - HVTP_WIDTH,
+    drawing.draw_template(hvtp_cutouts=cutouts, hvtp_window_top=template.HEIGHT - HVTP_WIDTH,
                           npc_cutouts=[(switch.x0, switch.x1)])
     drawing.rect("lvtn", lvt[0], switch.y0 - LVT_ENCLOSURE, lvt[1], switch.y1 + LVT_ENCLOSURE)
     drawing.rect("nwell", nwell_step[0], switch.y0 - NWELL_PDIFF, nwell_step[1], template.NWELL_Y[0] + JOIN)
@@ -78,8 +111,13 @@ def tpti(name="tpti_1", fingers=2, pull_up_l=0.35, pull_down=(0.42, 6.0)):
     drawing.rect("poly", contact_x, MID_Y - POLY_WIDTH / 2, gates[0].x0 + JOIN, MID_Y + POLY_WIDTH / 2)
     drawing.pin("A", "li1", *pad)
 
+    # INPUT SLEEP
+    drawing.rect("poly", sleep_x - PAD_HALF_LONG, MID_Y, sleep_x + PAD_HALF_LONG, holder.y0)
+    pad = drawing.poly_contact(sleep_x, MID_Y, vertical=False)
+    drawing.pin("SLEEP", "li1", *pad)
+
     # RAILS
-    rails = [(down, 0, "VGND")]
+    rails = [(down, 0, "VGND"), (holder, 2, "VPWR")]
     rails += [(switch, index, "VPWR") for index, item in enumerate(items) if item == ("c", "VPWR")]
     for strip, index, net in rails:
         x_0, y_0, x_1, y_1 = drawing.contact_li(strip, index)
@@ -87,7 +125,7 @@ def tpti(name="tpti_1", fingers=2, pull_up_l=0.35, pull_down=(0.42, 6.0)):
 
     # OUTPUT Y
     columns = [drawing.contact_li(switch, index) for index, item in enumerate(items) if item == ("c", "Y")]
-    columns.append(drawing.contact_li(down, 2))
+    columns += [drawing.contact_li(holder, 0), drawing.contact_li(down, 2)]
     drawing.bar("Y", columns, BAR_Y)
     return drawing
 

@@ -10,7 +10,8 @@
 `celldefine
 module tpti_1 (
     output wire Y,
-    input  wire A
+    input  wire A,
+    input  wire SLEEP
 `ifdef USE_POWER_PINS
   , input  wire VPWR
   , input  wire VGND
@@ -31,6 +32,7 @@ module tpti_1 (
     wire A_P = (A !== 1'b1);  // A is not +1
 
     // FUNCTION
+    // SLEEP does not enter the function.
     wire Y_logic = A_P;
 
     // OUTPUT DRIVERS
@@ -42,7 +44,7 @@ module tpti_1 (
     // Delays are cell_rise and cell_fall at the middle slew and load index of each table.
     // Unate polarity (-=>) is left out because Yosys reads it only with -specify.
     specify
-        (A => Y) = (0.1947153, 1.454542);  // slew 0.1225 ns and load 0.007071 pF
+        (A => Y) = (0.1497951, 0.9254917);  // slew 0.1225 ns and load 0.007071 pF
     endspecify
 
 endmodule

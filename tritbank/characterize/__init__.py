@@ -6,15 +6,16 @@ from pathlib import Path
 
 from . import logic, runs, sequential
 from .errors import CharacterizeError, MeasurementError, NetlistError, RunLimitError, SpiceError
-from .liberty import CellModel, write
+from .liberty import CellModel, drive_limits, read_drive, write
 from .netlist import read_subckt
 from .ngspice import RunLimit
 
 RUN_FACTOR = 2  # a cell may take this many times its planned runs before the build stops
 
 
-def characterize(cells, corner, netlists, areas, slews, loads, work, jobs=None, max_runs=None):
-    """(CellModel of each cell, runs each cell took). slews and loads in s and F."""
+def characterize(cells, corner, netlists, areas, slews, loads, work, jobs=None, max_runs=None, drive=None):
+    """(CellModel of each cell, runs each cell took). slews and loads in s and F. drive gives each output's
+    max_capacitance from another corner ({cell: {output: F}}); without it the cell's own tables set it."""
     benches = [runs.Bench(index, cell, read_subckt(netlists[cell.name], cell.name, cell.ports)) for index, cell in enumerate(cells)]
     tasks, limits = [], {}
     for cell in cells:
@@ -23,7 +24,11 @@ def characterize(cells, corner, netlists, areas, slews, loads, work, jobs=None, 
         limits[cell.name] = max_runs if max_runs is not None else RUN_FACTOR * planned
     limit = RunLimit(limits)
     results = runs.run_all(tasks, benches, corner, Path(work) / corner.name, jobs or os.cpu_count() or 1, limit)
-    return assemble(cells, areas, slews, loads, tasks, results), dict(limit.counts)
+    models = assemble(cells, areas, slews, loads, tasks, results)
+    if drive is not None:
+        for model in models:
+            model.max_capacitance = drive[model.cell.name]
+    return models, dict(limit.counts)
 
 
 def assemble(cells, areas, slews, loads, tasks, results):
@@ -47,6 +52,7 @@ def assemble(cells, areas, slews, loads, tasks, results):
             sequential.fill(models[cell.name], clocked[cell.name])
         else:
             fill_timing(models[cell.name], rows, slews)
+        models[cell.name].max_capacitance = drive_limits(models[cell.name])
     return [models[cell.name] for cell in cells]
 
 

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from .. import catalog
-from . import characterize, write
+from . import characterize, read_drive, write
 from .corners import CORNERS, LOADS_PF, SLEWS_NS
 from .errors import CharacterizeError
 
@@ -42,6 +42,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/characterize", help="run folders (default: %(default)s)")
     parser.add_argument("--jobs", type=int, help="workers, one ngspice each (default: every CPU)")
     parser.add_argument("--max-runs", type=int, help="ngspice runs allowed for each cell (default: twice the planned)")
+    parser.add_argument("--drive-from", help="Liberty of the corner whose transitions set max_capacitance "
+                                             "(default: this corner's own)")
     options = parser.parse_args(argv)
 
     try:
@@ -55,9 +57,11 @@ def main(argv=None):
                 areas[cell.name] = lef_area(Path(options.lef_dir or cell.folder) / f"{cell.name}.lef")
         out = Path(options.out or f"lib/{corner.library}.lib")
 
+        drive = read_drive(options.drive_from, cells) if options.drive_from else None
         started = time.monotonic()
         models, counts = characterize(cells, corner, netlists, areas, [slew * 1e-9 for slew in SLEWS_NS],
-                                      [load * 1e-12 for load in LOADS_PF], options.work, options.jobs, options.max_runs)
+                                      [load * 1e-12 for load in LOADS_PF], options.work, options.jobs, options.max_runs,
+                                      drive)
         out.parent.mkdir(parents=True, exist_ok=True)
         write(out, corner, models)
     except (CharacterizeError, KeyError, ValueError) as error:

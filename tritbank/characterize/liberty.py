@@ -27,6 +27,72 @@ class CellModel:
     constraint_slews: list = field(default_factory=list)  # s, clock and data
     constraints: dict = field(default_factory=dict)  # (data pin, setup or hold) -> {"rise": rows, "fall": rows}
     pulse: dict = field(default_factory=dict)  # {"rise": high widths, "fall": low widths} by clock slew
+    max_capacitance: dict = field(default_factory=dict)  # output -> F, from the drive corner
+
+
+def max_load(loads, tables, limit):
+    """Largest load at which every row of every transition table stays within limit, found by linear
+    interpolation between the loads of the index. A table already past the limit at the lightest load fails."""
+    if not tables:
+        raise CharacterizeError("no transition table to take a load limit from")
+    best = loads[-1]
+    for rows in tables:
+        for row in rows:
+            if len(row) != len(loads):
+                raise CharacterizeError(f"a transition row of {len(row)} entries for {len(loads)} loads")
+            if row[0] > limit:
+                raise CharacterizeError(f"the transition is {row[0] * NS:.4g} ns at the lightest load "
+                                        f"({loads[0] * PF:g} pF), over the {limit * NS:g} ns limit")
+            for k in range(1, len(loads)):
+                if row[k] > limit:
+                    share = (limit - row[k - 1]) / (row[k] - row[k - 1])
+                    best = min(best, loads[k - 1] + share * (loads[k] - loads[k - 1]))
+                    break
+    return best
+
+
+def drive_limits(model):
+    """{output: max_capacitance} from the model's own transition tables and its max_transition."""
+    limits = {}
+    for pin in model.cell.outputs:
+        tables = [arc[name] for (output, _), arc in model.timing.items() if output == pin.name
+                  for name in ("rise_transition", "fall_transition")]
+        limits[pin.name] = max_load(model.loads, tables, model.slews[-1])
+    return limits
+
+
+def read_drive(path, cells):
+    """{cell: {output: max_capacitance in F}} from the transition tables of another corner's Liberty."""
+    from ..verilog import LibertyError, read_liberty, read_table
+
+    try:
+        library = read_liberty(path)
+        limit = float(library.attributes["default_max_transition"]) / NS
+    except (LibertyError, KeyError, ValueError) as error:
+        raise CharacterizeError(f"{path}: no drive limits to read ({error})") from None
+    found = {}
+    for cell in cells:
+        group = library.child("cell", cell.name)
+        if group is None:
+            raise CharacterizeError(f"{path}: no cell {cell.name}")
+        found[cell.name] = {}
+        for pin in cell.outputs:
+            where = f"{path}: {cell.name} pin {pin.name}"
+            tables, loads = [], None
+            pin_group = group.child("pin", pin.name)
+            for timing in pin_group.children("timing") if pin_group else []:
+                for name in ("rise_transition", "fall_transition"):
+                    for table_group in timing.children(name):
+                        try:
+                            table = read_table(library, table_group, where)
+                        except LibertyError as error:
+                            raise CharacterizeError(str(error)) from None
+                        loads = [load / PF for load in table.loads]
+                        tables.append([[value / NS for value in row] for row in table.values])
+            if not tables:
+                raise CharacterizeError(f"{where}: no transition table")
+            found[cell.name][pin.name] = max_load(loads, tables, limit)
+    return found
 
 
 def number(value):
@@ -219,7 +285,9 @@ def cell_group(writer, model):
         writer.open(f'pin ("{pin.name}")')
         writer.attribute("direction", "output")
         writer.attribute("function", f"({cell.function[pin.name]})", quoted=True)
-        writer.attribute("max_capacitance", number(model.loads[-1] * PF))
+        if pin.name not in model.max_capacitance:
+            raise CharacterizeError(f"{cell.name}: no max_capacitance for {pin.name}")
+        writer.attribute("max_capacitance", number(model.max_capacitance[pin.name] * PF))
         writer.attribute("power_down_function", "(!VPWR + VGND)", quoted=True)
         writer.attribute("related_power_pin", "VPWR", quoted=True)
         writer.attribute("related_ground_pin", "VGND", quoted=True)

@@ -4,8 +4,8 @@ Ternary standard cells for SKY130 (sky130A), drawn to abut sky130_fd_sc_hd, and 
 
 | cell | function | status |
 |---|---|---|
-| tpti_1 | positive ternary inverter, Y = 1 unless A = +1 | drawn, characterised at tt and ss |
-| tnti_1 | negative ternary inverter, Y = 1 only when A = -1 | drawn, characterised at tt and ss |
+| tpti_1 | positive ternary inverter, Y = 1 unless A = +1, with an always-on pfet_01v8_hvt that SLEEP turns off | drawn, characterised at tt and ss |
+| tnti_1 | negative ternary inverter, Y = 1 only when A = -1, with an always-on nfet_01v8 that SLEEP_B turns off | drawn, characterised at tt and ss |
 | tsti_1 | simple ternary inverter, Y = -A, with a VMID pin on met2 | drawn, characterised at tt and ss; its mid input is not restored (see the pending list) |
 | tdff2_1 | two rising-edge D flip-flops on one clock driver, a trit's bit pair | drawn, characterised at tt and ss with setup, hold and pulse width; compared with two sky130_fd_sc_hd__dfxtp_1 in `doc/dff_compare.md` |
 
@@ -13,10 +13,9 @@ The cells still to come, and every figure not met yet, are listed in `signoff/pe
 
 ## Set-up on a fresh machine
 
-The machine must have the sky130A PDK under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenSTA and `signoff`, the sign-off command of this machine. Then:
+The machine must have the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pip, ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenSTA and `signoff`, the sign-off command of this machine. Then:
 
-    python3 -m pip install -e .
-    make          # every view of every cell: GDS, LEF, extracted netlists, Liberty, Verilog, vtc report
+    make          # the Python packages, then every view of every cell: GDS, LEF, extracted netlists, Liberty, Verilog, vtc report
     make test     # the views, pytest, then signoff run signoff/tritbank.toml
 
 `.ci/run` does the same from a clean clone, including the apt and pip installs. `make test` also runs `signoff run signoff/skew.toml --only spec`, the study of every specification row at the skew corners sf and fs, whose misses stand in the pending list.

@@ -20,7 +20,7 @@ Every edge has a slew of 0.1225 ns (20 to 80 %) and each Q carries 7.07 fF, the 
 
 ## Runs
 
-Each corner ran on 2 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 4.2 min.
+Each corner ran on 2 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 4.1 min.
 
 | run | bench | corner | netlists | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | folder |
 |---|---|---|---|---|---|---|
@@ -35,8 +35,8 @@ Each corner ran on 2 workers, each with one ngspice process and its own run fold
 
 | corner | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | cap each | time |
 |---|---|---|---|---|
-| tt_025C_1v80 | 76 | 72 | 136 | 118 s |
-| ss_100C_1v60 | 78 | 79 | 136 | 130 s |
+| tt_025C_1v80 | 76 | 72 | 136 | 120 s |
+| ss_100C_1v60 | 78 | 79 | 136 | 123 s |
 
 ## Area
 

@@ -35,7 +35,7 @@ tsti also has a mid margin: the distance from VMID to the nearer unity-gain poin
 
 A decoder output must also sit within 10 % of a rail at each nominal input, which is the tolerance of the logic check of `signoff`.
 
-The bins of a trit output are set together with the margins, so that any level a bench accepts is read the same way by every decoder. The plan's rail bins (-1 below 0.3 VPWR, +1 above 0.7 VPWR) are too wide (second review of the plan, case 3): a +1 at 1.30 V passes such a bin but lies below the VIH of a tpti. The levels bench therefore sets the bins at each corner from the decoders it sweeps itself:
+The bins of a trit output are set together with the margins, so that any level a bench accepts is read the same way by every decoder. The plan's rail bins (-1 below 0.3 VPWR, +1 above 0.7 VPWR) are too wide (second review of the plan, case 3): a +1 at 1.30 V passes such a bin but lies below the VIH of a tpti. The levels bench therefore sets the bins at each corner from the decoders it sweeps itself, awake:
 
 | bin | range |
 |---|---|
@@ -43,9 +43,18 @@ The bins of a trit output are set together with the margins, so that any level a
 | 0 | VMID +- 0.1 VPWR |
 | +1 | above the worst tpti VIH plus 0.1 VPWR |
 
-A value between bins is read as no level. At tt this gives -1 below 0.326 V and +1 above 1.676 V, and at ss -1 below 0.288 V and +1 above 1.489 V (`signoff sim signoff/tritbank.toml levels`).
+A value between bins is read as no level. At tt this gives -1 below 0.172 V and +1 above 1.639 V, and at ss -1 below 0.174 V and +1 above 1.460 V. These come from the post script's functions (`tritbank/levels.py`) on the runs of `signoff sim signoff/tritbank.toml levels`, with Verilog models that `tritbank.verilog` wrote from the catalog into a scratch folder, because the committed models of tpti_1 and tnti_1 do not have their sleep pins yet and the post script stops at them. Every output landed in the bin of its model at tt and ss.
 
-The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met: tpti_1 leaves 0.099 V (0.055 VPWR) between the top of the mid bin and its VIL at tt, and 0.097 V at ss, against 0.1 VPWR. The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
+Every trit cell runs at each level of its trit inputs. A decoder also runs asleep with A at each rail, and the Verilog comparison drives its sleep pin as the deck does:
+
+| pin | awake | asleep |
+|---|---|---|
+| SLEEP (tpti_1) | 0 | 1 |
+| SLEEP_B (tnti_1) | 1 | 0 |
+
+A sleep pin is a binary input and is never swept over the trit levels.
+
+The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met. From the same runs, tnti_1 leaves 0.053 V (0.029 VPWR) between its VIH and the bottom of the mid bin at tt and 0.032 V (0.020 VPWR) at ss, and tpti_1 leaves 0.053 V at tt and 0.057 V at ss between the top of the bin and its VIL, where the rule asks for 0.1 VPWR (0.18 V at tt, 0.16 V at ss). The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
 
 ## Row template
 
@@ -74,35 +83,57 @@ A pfet of another flavour than hvt needs a window in the hvtp band (lvtn.9, lvtn
 | device | model | W/L (um) | role |
 |---|---|---|---|
 | MP1 | pfet_01v8_lvt | 2 x 0.42/0.35 | pull-up |
-| MN1 | nfet_01v8 | 0.42/6 | pull-down |
+| MN1 | nfet_01v8 | 0.42/3 | pull-down |
+| MP2 | pfet_01v8_hvt | 0.42/5 | always-on pull-up, gate SLEEP |
 
-The pull-up is lvt because an hvt pull-up cannot hold Y high with the input at VMID: with hvt its switch point stays near VMID (design review, finding 4). The lvt pfet is drawn at 0.42 um per finger, the widest that fits under the closed hvtp window, and two fingers give 0.84 um. The 6 um nfet is the weak side.
-
-The sizing sweep ranked the designs with no always-on device by margin first. Among them, the least current at A = +1 came from an lvt pull-up of 0.55/0.65 against two 0.42/6 nfets in series: 0.038 nA against our 2.8 nA at tt (schematic level). We did not take it. Its low margin is 0.186 V at tt against our 0.277 V, it misses the limit at sf (0.117 V), and the series nfets double the cell width. In sleep every decoder input is parked at -1, where both designs leak in the fA to pA range, so the A = +1 current buys nothing for the sleep goal.
+The pull-up is lvt because an hvt pull-up cannot hold Y high with the input at VMID: with hvt its switch point stays near VMID (design review, finding 4). The lvt pfet is drawn at 0.42 um per finger, the widest that fits under the closed hvtp window, and two fingers give 0.84 um. The always-on pfet sits in the pfet row beyond the lvt window, under the hvtp band, and its SLEEP contact lies in the npc band under its long gate. The cell is 19 sites (8.74 um, 23.77 um2).
 
 ### tnti_1
 
 | device | model | W/L (um) | role |
 |---|---|---|---|
-| MN1 | nfet_01v8 | 0.65/0.35 | pull-down |
-| MP1 | pfet_01v8_hvt | 0.42/6 | pull-up |
+| MN1 | nfet_01v8 | 0.65/0.5 | pull-down |
+| MP1 | pfet_01v8_hvt | 0.65/0.35 | pull-up |
+| MN2 | nfet_01v8 | 0.42/6 | always-on pull-down, gate SLEEP_B |
 
-The pull-up is hvt and 6 um long, the weakest allowed pfet, so the switch point sits well below VMID. The sweep's least-current pick (nfet 0.42/0.15) differs from ours only in the fA range and leaves 0.18 V of high margin at ss, where ours keeps 0.26 V.
+The always-on nfet shares the pull-down's Y contact, on a narrower diffusion whose gate keeps poly.4 from the wider one. Its SLEEP_B contact lies over the long gate, past the end of the Y bar. The cell is 17 sites (7.82 um, 21.27 um2).
+
+### Choice of the sizes
+
+The schematic-level study `python3 -m tritbank.sizing --sleep` swept 360 tpti and 1,080 tnti designs around the plan's starting points (always-on W/L, pull-down and pull-up sizes and fingers) at tt and ss, and the designs that passed at the skew points too. Designs were ranked as the brief asks: margins at tt and ss must pass, then the least sleep leakage at the parked rail (A = -1, asleep), then the drive rule (every output transition at most 1.5 ns at 7.07 fF and 0.1225 ns at ss) must pass, then the least area, then the least awake fight current. The first-ranked design of each cell was then drawn, extracted and run, because extraction moves the figures.
+
+- tpti: the first-ranked design (the plan's starting point, always-on 0.42/3) met every figure at schematic level but fell 1.609 ns at 7.07 fF at ss after extraction, past max_transition. Extracted, an always-on pfet of 0.42/5 falls in 1.489 ns and one of 0.42/6 in 1.477 ns, with the same sleep leakage, so we took 0.42/5, the smaller of the two. A 0.42/2 pull-down with the 0.42/3 always-on falls in 0.98 ns but leaks 2.54 pA asleep at ss (schematic) against 1.48 pA, which the ranking puts first. The margin to max_transition is thin (11 ps of 1.5 ns, and max_capacitance is 7.15 fF).
+- tnti: the first-ranked design (0.65/0.35 pull-up, one 0.65/0.5 pull-down, always-on 0.42/6) leaks 114 fA at tt and 2.84 pA at ss asleep at A = -1 (schematic), against 242 fA and 7.46 pA for the plan's starting point of two 1.0/0.35 pull-downs, and is smaller. Extracted, its high margin at ss is 0.164 V (0.102 VDD) against the 0.160 V limit (vtc bench below), the thinnest of all the signed-off margins. The second-ranked design (a 0.84/0.35 pull-up and a 0.42/4 always-on, 13 sites) keeps 0.182 V there and leaks about a tenth more asleep.
+
+Both cells miss a margin at a skew point, as every ranked design of the study did (section Skew corners).
 
 ### Margins after extraction
 
-The vtc bench (`benches/vtc.sp`) sweeps A in 1 mV steps on the extracted netlists, with sky130_fd_sc_hd__inv_1 on the same sweep. The figures below come from `signoff sim signoff/tritbank.toml vtc` at tt and ss. Each ternary margin is a [[spec]] row at both corners.
+The vtc bench (`benches/vtc.sp`) sweeps A in 1 mV steps on the extracted netlists, with the decoders awake and sky130_fd_sc_hd__inv_1 on the same sweep. The figures below come from `signoff run signoff/tritbank.toml` (spec) at tt and ss. Each ternary margin is a [[spec]] row at both corners.
 
 | cell | corner | switch point | VIL | VIH | low margin | high margin |
 |---|---|---|---|---|---|---|
-| tpti_1 | tt | 1.304 V | 1.179 V | 1.496 V | 0.279 V (0.155 VDD) | 0.304 V (0.169 VDD) |
-| tpti_1 | ss | 1.166 V | 1.057 V | 1.329 V | 0.257 V (0.161 VDD) | 0.271 V (0.170 VDD) |
-| tnti_1 | tt | 0.566 V | 0.506 V | 0.598 V | 0.506 V (0.281 VDD) | 0.302 V (0.168 VDD) |
-| tnti_1 | ss | 0.505 V | 0.448 V | 0.537 V | 0.448 V (0.280 VDD) | 0.263 V (0.164 VDD) |
+| tpti_1 | tt | 1.262 V | 1.114 V | 1.438 V | 0.214 V (0.119 VDD) | 0.362 V (0.201 VDD) |
+| tpti_1 | ss | 1.131 V | 1.000 V | 1.281 V | 0.200 V (0.125 VDD) | 0.319 V (0.200 VDD) |
+| tnti_1 | tt | 0.448 V | 0.352 V | 0.700 V | 0.352 V (0.196 VDD) | 0.200 V (0.111 VDD) |
+| tnti_1 | ss | 0.418 V | 0.335 V | 0.636 V | 0.335 V (0.210 VDD) | 0.164 V (0.102 VDD) |
 | inv_1 | tt | 0.792 V | 0.696 V | 0.876 V | 0.696 V | 0.924 V |
 | inv_1 | ss | 0.730 V | 0.654 V | 0.797 V | 0.654 V | 0.803 V |
 
-The inverter's margins are taken against 0 and VDD.
+The inverter's margins are taken against 0 and VDD. The earlier cells without always-on devices had 0.279 / 0.304 V (tpti_1) and 0.506 / 0.302 V (tnti_1) at tt, so the reference circuits give up margin for the drive and the sleep input.
+
+### Drive
+
+Every output pin carries max_capacitance, the load at which its worst transition over all input slews reaches the library's max_transition (1.5 ns) at ss, found by linear interpolation in the ss tables and written into both Liberty files (`--drive-from`). A cell whose transition passes max_transition at the lightest load fails the build. At 7.07 fF and 0.1225 ns at ss the slowest transitions are the fall of tpti_1 (1.489 ns) and the rise of tnti_1 (0.680 ns), from the committed Liberty.
+
+| cell | output | max_capacitance (fF) |
+|---|---|---|
+| tpti_1 | Y | 7.15 |
+| tnti_1 | Y | 20.4 |
+| tsti_1 | Y | 55.8 |
+| tdff2_1 | Q0, Q1 | 37.3 |
+
+Every cell has a cell_footprint of its own family (tritbank__tpti, tritbank__tnti, ...), so the resizer no longer takes tnti_1 for tpti_1.
 
 ### tsti_1
 
@@ -176,38 +207,60 @@ The shared clock driver gives tdff2_1 about two thirds of the clock energy of tw
 
 ### Always-on devices
 
-The plan gave each decoder a weak always-on device (a pfet to VPWR with its gate at VGND in tpti, an nfet to VGND in tnti). The schematic-level sizing sweep (`python3 -m tritbank.sizing`, 1,000 designs at tt, ss, sf and fs with a 1 mV input step) showed that they buy no margin and cost the fight current that the leakage goal forbids:
+Each decoder has one long always-on device that works against its inverter at one rail, and a sleep pin that turns it off. Awake, each cell is the reference circuit with its always-on device.
 
-| design | least margin, tt and ss | least margin, sf and fs | VPWR current at the fighting rail, tt |
-|---|---|---|---|
-| tpti as built | 0.257 V | 0.166 V (0.136 V at fs after extraction) | 2.8 nA (A = +1) |
-| tpti with pfet_01v8_hvt 0.42/4, gate at VGND (best with a pull-up) | 0.264 V | 0.195 V | 2.31 uA |
-| tnti as built | 0.263 V | 0.249 V | 2 pA (A = -1) |
-| tnti with nfet_01v8 0.42/4, gate at VMID (best with a pull-down) | 0.278 V | 0.172 V | 1.40 uA |
-| tnti with two nfet_01v8 0.42/6 in series, gates at VPWR | no design met the limits | | |
+| cell | device | model | W/L (um) | between | gate | awake | asleep |
+|---|---|---|---|---|---|---|---|
+| tpti_1 | MP2 | pfet_01v8_hvt | 0.42/5 | VPWR and Y | SLEEP | 0 V | VPWR |
+| tnti_1 | MN2 | nfet_01v8 | 0.42/6 | Y and VGND | SLEEP_B | VPWR | 0 V |
 
-In this process the lvt pull-up of tpti and the strong nfet of tnti hold the output at the mid input by themselves, which is what the always-on devices did in the 2 um design of the full-adder paper (section 2). Dropping them cuts the fight at the rails by about three orders of magnitude in tpti and six in tnti, for at most 0.03 V of margin. Both cells are therefore built without an always-on device.
+The fight happens in tpti_1 with A at +1, where MP2 pulls Y up against the pull-down, and in tnti_1 with A at -1, where MN2 pulls Y down against the pull-up. It lasts as long as the input stays at that rail and the cell is awake. Asleep, the device is off, and with A at a rail the skewed inverter alone holds Y within 10 % of a rail, so the Verilog function (Y = !A at the rails) does not depend on the sleep pin. The sleep pins are binary inputs. Asleep, only rail inputs are specified.
+
+In the fight the cell_leakage bench puts Y of tpti_1 at 0.056 V (0.031 VPWR) at tt and 0.054 V at ss, and Y of tnti_1 at 1.682 V (0.934 VPWR) at tt and 1.515 V (0.947 VPWR) at ss. Asleep, every decoder output of the levels bench lies within 0.6 mV of its rail.
+
+An earlier sweep of the designs with an ungated always-on device (`python3 -m tritbank.sizing`, 1,000 designs at tt, ss, sf and fs) found that the device bought at most 0.03 V of margin and cost 1.4 to 2.3 uA at the fighting rail at tt, and the first cells were built without one. With the sleep pin that current flows only while the cell is awake, and the cells are the reference circuits again. The sizes come from the study in section Choice of the sizes, and every figure of section Leakage budgets depends on them.
 
 ### Leakage budgets
 
-The cell_leakage bench (`benches/cell_leakage.sp`) holds each decoder at each input level and reads its VPWR current on the extracted netlist, as operating points with gmin 1e-15 S, abstol 1e-15 A and reltol 1e-6. With no always-on device the fight of the plan is only the off-state leakage of the device that should be off. The budgets are stated from this design at 1.5 times the extracted figure, rounded up, and are [[spec]] rows. They were stated before any fault was planted. The figures come from `signoff sim signoff/tritbank.toml cell_leakage` at tt and ss.
+The cell_leakage bench (`benches/cell_leakage.sp`) holds each decoder awake at each input level and asleep at both rails, and reads the current of the source that feeds VPWR and VPB on the extracted netlist. The sleep pins have sources of their own. The bench runs operating points with gmin 1e-15 S, abstol 1e-15 A and reltol 1e-6.
 
-| state | off device | tt figure | tt budget | ss figure | ss budget |
+We stated every row from this design before any fault was planted, by two rules:
+
+- A budget is 1.5 times the figure, rounded up to two significant digits.
+- A fight window runs from 0.85 to 1.15 times the figure, with the low end rounded down and the high end rounded up to three significant digits. The high end therefore lies at most 1.162 times the figure.
+
+`python3 -m tritbank.leakage` runs `signoff sim signoff/tritbank.toml cell_leakage` and prints every row by these rules, so the rows can be restated from a new run when the device sizes change. Each row holds at the one corner it names. The figures below come from `signoff sim signoff/tritbank.toml cell_leakage` at tt and ss on the extraction of the redrawn cells.
+
+| state | off devices | tt figure | tt budget | ss figure | ss budget | rows |
+|---|---|---|---|---|---|---|
+| tpti_1 awake, A = -1 | nfet 0.42/3 | 0.0493 pA | 0.074 pA | 2.43 pA | 3.7 pA | tpti_leakage_low |
+| tpti_1 asleep, A = -1 | nfet 0.42/3 | 0.0493 pA | 0.075 pA | 2.43 pA | 3.7 pA | tpti_sleep_low |
+| tpti_1 asleep, A = +1 | lvt pull-up, MP2 | 6.22 nA | 9.4 nA | 9.97 nA | 15 nA | tpti_sleep_high |
+| tnti_1 awake, A = +1 | hvt pfet 0.65/0.35 | 0.635 pA | 0.96 pA | 1.51 pA | 2.3 pA | tnti_leakage_high |
+| tnti_1 asleep, A = +1 | hvt pfet 0.65/0.35 | 0.635 pA | 0.96 pA | 1.51 pA | 2.3 pA | tnti_sleep_high |
+| tnti_1 asleep, A = -1 | nfet 0.65/0.5, MN2 | 0.0947 pA | 0.15 pA | 4.03 pA | 6.1 pA | tnti_sleep_low |
+
+| fight | tt figure | tt window | ss figure | ss window | rows |
 |---|---|---|---|---|---|
-| tpti_1, A = +1 | lvt pull-up | 6.22 nA | 10 nA | 9.97 nA | 15 nA |
-| tpti_1, A = -1 | nfet 0.42/6 | 0.026 pA | 0.04 pA | 1.67 pA | 2.5 pA |
-| tnti_1, A = -1 | nfet 0.65/0.35 | 0.11 pA | 0.2 pA | 4.5 pA | 7 pA |
-| tnti_1, A = +1 | hvt pfet 0.42/6 | 0.61 pA | 1 pA | 1.23 pA | 2 pA |
+| tpti_1 awake, A = +1 | 1.84 uA | 1.56 to 2.12 uA | 1.01 uA | 0.859 to 1.17 uA | tpti_fight |
+| tnti_1 awake, A = -1 | 9.40 uA | 7.98 to 10.9 uA | 4.75 uA | 4.03 to 5.47 uA | tnti_fight |
 
-With the input at VMID both devices of a decoder conduct: 913 nA in tpti_1 and 2.1 nA in tnti_1 at tt. That is why no macro input is parked at VMID in sleep. Parked at -1, every decoder of a slice sits in one of the two pA states above, so the 6.2 nA of tpti_1 at A = +1 is not a sleep current.
+Each row name takes the corner as a suffix (tpti_fight_tt). In `tests/test_leakage_bench.py` the fight figure at tt agrees within 5 % with an operating point of the always-on device alone at the same bias, and each asleep figure at the fighting rail agrees within 30 % with the off devices alone.
+
+The fight current sets how hard the always-on device pulls against the inverter, so a device that is too strong or too weak is a design error either way, and the window has two sides. The bench is a deterministic operating point, so the window only has to cover a new extraction and small drawing changes. Its high side must stay below the smallest rise that a wrong flavour gives. An always-on pfet of tpti_1 drawn as pfet_01v8 raises the fight current 1.23 times at tt (2.28 uA) and 1.28 times at ss (1.29 uA) and leaves the asleep current where it was (6.22 nA at tt), so only the window catches it among the leakage rows (fault `tpti_always_on_svt`, caught by lvs and by tpti_fight_tt and tpti_fight_ss in `signoff run signoff/tritbank.toml`). An lvt pull-down in tnti_1 raises its asleep current at A = -1 to 0.434 pA at tt, against the 0.15 pA budget (fault `tnti_pull_down_lvt`). The asleep rows at the fighting rail catch an always-on gate tied to its rail instead of the sleep pin, which passes every awake row. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
+
+With the input at VMID both devices of a decoder conduct: 1.89 uA in tpti_1 and 0.10 uA in tnti_1 awake at tt. That is why no macro input is parked at VMID in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.095 pA at tt. Asleep at +1, tpti_1 still draws 6.2 nA through its lvt pull-up, which is why the inputs are parked at -1.
 
 ## Skew corners
 
-Thresholds set by sizing move apart at sf and fs (design review, finding 5). The skew configuration (`signoff/skew.toml`) includes the library's and adds sf (1.60 V, 100 C) and fs (1.80 V, 25 C), and `signoff run signoff/skew.toml --only spec` runs every [[spec]] row at all four corners on the extracted netlists. The transfer curves at sf and fs, and how far each threshold moves, are in the vtc report. The largest move is VIH of tpti_1 at fs, up by 0.168 V. The misses at sf and fs are listed in the pending list with their measured values:
+Thresholds set by sizing move apart at sf and fs (design review, finding 5). The skew configuration (`signoff/skew.toml`) includes the library's and adds sf (1.60 V, 100 C) and fs (1.80 V, 25 C), and `signoff run signoff/skew.toml --only spec` runs every [[spec]] row at all four corners on the extracted netlists. The transfer curves at sf and fs, and how far each threshold moves, are in the vtc report. The misses at sf and fs are listed in the pending list with their measured values:
 
-- tpti_1's high margin is 0.136 V at fs, against 0.18 V.
-- tsti_1's mid output is 0.585 V at sf and 1.448 V at fs, outside the mid bin, and the levels bench then counts 1 and 5 mismatches.
-- At fs the +1 bin would start at 1.844 V, above VPWR, because tpti_1's VIH rises so far.
+- tpti_1's low margin is 0.085 VDD at sf, where the faster nfet pulls its switch point down.
+- tnti_1's high margin is 0.072 VDD at fs, where the slower nfet pulls its switch point up.
+- tsti_1's mid output is 0.585 V at sf and 1.448 V at fs, outside the mid bin.
+- The levels bench counts 2 mismatches at sf (tsti_1) and 3 at fs (tsti_1 twice, and tnti_1 awake at A = -1, whose 1.703 V lies under the +1 bin from 1.766 V).
+
+The study of section Choice of the sizes found no ranked design of either decoder that meets every margin at both skew points. Each skew section also runs at only one voltage and temperature, and the pending row own:skew_points keeps the other pairing open.
 
 ## Allowed device sizes
 
@@ -256,9 +309,10 @@ tdff2_2 will cost about as much as tdff2_1 (8 minutes for both corners), and the
 |---|---|---|
 | decoder noise margins | each at least 0.1 VPWR at tt and ss | vtc bench |
 | tsti_1 margins, including a mid input | each at least 0.1 VPWR at tt and ss | vtc bench (the mid margin is missed) |
-| trit outputs in the bin of their model | no mismatch at tt and ss | levels bench |
+| trit outputs in the bin of their model | no mismatch at tt and ss, awake and asleep | levels bench |
 | tsti_1 mid level, 5 fF load, 10 ns after the step | within VMID +- 0.1 VPWR at tt and ss | swing bench |
 | rail leakage of the decoders | the budgets of section Leakage budgets | cell_leakage bench |
+| fight current of the always-on devices | the windows of section Leakage budgets | cell_leakage bench |
 | decoder output at a nominal input | within 10 % of a rail | sizing sweep, logic check of `signoff` |
 | cell width | at most 20 um | generators |
 | distance to a tap | at most 10 um by our tap policy, 15 um by sign-off | tiler (not built yet), drc |

@@ -9,16 +9,16 @@ The table comes from `signoff sim signoff/tritbank.toml vtc --corner tt` and `si
 
 | corner | cell | switch (V) | VIL (V) | VIH (V) | VOH (V) | VOL (V) | NM low (V) | NM high (V) | NM low (VPWR) | NM high (VPWR) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tpti_1 | 1.304 | 1.179 | 1.496 | 1.688 | 0.085 | 0.279 | 0.304 | 0.155 | 0.169 |
-| tt | tnti_1 | 0.566 | 0.506 | 0.598 | 1.765 | 0.026 | 0.506 | 0.302 | 0.281 | 0.168 |
+| tt | tpti_1 | 1.262 | 1.114 | 1.438 | 1.672 | 0.163 | 0.214 | 0.362 | 0.119 | 0.201 |
+| tt | tnti_1 | 0.448 | 0.352 | 0.700 | 1.560 | 0.050 | 0.352 | 0.200 | 0.196 | 0.111 |
 | tt | tsti_1 | 0.872 | 0.733 | 1.103 | 1.647 | 0.312 | 0.733 | 0.697 | 0.407 | 0.387 |
 | tt | sky130_fd_sc_hd__inv_1 | 0.792 | 0.696 | 0.876 | 1.756 | 0.045 | 0.696 | 0.924 | 0.387 | 0.513 |
-| ss | tpti_1 | 1.166 | 1.057 | 1.329 | 1.502 | 0.081 | 0.257 | 0.271 | 0.161 | 0.170 |
-| ss | tnti_1 | 0.505 | 0.448 | 0.537 | 1.561 | 0.028 | 0.448 | 0.263 | 0.280 | 0.164 |
+| ss | tpti_1 | 1.131 | 1.000 | 1.281 | 1.487 | 0.152 | 0.200 | 0.319 | 0.125 | 0.200 |
+| ss | tnti_1 | 0.418 | 0.335 | 0.636 | 1.407 | 0.051 | 0.335 | 0.164 | 0.210 | 0.102 |
 | ss | tsti_1 | 0.809 | 0.693 | 1.003 | 1.468 | 0.273 | 0.693 | 0.597 | 0.433 | 0.373 |
 | ss | sky130_fd_sc_hd__inv_1 | 0.730 | 0.654 | 0.797 | 1.558 | 0.040 | 0.654 | 0.803 | 0.409 | 0.502 |
 
-Every low and high margin meets the limit at tt and ss. The least is the low margin of tpti_1 at tt, 0.279 V or 0.155 VPWR.
+Every low and high margin meets the limit at tt and ss. The least is the high margin of tnti_1 at ss, 0.164 V or 0.102 VPWR.
 
 ## Skew corners
 
@@ -26,16 +26,16 @@ The skew corners are studied for thresholds and are not signed off. The table co
 
 | corner | cell | switch (V) | VIL (V) | VIH (V) | VOH (V) | VOL (V) | NM low (V) | NM high (V) | NM low (VPWR) | NM high (VPWR) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sf | tpti_1 | 1.105 | 0.994 | 1.273 | 1.506 | 0.077 | 0.194 | 0.327 | 0.121 | 0.204 |
-| sf | tnti_1 | 0.442 | 0.380 | 0.475 | 1.559 | 0.029 | 0.380 | 0.325 | 0.238 | 0.203 |
+| sf | tpti_1 | 1.066 | 0.936 | 1.223 | 1.491 | 0.141 | 0.136 | 0.377 | 0.085 | 0.236 |
+| sf | tnti_1 | 0.364 | 0.274 | 0.588 | 1.390 | 0.053 | 0.274 | 0.212 | 0.171 | 0.133 |
 | sf | tsti_1 | 0.745 | 0.620 | 0.950 | 1.468 | 0.293 | 0.620 | 0.650 | 0.388 | 0.406 |
 | sf | sky130_fd_sc_hd__inv_1 | 0.659 | 0.567 | 0.740 | 1.553 | 0.048 | 0.567 | 0.860 | 0.354 | 0.538 |
-| fs | tpti_1 | 1.444 | 1.305 | 1.664 | 1.665 | 0.105 | 0.405 | 0.136 | 0.225 | 0.076 |
-| fs | tnti_1 | 0.620 | 0.559 | 0.651 | 1.765 | 0.026 | 0.559 | 0.249 | 0.311 | 0.138 |
+| fs | tpti_1 | 1.392 | 1.228 | 1.586 | 1.649 | 0.192 | 0.328 | 0.214 | 0.182 | 0.119 |
+| fs | tnti_1 | 0.547 | 0.455 | 0.771 | 1.572 | 0.051 | 0.455 | 0.129 | 0.253 | 0.072 |
 | fs | tsti_1 | 0.955 | 0.810 | 1.169 | 1.640 | 0.296 | 0.810 | 0.631 | 0.450 | 0.351 |
 | fs | sky130_fd_sc_hd__inv_1 | 0.883 | 0.783 | 0.969 | 1.755 | 0.048 | 0.783 | 0.831 | 0.435 | 0.461 |
 
-The limit is missed by 1 of the 12 low and high margins: the high margin of tpti_1 at fs, 0.136 V or 0.076 VPWR.
+The limit is missed by 2 of the 12 low and high margins: the low margin of tpti_1 at sf, 0.136 V or 0.085 VPWR and the high margin of tnti_1 at fs, 0.129 V or 0.072 VPWR.
 
 ### Threshold shifts against tt
 
@@ -43,17 +43,17 @@ Each threshold is compared with its value at tt. The VPWR columns compare it as 
 
 | cell | threshold | shift at sf (V) | shift at sf (VPWR) | shift at fs (V) | shift at fs (VPWR) |
 |---|---|---|---|---|---|
-| tpti_1 | switch point | -0.199 | -0.034 | +0.140 | +0.078 |
-| tpti_1 | VIL | -0.185 | -0.033 | +0.126 | +0.070 |
-| tpti_1 | VIH | -0.224 | -0.036 | +0.168 | +0.093 |
-| tnti_1 | switch point | -0.124 | -0.038 | +0.054 | +0.030 |
-| tnti_1 | VIL | -0.126 | -0.043 | +0.053 | +0.030 |
-| tnti_1 | VIH | -0.123 | -0.035 | +0.054 | +0.030 |
+| tpti_1 | switch point | -0.196 | -0.035 | +0.129 | +0.072 |
+| tpti_1 | VIL | -0.177 | -0.033 | +0.114 | +0.063 |
+| tpti_1 | VIH | -0.216 | -0.035 | +0.148 | +0.082 |
+| tnti_1 | switch point | -0.084 | -0.021 | +0.099 | +0.055 |
+| tnti_1 | VIL | -0.078 | -0.024 | +0.103 | +0.057 |
+| tnti_1 | VIH | -0.113 | -0.022 | +0.070 | +0.039 |
 | tsti_1 | switch point | -0.127 | -0.019 | +0.083 | +0.046 |
 | tsti_1 | VIL | -0.112 | -0.019 | +0.078 | +0.043 |
 | tsti_1 | VIH | -0.153 | -0.019 | +0.066 | +0.037 |
 
-The largest shift is VIH of tpti_1 at fs, +0.093 VPWR (+0.168 V).
+The largest shift is VIH of tpti_1 at fs, +0.082 VPWR (+0.148 V).
 
 ## Mid input
 

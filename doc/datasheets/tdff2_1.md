@@ -18,11 +18,11 @@ Every pin is binary, so the table of trit levels of the decoders has no counterp
 
 | pin | direction | kind | role | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|---|
-| CLK | input | binary | clock, rising edge | 1.683 | 1.616 |  |
-| D0 | input | binary | data of IQ0 | 5.082 | 5.133 |  |
-| D1 | input | binary | data of IQ1 | 5.085 | 5.137 |  |
-| Q0 | output | binary | shows IQ0 |  |  | 100 |
-| Q1 | output | binary | shows IQ1 |  |  | 100 |
+| CLK | input | binary | clock, rising edge | 1.687 | 1.618 |  |
+| D0 | input | binary | data of IQ0 | 5.094 | 5.146 |  |
+| D1 | input | binary | data of IQ1 | 5.091 | 5.146 |  |
+| Q0 | output | binary | shows IQ0 |  |  | 37.26 |
+| Q1 | output | binary | shows IQ1 |  |  | 37.26 |
 
 ## Supplies
 
@@ -92,14 +92,14 @@ Every figure of this section is read from the Liberty of its corner (`lib/tritba
 
 | arc | table | tt (ns) | ss (ns) |
 |---|---|---|---|
-| CLK rising to Q0 | cell_rise | 0.5528 | 0.9294 |
-| CLK rising to Q0 | cell_fall | 0.4063 | 0.6877 |
-| CLK rising to Q0 | rise_transition | 0.2052 | 0.327 |
-| CLK rising to Q0 | fall_transition | 0.1102 | 0.185 |
-| CLK rising to Q1 | cell_rise | 0.5528 | 0.9295 |
-| CLK rising to Q1 | cell_fall | 0.4065 | 0.6883 |
-| CLK rising to Q1 | rise_transition | 0.2051 | 0.3271 |
-| CLK rising to Q1 | fall_transition | 0.1102 | 0.1848 |
+| CLK rising to Q0 | cell_rise | 0.5529 | 0.9295 |
+| CLK rising to Q0 | cell_fall | 0.4064 | 0.6879 |
+| CLK rising to Q0 | rise_transition | 0.2046 | 0.3266 |
+| CLK rising to Q0 | fall_transition | 0.1098 | 0.1841 |
+| CLK rising to Q1 | cell_rise | 0.5529 | 0.9295 |
+| CLK rising to Q1 | cell_fall | 0.4067 | 0.6885 |
+| CLK rising to Q1 | rise_transition | 0.2047 | 0.3266 |
+| CLK rising to Q1 | fall_transition | 0.1098 | 0.184 |
 
 ### Setup and hold
 
@@ -107,14 +107,14 @@ Setup and hold are the middle entries of the 3 by 3 constraint tables, at a CLK 
 
 | pin | timing_type | table | tt (ns) | ss (ns) |
 |---|---|---|---|---|
-| D0 | setup_rising | rise_constraint | -0.08031 | -0.1212 |
+| D0 | setup_rising | rise_constraint | -0.08031 | -0.1209 |
 | D0 | setup_rising | fall_constraint | 0.06875 | 0.115 |
 | D0 | hold_rising | rise_constraint | 0.1344 | 0.2037 |
-| D0 | hold_rising | fall_constraint | -0.02531 | -0.02438 |
-| D1 | setup_rising | rise_constraint | -0.08031 | -0.1212 |
-| D1 | setup_rising | fall_constraint | 0.06875 | 0.1156 |
+| D0 | hold_rising | fall_constraint | -0.02469 | -0.02438 |
+| D1 | setup_rising | rise_constraint | -0.08031 | -0.1209 |
+| D1 | setup_rising | fall_constraint | 0.06938 | 0.1156 |
 | D1 | hold_rising | rise_constraint | 0.1344 | 0.2037 |
-| D1 | hold_rising | fall_constraint | -0.02531 | -0.02438 |
+| D1 | hold_rising | fall_constraint | -0.02469 | -0.02406 |
 
 ### Minimum pulse width
 
@@ -122,8 +122,8 @@ The least pulse of CLK that still stores the data is taken at a CLK slew of 0.12
 
 | pulse | table | tt (ns) | ss (ns) |
 |---|---|---|---|
-| CLK high | rise_constraint | 0.2417 | 0.4349 |
-| CLK low | fall_constraint | 0.357 | 0.5627 |
+| CLK high | rise_constraint | 0.2417 | 0.4345 |
+| CLK low | fall_constraint | 0.3577 | 0.5627 |
 
 ## Leakage
 
@@ -165,7 +165,6 @@ These rows of `signoff/pending` name tdff2_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
-| `plan:bench:dff_compare` | not built yet: tdff2_1 beside two sky130_fd_sc_hd__dfxtp_1 (area, clock-to-Q, setup, hold, clock energy, leakage) |
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
 | `own:tdff2_area` | tdff2_1 is 36.28 um2 (29 sites) against 40.04 um2 for two sky130_fd_sc_hd__dfxtp_1, 9.4 % less, which is short of the goal of well under two dfxtp_1: each clocked pair is staggered by a column against the other row, the MID contacts widen three gaps per bit, and the shared clock driver costs 0.91 um plus two diffusion breaks of 0.52 um |
 | `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |

@@ -8,18 +8,22 @@ tnti_1 is a negative ternary inverter, Y = 1 only when A = -1. It is drawn on th
 At the rails the Liberty function of Y is `(!A)`.
 The table gives the function at the three trit levels. Verilog has no third level, so the models carry the mid level as x. An x or z on a trit input therefore reads as mid, and a mid output is driven as x.
 
-| A | A in Verilog | Y | Y in Verilog |
-|---|---|---|---|
-| -1 (VGND) | 0 | 1 (VPWR) | 1 |
-| 0 (VMID) | x | 0 (VGND) | 0 |
-| +1 (VPWR) | 1 | 0 (VGND) | 0 |
+| A | SLEEP_B | A in Verilog | SLEEP_B in Verilog | Y | Y in Verilog |
+|---|---|---|---|---|---|
+| -1 (VGND) | 0 (VGND) | 0 | 0 | 1 (VPWR) | 1 |
+| -1 (VGND) | 1 (VPWR) | 0 | 1 | 1 (VPWR) | 1 |
+| 0 (VMID) | 0 (VGND) | x | 0 | 0 (VGND) | 0 |
+| 0 (VMID) | 1 (VPWR) | x | 1 | 0 (VGND) | 0 |
+| +1 (VPWR) | 0 (VGND) | 1 | 0 | 0 (VGND) | 0 |
+| +1 (VPWR) | 1 (VPWR) | 1 | 1 | 0 (VGND) | 0 |
 
 ## Pins
 
 | pin | direction | kind | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | trit | 15.12 | 14.71 |  |
-| Y | output | binary |  |  | 100 |
+| A | input | trit | 4.087 | 3.98 |  |
+| SLEEP_B | input | binary | 17.44 | 17.2 |  |
+| Y | output | binary |  |  | 20.36 |
 
 ## Supplies
 
@@ -34,7 +38,7 @@ The table gives the function at the three trit levels. Verilog has no third leve
 
 | width (um) | height (um) | sites | area (um2) |
 |---|---|---|---|
-| 6.900 | 2.720 | 15 | 18.77 |
+| 7.820 | 2.720 | 17 | 21.27 |
 
 ## Devices
 
@@ -42,8 +46,9 @@ The kit's standard cells use nfet_01v8 and pfet_01v8_hvt. Any other flavour is l
 
 | device | model | flavour | fingers | W (um) | L (um) | D G S | role |
 |---|---|---|---|---|---|---|---|
-| MN1 | nfet_01v8 | standard | 1 | 0.65 | 0.35 | Y A VGND | pull-down, strong enough to hold Y low from a mid-level input |
-| MP1 | pfet_01v8_hvt | hvt | 1 | 0.42 | 6 | Y A VPWR | long hvt pull-up, so that the switch point sits below the mid level |
+| MN1 | nfet_01v8 | standard | 1 | 0.65 | 0.5 | Y A VGND | pull-down, strong enough to hold Y low from a mid-level input |
+| MP1 | pfet_01v8_hvt | hvt | 1 | 0.65 | 0.35 | Y A VPWR | hvt pull-up |
+| MN2 | nfet_01v8 | standard | 1 | 0.42 | 6 | Y SLEEP_B VGND | always-on pull-down, off in sleep |
 
 ## Timing
 
@@ -51,10 +56,10 @@ Delay and transition are read from the Liberty tables at an input slew of 0.1225
 
 | arc | table | tt (ns) | ss (ns) |
 |---|---|---|---|
-| A to Y | cell_rise | 8.258 | 13.65 |
-| A to Y | cell_fall | 0.1423 | 0.1979 |
-| A to Y | rise_transition | 7.161 | 11.75 |
-| A to Y | fall_transition | 0.05791 | 0.09376 |
+| A to Y | cell_rise | 0.5499 | 0.7723 |
+| A to Y | cell_fall | 0.1189 | 0.1659 |
+| A to Y | rise_transition | 0.4832 | 0.6803 |
+| A to Y | fall_transition | 0.1081 | 0.1636 |
 
 ## Leakage
 
@@ -62,9 +67,11 @@ Leakage is the Liberty value per input state, in nW, and cell_leakage_power is t
 
 | state | when | tt (nW) | ss (nW) |
 |---|---|---|---|
-| A at -1 | `!A` | 0.0001973 | 0.007258 |
-| A at +1 | `A` | 0.001102 | 0.001971 |
-| worst state |  | 0.001102 (`A`) | 0.007258 (`!A`) |
+| !A&!SLEEP_B | `!A&!SLEEP_B` | 0.0001705 | 0.006455 |
+| !A&SLEEP_B | `!A&SLEEP_B` | 1.692e+04 | 7601 |
+| A&!SLEEP_B | `A&!SLEEP_B` | 0.001142 | 0.002408 |
+| A&SLEEP_B | `A&SLEEP_B` | 0.001142 | 0.002408 |
+| worst state |  | 1.692e+04 (`!A&SLEEP_B`) | 7601 (`!A&SLEEP_B`) |
 
 ## Bench figures
 
@@ -77,13 +84,13 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| switch point | tnti_switch_v | V | 0.5659 | 0.50537 |  |
-| VIL | tnti_vil_v | V | 0.50575 | 0.44838 |  |
-| VIH | tnti_vih_v | V | 0.59766 | 0.53748 |  |
-| low margin (VIL) | tnti_nm_low_v | V | 0.50575 | 0.44838 |  |
-| high margin (VMID - VIH) | tnti_nm_high_v | V | 0.30234 | 0.26252 |  |
-| low margin | tnti_nm_low_vdd | VDD | 0.28097 | 0.28024 | at least 0.1 |
-| high margin | tnti_nm_high_vdd | VDD | 0.16797 | 0.16407 | at least 0.1 |
+| switch point | tnti_switch_v | V | 0.44788 | 0.4181 |  |
+| VIL | tnti_vil_v | V | 0.35201 | 0.33523 |  |
+| VIH | tnti_vih_v | V | 0.70046 | 0.63649 |  |
+| low margin (VIL) | tnti_nm_low_v | V | 0.35201 | 0.33523 |  |
+| high margin (VMID - VIH) | tnti_nm_high_v | V | 0.19954 | 0.16351 |  |
+| low margin | tnti_nm_low_vdd | VDD | 0.19556 | 0.20952 | at least 0.1 |
+| high margin | tnti_nm_high_vdd | VDD | 0.11086 | 0.1022 | at least 0.1 |
 
 ### Rail leakage (cell_leakage bench, operating points)
 
@@ -92,9 +99,9 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current, A at -1 | tnti_low_pa | pA | 0.10963 | 4.5361 | at most 0.2 (tt), at most 7 (ss) |
-| VPWR current, A at VMID | tnti_mid_pa | pA | 2064.2 | 2217.6 |  |
-| VPWR current, A at +1 | tnti_high_pa | pA | 0.61196 | 1.2321 | at most 1 (tt), at most 2 (ss) |
+| VPWR current, A at -1 | tnti_low_pa | pA | 9.3986e+06 | 4.7505e+06 |  |
+| VPWR current, A at VMID | tnti_mid_pa | pA | 1.0163e+05 | 99731 |  |
+| VPWR current, A at +1 | tnti_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
 
 ## Known misses
 
@@ -102,5 +109,6 @@ These rows of `signoff/pending` name tnti_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
+| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.053 V at tt and 0.032 V at ss, tpti_1 0.053 V and 0.057 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.029 and 0.020 from the levels post functions on the signoff sim levels runs; the levels bench itself stops at the committed Verilog of tpti_1 and tnti_1, which lacks the sleep pins until the Liberty is rebuilt) |
 | `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |

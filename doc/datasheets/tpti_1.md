@@ -8,18 +8,22 @@ tpti_1 is a positive ternary inverter, Y = 1 unless A = +1. It is drawn on the u
 At the rails the Liberty function of Y is `(!A)`.
 The table gives the function at the three trit levels. Verilog has no third level, so the models carry the mid level as x. An x or z on a trit input therefore reads as mid, and a mid output is driven as x.
 
-| A | A in Verilog | Y | Y in Verilog |
-|---|---|---|---|
-| -1 (VGND) | 0 | 1 (VPWR) | 1 |
-| 0 (VMID) | x | 1 (VPWR) | 1 |
-| +1 (VPWR) | 1 | 0 (VGND) | 0 |
+| A | SLEEP | A in Verilog | SLEEP in Verilog | Y | Y in Verilog |
+|---|---|---|---|---|---|
+| -1 (VGND) | 0 (VGND) | 0 | 0 | 1 (VPWR) | 1 |
+| -1 (VGND) | 1 (VPWR) | 0 | 1 | 1 (VPWR) | 1 |
+| 0 (VMID) | 0 (VGND) | x | 0 | 1 (VPWR) | 1 |
+| 0 (VMID) | 1 (VPWR) | x | 1 | 1 (VPWR) | 1 |
+| +1 (VPWR) | 0 (VGND) | 1 | 0 | 0 (VGND) | 0 |
+| +1 (VPWR) | 1 (VPWR) | 1 | 1 | 0 (VGND) | 0 |
 
 ## Pins
 
 | pin | direction | kind | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | trit | 20.19 | 19.94 |  |
-| Y | output | binary |  |  | 100 |
+| A | input | trit | 11.54 | 11.37 |  |
+| SLEEP | input | binary | 10.78 | 10.39 |  |
+| Y | output | binary |  |  | 7.146 |
 
 ## Supplies
 
@@ -34,7 +38,7 @@ The table gives the function at the three trit levels. Verilog has no third leve
 
 | width (um) | height (um) | sites | area (um2) |
 |---|---|---|---|
-| 7.820 | 2.720 | 17 | 21.27 |
+| 8.740 | 2.720 | 19 | 23.77 |
 
 ## Devices
 
@@ -43,7 +47,8 @@ The kit's standard cells use nfet_01v8 and pfet_01v8_hvt. Any other flavour is l
 | device | model | flavour | fingers | W (um) | L (um) | D G S | role |
 |---|---|---|---|---|---|---|---|
 | MP1 | pfet_01v8_lvt | lvt | 2 | 0.42 | 0.35 | Y A VPWR | lvt pull-up, two fingers, so that the switch point clears the mid level |
-| MN1 | nfet_01v8 | standard | 1 | 0.42 | 6 | Y A VGND | long pull-down |
+| MN1 | nfet_01v8 | standard | 1 | 0.42 | 3 | Y A VGND | long pull-down |
+| MP2 | pfet_01v8_hvt | hvt | 1 | 0.42 | 5 | Y SLEEP VPWR | always-on pull-up, off in sleep |
 
 - MP1 (pfet_01v8_lvt): An hvt pull-up cannot hold Y high with A at VMID, because its switch point stays near VMID (design review, finding 4). The lvt device sits in an hvtp window that closes 0.38 um below the top edge, in a local step of nwell and psdm.
 
@@ -53,10 +58,10 @@ Delay and transition are read from the Liberty tables at an input slew of 0.1225
 
 | arc | table | tt (ns) | ss (ns) |
 |---|---|---|---|
-| A to Y | cell_rise | 0.1947 | 0.2861 |
-| A to Y | cell_fall | 1.455 | 2.533 |
-| A to Y | rise_transition | 0.09257 | 0.1433 |
-| A to Y | fall_transition | 1.559 | 2.749 |
+| A to Y | cell_rise | 0.1498 | 0.2165 |
+| A to Y | cell_fall | 0.9255 | 1.604 |
+| A to Y | rise_transition | 0.1024 | 0.1584 |
+| A to Y | fall_transition | 0.8378 | 1.489 |
 
 ## Leakage
 
@@ -64,9 +69,11 @@ Leakage is the Liberty value per input state, in nW, and cell_leakage_power is t
 
 | state | when | tt (nW) | ss (nW) |
 |---|---|---|---|
-| A at -1 | `!A` | 4.657e-05 | 0.002679 |
-| A at +1 | `A` | 11.19 | 15.95 |
-| worst state |  | 11.19 (`A`) | 15.95 (`A`) |
+| !A&!SLEEP | `!A&!SLEEP` | 8.878e-05 | 0.003894 |
+| !A&SLEEP | `!A&SLEEP` | 8.878e-05 | 0.003894 |
+| A&!SLEEP | `A&!SLEEP` | 3318 | 1618 |
+| A&SLEEP | `A&SLEEP` | 11.19 | 15.96 |
+| worst state |  | 3318 (`A&!SLEEP`) | 1618 (`A&!SLEEP`) |
 
 ## Bench figures
 
@@ -79,13 +86,13 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| switch point | tpti_switch_v | V | 1.3043 | 1.1662 |  |
-| VIL | tpti_vil_v | V | 1.1789 | 1.057 |  |
-| VIH | tpti_vih_v | V | 1.4964 | 1.3285 |  |
-| low margin (VIL - VMID) | tpti_nm_low_v | V | 0.27888 | 0.25703 |  |
-| high margin (VPWR - VIH) | tpti_nm_high_v | V | 0.30365 | 0.27146 |  |
-| low margin | tpti_nm_low_vdd | VDD | 0.15493 | 0.16064 | at least 0.1 |
-| high margin | tpti_nm_high_vdd | VDD | 0.1687 | 0.16966 | at least 0.1 |
+| switch point | tpti_switch_v | V | 1.2624 | 1.1315 |  |
+| VIL | tpti_vil_v | V | 1.1135 | 0.99987 |  |
+| VIH | tpti_vih_v | V | 1.4383 | 1.2808 |  |
+| low margin (VIL - VMID) | tpti_nm_low_v | V | 0.21352 | 0.19987 |  |
+| high margin (VPWR - VIH) | tpti_nm_high_v | V | 0.3617 | 0.31921 |  |
+| low margin | tpti_nm_low_vdd | VDD | 0.11862 | 0.12492 | at least 0.1 |
+| high margin | tpti_nm_high_vdd | VDD | 0.20094 | 0.19951 | at least 0.1 |
 
 ### Rail leakage (cell_leakage bench, operating points)
 
@@ -94,9 +101,9 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current, A at -1 | tpti_low_pa | pA | 0.025961 | 1.6745 | at most 0.04 (tt), at most 2.5 (ss) |
-| VPWR current, A at VMID | tpti_mid_pa | pA | 9.1341e+05 | 4.2806e+05 |  |
-| VPWR current, A at +1 | tpti_high_pa | pA | 6216.3 | 9969.4 | at most 10000 (tt), at most 15000 (ss) |
+| VPWR current, A at -1 | tpti_low_pa | pA | 0.049308 | 2.434 | at most 0.074 (tt), at most 3.7 (ss) |
+| VPWR current, A at VMID | tpti_mid_pa | pA | 1.891e+06 | 8.9062e+05 |  |
+| VPWR current, A at +1 | tpti_high_pa | pA | 1.8432e+06 | 1.0112e+06 |  |
 
 ## Known misses
 
@@ -105,7 +112,6 @@ These rows of `signoff/pending` name tpti_1 or one of its spec rows.
 | key | reason |
 |---|---|
 | `skew:spec:tpti_margin_high` | 0.0756 VDD at fs (limit 0.1 VDD): VIH of tpti_1 rises to 1.664 V at fs (1.496 V at tt), leaving 0.136 V against 0.180 V; fs is studied, not signed off |
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
-| `plan:fault:tpti_always_on_svt` | not built: tpti_1 has no always-on pfet to redraw (dropped after the sizing sweep, see the specification, section Always-on devices); the same kind of fault, a device drawn at a leakier threshold, is planted as tnti_pull_down_lvt and caught by lvs and spec:tnti_leakage_low_tt |
-| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VIL - VMID of tpti_1: 0.099 V left at tt and 0.097 V at ss, against 0.18 and 0.16 V (levels bench prints mid_bin_margin_vdd = 0.055 and 0.061) |
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
+| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.053 V at tt and 0.032 V at ss, tpti_1 0.053 V and 0.057 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.029 and 0.020 from the levels post functions on the signoff sim levels runs; the levels bench itself stops at the committed Verilog of tpti_1 and tnti_1, which lacks the sleep pins until the Liberty is rebuilt) |
 | `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |

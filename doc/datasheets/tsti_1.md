@@ -19,7 +19,7 @@ The table gives the function at the three trit levels. Verilog has no third leve
 | pin | direction | kind | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|
 | A | input | trit | 3.314 | 3.249 |  |
-| Y | output | trit |  |  | 100 |
+| Y | output | trit |  |  | 55.79 |
 
 ## Supplies
 
@@ -118,5 +118,5 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `skew:spec:tsti_margin_mid` | -0.0936 VDD at sf and -0.0498 VDD at fs (limit 0.1 VDD): VMID lies inside the single gain region of tsti_1 at every corner, as in tritbank:spec:tsti_margin_mid |
 | `skew:spec:tsti_mid_error` | 0.305 VDD at fs and 0.135 VDD at sf (limit 0.1 VDD): with A at VMID, Y of tsti_1 sits at 1.448 V at fs and 0.585 V at sf, the unrestored mid input of tsti_margin_mid |
 | `skew:spec:levels_mismatches` | 5 cases at fs and 1 at sf (limit 0): at fs the +1 bin starts at 1.844 V, above VPWR, so every high output reads no level; at sf tsti_1 at A = 0 gives 0.585 V, outside the mid bin |
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5) |
+| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
 | `plan:bench:swing` | built for tsti_1; tdrv, tsw and tmux3 join it when they exist |
