@@ -54,7 +54,7 @@ Every trit cell runs at each level of its trit inputs. A decoder also runs aslee
 
 A sleep pin is a binary input and is never swept over the trit levels.
 
-The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met. From the same runs, tnti_1 leaves 0.053 V (0.029 VPWR) between its VIH and the bottom of the mid bin at tt and 0.032 V (0.020 VPWR) at ss, and tpti_1 leaves 0.053 V at tt and 0.057 V at ss between the top of the bin and its VIL, where the rule asks for 0.1 VPWR (0.18 V at tt, 0.16 V at ss). The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
+The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met. From the same runs, tnti_1 leaves 0.020 V (0.011 VPWR) between its VIH and the bottom of the mid bin at tt and 0.004 V (0.002 VPWR) at ss, and tpti_1 leaves 0.034 V at tt and 0.040 V at ss between the top of the bin and its VIL, where the rule asks for 0.1 VPWR (0.18 V at tt, 0.16 V at ss). The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
 
 ## Row template
 
