@@ -99,9 +99,13 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current, A at -1 | tnti_low_pa | pA | 9.3986e+06 | 4.7505e+06 |  |
-| VPWR current, A at VMID | tnti_mid_pa | pA | 1.0163e+05 | 99731 |  |
-| VPWR current, A at +1 | tnti_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
+| VPWR current awake, A at -1 | tnti_low_pa | pA | 9.3986e+06 | 4.7505e+06 |  |
+| VPWR current awake, A at VMID | tnti_mid_pa | pA | 1.0163e+05 | 99731 |  |
+| VPWR current awake, A at +1 | tnti_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
+| VPWR current asleep, A at -1 | tnti_sleep_low_pa | pA | 0.094674 | 4.0345 | at most 0.15 (tt), at most 6.1 (ss) |
+| VPWR current asleep, A at +1 | tnti_sleep_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
+| always-on device's current awake at its fighting rail | tnti_fight_ua | uA | 9.3986 | 4.7505 | at least 7.98 and at most 10.9 (tt), at least 4.03 and at most 5.47 (ss) |
+| Y awake at the fighting rail | tnti_fight_y_v | V | 1.6818 | 1.5151 |  |
 
 ## Known misses
 
@@ -109,6 +113,7 @@ These rows of `signoff/pending` name tnti_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
+| `skew:spec:tnti_margin_high` | 0.0719 VDD at fs, 1.80 V and 25 C (limit 0.1 VDD): VIH of tnti_1 rises towards VMID where the section named fs gives a slower nfet and a faster pfet; 0.111 VDD at tt and 0.102 VDD at ss |
+| `skew:spec:levels_mismatches` | 3 cases at fs and 2 at sf (limit 0): at fs tnti_1 awake with A at -1 gives 1.703 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin, and tsti_1 with A at 0 gives 1.448 V; at sf tsti_1 gives 0.585 V with A at 0 and 0.124 V with A at +1, between bins |
 | `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
-| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.053 V at tt and 0.032 V at ss, tpti_1 0.053 V and 0.057 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.029 and 0.020 from the levels post functions on the signoff sim levels runs; the levels bench itself stops at the committed Verilog of tpti_1 and tnti_1, which lacks the sleep pins until the Liberty is rebuilt) |
-| `own:drive:max_capacitance` | every output pin carries max_capacitance 0.1 pF, the last load of the tables; tdff2_1's Q rises in 3.96 ns there at ss against a max_transition of 1.5 ns, which it reaches near 45 fF; the load where each output reaches max_transition at ss comes with the drive rule of the decoders (tpti_1, tnti_1) |
+| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.020 V at tt and 0.004 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.011 and 0.002 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
