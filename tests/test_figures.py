@@ -21,6 +21,8 @@ SLEW_INDEX, LOAD_INDEX = 1, 5  # away from the middle of the grid, which signoff
 EPSILON_0 = 8.8541878e-12  # F/m
 AC_HERTZ = 1e4
 AC_POINTS = 72
+SLEEP_STATES = ("awake", "asleep")
+OUTPUTS = ("out_rise", "out_fall", "out_rise_slew", "out_fall_slew", "out_first", "out_second")
 VALUE = re.compile(r"^\s*([@\w().\[\]]+)\s*=\s*(\S+)\s*$")
 
 
@@ -195,13 +197,25 @@ def kit_model(device, path=None):
 
 # HAND CALCULATIONS
 
-def port_volts(level, vdd):
-    return {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd, "A": level * vdd, "Y": (1 - level) * vdd}
+def sleep_pin(name):
+    """The sleep input of a decoder and its level when awake (0 or 1)."""
+    pins = [pin.name for pin in catalog.cell(name).inputs if pin.name in ("SLEEP", "SLEEP_B")]
+    if len(pins) != 1:
+        raise FigureError(f"{name}: expected one sleep input, found {pins}")
+    return pins[0], 0 if pins[0] == "SLEEP" else 1
 
 
-def off_devices(devices, level):
-    """The transistors an inverter holds off with its input at level."""
-    return [device for device in devices if device.channel == ("n" if level == 0 else "p")]
+def states(name):
+    """(when, A level, sleep level) of each leakage state, as the Liberty names them."""
+    pin, _ = sleep_pin(name)
+    return [(f"{'' if level else '!'}A&{'' if sleep else '!'}{pin}", level, sleep) for level in (0, 1) for sleep in (0, 1)]
+
+
+def port_volts(name, level, sleep, vdd):
+    """Port voltages of one state. Y sits at the rail the inverter drives, also where the always-on device fights."""
+    pin, _ = sleep_pin(name)
+    return {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd, "A": level * vdd, "Y": (1 - level) * vdd,
+            pin: sleep * vdd}
 
 
 def hand_capacitance(devices, capacitors, thresholds, vdd):
@@ -212,6 +226,8 @@ def hand_capacitance(devices, capacitors, thresholds, vdd):
     """
     total = 0.0
     for device, threshold in zip(devices, thresholds):
+        if device.nodes[1].upper() != "A":
+            continue
         epsrox, toxe, cgso = kit_model(device.model)
         width, length = device.value("w") * 1e-6, device.value("l") * 1e-6
         inverted = max(0.0, vdd - abs(threshold)) / vdd
@@ -243,9 +259,9 @@ def plan(name, corner=TT):
                   for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")) * 1e-9
     devices, capacitors = read_netlist(EXTRACTED / f"{name}.spice", name)
     names = [f"@m.xv{k}.m{device.model}[vth]" for k, device in enumerate(devices)]
-    for level in (0, 1):
-        names += [f"i(vl{level}_{k}_{t})" for k, _ in enumerate(off_devices(devices, level)) for t in "dgsb"]
-    names += ["out_rise", "out_fall", "out_rise_slew", "out_fall_slew", "out_first", "out_second"]
+    for state, _ in enumerate(states(name)):
+        names += [f"i(vl{state}_{k}_{t})" for k, _ in enumerate(devices) for t in "dgsb"]
+    names += [f"{output}_{state}" for state in SLEEP_STATES for output in OUTPUTS]
     names += [f"cap{k}" for k in range(AC_POINTS + 1)]
     return Plan(name, devices, capacitors, slew, load, slew / (SLEW_UPPER - SLEW_LOWER) + 8 * slowest + 1e-9, names)
 
@@ -262,21 +278,27 @@ def deck(plan, corner=TT):
         rail = "0" if device.channel == "n" else "vdd"
         lines.append(f"xv{k} half half {rail} {rail} {device.model} {device.parameters}")
 
-    # OFF DEVICES OF EACH STATE, EVERY TERMINAL ON ITS OWN SOURCE
-    for level in (0, 1):
-        volts = port_volts(level, vdd)
-        for k, device in enumerate(off_devices(plan.devices, level)):
-            terminals = [f"l{level}_{k}_{t}" for t in "dgsb"]
-            lines.append(f"xl{level}_{k} {' '.join(terminals)} {device.model} {device.parameters}")
+    # EVERY DEVICE IN EACH STATE, EVERY TERMINAL ON ITS OWN SOURCE
+    # A device that is on with its drain and source at one rail carries nothing, so what remains is the leakage of
+    # the devices that are off, plus the always-on device where it fights the inverter.
+    for state, (_, level, sleep) in enumerate(states(plan.cell)):
+        volts = port_volts(plan.cell, level, sleep, vdd)
+        for k, device in enumerate(plan.devices):
+            terminals = [f"l{state}_{k}_{t}" for t in "dgsb"]
+            lines.append(f"xl{state}_{k} {' '.join(terminals)} {device.model} {device.parameters}")
             lines += [f"v{terminal} {terminal} 0 {volts[port.upper()]}" for terminal, port in zip(terminals, device.nodes)]
 
-    # TRANSIENT, INPUT UP THEN DOWN
+    # TRANSIENT, INPUT UP THEN DOWN, AWAKE AND ASLEEP
+    # The Liberty takes the slower of the two sleep states for each table, so both run on the one input.
     ramp = plan.slew / (SLEW_UPPER - SLEW_LOWER)
     first, second = 1e-10, 1e-10 + plan.half
-    ports = {"A": "t_a", "Y": "t_y", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
-    lines += [f"xt {' '.join(ports[port] for port in cell.ports)} {plan.cell}",
-              f"vt_a t_a 0 pwl(0 0 {first:.6g} 0 {first + ramp:.6g} {vdd} {second:.6g} {vdd} {second + ramp:.6g} 0)",
-              f"ct t_y 0 {plan.load:.6g}"]
+    pin, awake = sleep_pin(plan.cell)
+    ports = {"A": "t_a", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+    lines.append(f"vt_a t_a 0 pwl(0 0 {first:.6g} 0 {first + ramp:.6g} {vdd} {second:.6g} {vdd} {second + ramp:.6g} 0)")
+    for state, level in zip(SLEEP_STATES, (awake, 1 - awake)):
+        ports.update({"Y": f"{state}_y", pin: "vdd" if level else "0"})
+        lines += [f"x{state} {' '.join(ports[port] for port in cell.ports)} {plan.cell}",
+                  f"c{state} {state}_y 0 {plan.load:.6g}"]
 
     # SMALL-SIGNAL INPUT
     ports.update(A="s_a", Y="s_y")
@@ -291,19 +313,22 @@ def deck(plan, corner=TT):
     control = ["option gmin=1e-15", "op", f"print {' '.join(points)}",
                "option gmin=1e-12", f"tran {ramp / 20:.6g} {stop:.6g} 0 {ramp / 5:.6g}",
                f"meas tran a_up when v(t_a)={middle:.6g} rise=1",
-               f"meas tran y_down when v(t_y)={middle:.6g} fall=1",
-               f"meas tran y_down_high when v(t_y)={high:.6g} fall=1",
-               f"meas tran y_down_low when v(t_y)={low:.6g} fall=1",
-               f"meas tran a_down when v(t_a)={middle:.6g} fall=1",
-               f"meas tran y_up when v(t_y)={middle:.6g} rise=1",
-               f"meas tran y_up_low when v(t_y)={low:.6g} rise=1",
-               f"meas tran y_up_high when v(t_y)={high:.6g} rise=1",
-               f"meas tran y_first find v(t_y) at={second:.6g}",
-               f"meas tran y_second find v(t_y) at={stop * 0.9999:.6g}",
-               "let out_fall = y_down - a_up", "let out_rise = y_up - a_down",
-               "let out_fall_slew = y_down_low - y_down_high", "let out_rise_slew = y_up_high - y_up_low",
-               "let out_first = y_first", "let out_second = y_second",
-               "print out_rise out_fall out_rise_slew out_fall_slew out_first out_second", "destroy all",
+               f"meas tran a_down when v(t_a)={middle:.6g} fall=1"]
+    for state in SLEEP_STATES:
+        control += [f"meas tran {state}_down when v({state}_y)={middle:.6g} fall=1",
+                    f"meas tran {state}_down_high when v({state}_y)={high:.6g} fall=1",
+                    f"meas tran {state}_down_low when v({state}_y)={low:.6g} fall=1",
+                    f"meas tran {state}_up when v({state}_y)={middle:.6g} rise=1",
+                    f"meas tran {state}_up_low when v({state}_y)={low:.6g} rise=1",
+                    f"meas tran {state}_up_high when v({state}_y)={high:.6g} rise=1",
+                    f"meas tran {state}_first find v({state}_y) at={second:.6g}",
+                    f"meas tran {state}_second find v({state}_y) at={stop * 0.9999:.6g}",
+                    f"let out_fall_{state} = {state}_down - a_up", f"let out_rise_{state} = {state}_up - a_down",
+                    f"let out_fall_slew_{state} = {state}_down_low - {state}_down_high",
+                    f"let out_rise_slew_{state} = {state}_up_high - {state}_up_low",
+                    f"let out_first_{state} = {state}_first", f"let out_second_{state} = {state}_second",
+                    f"print {' '.join(f'{name}_{state}' for name in OUTPUTS)}"]
+    control += ["destroy all",
                "let point = 0", f"while point le {AC_POINTS}", f"alter vs_a dc = point * {vdd / AC_POINTS:.9g}",
                f"ac lin 1 {AC_HERTZ:g} {AC_HERTZ:g}", f"let farads = -imag(i(vs_a)) / (2 * pi * {AC_HERTZ:g})",
                'echo "cap$&point = $&farads"', "destroy", "let point = point + 1", "end"]
@@ -323,20 +348,24 @@ class Measured:
 
 
 def measured(plan, found, vdd):
-    if not (found["out_first"] < 0.05 * vdd and found["out_second"] > 0.95 * vdd):
-        raise FigureError(f"{plan.cell}: Y ends its halves at {found['out_first']:.3g} V and {found['out_second']:.3g} V, "
-                          "not settled at the rails")
+    # Awake, the always-on device holds one output level off its rail (1.68 V for tnti_1 at tt), so the ends are
+    # held to the 0.1 VDD of the level rule.
+    for state in SLEEP_STATES:
+        first, second = found[f"out_first_{state}"], found[f"out_second_{state}"]
+        if not (first < 0.1 * vdd and second > 0.9 * vdd):
+            raise FigureError(f"{plan.cell} {state}: Y ends its halves at {first:.3g} V and {second:.3g} V, "
+                              "not within 0.1 VDD of the rails")
+    slower = {output: max(found[f"{output}_{state}"] for state in SLEEP_STATES) for output in OUTPUTS[:4]}
     thresholds = [found[f"@m.xv{k}.m{device.model}[vth]".lower()] for k, device in enumerate(plan.devices)]
     leakage = {}
-    for level, when in ((0, "!A"), (1, "A")):
-        volts = port_volts(level, vdd)
-        leakage[when] = sum(-volts[port.upper()] * found[f"i(vl{level}_{k}_{t})"]
-                            for k, device in enumerate(off_devices(plan.devices, level))
-                            for t, port in zip("dgsb", device.nodes))
+    for state, (when, level, sleep) in enumerate(states(plan.cell)):
+        volts = port_volts(plan.cell, level, sleep, vdd)
+        leakage[when] = sum(-volts[port.upper()] * found[f"i(vl{state}_{k}_{t})"]
+                            for k, device in enumerate(plan.devices) for t, port in zip("dgsb", device.nodes))
     farads = [found[f"cap{k}"] for k in range(AC_POINTS + 1)]
     mean = (sum(farads) - (farads[0] + farads[-1]) / 2) / AC_POINTS
-    return Measured(plan, thresholds, leakage, found["out_rise"], found["out_fall"], found["out_rise_slew"],
-                    found["out_fall_slew"], mean)
+    return Measured(plan, thresholds, leakage, slower["out_rise"], slower["out_fall"], slower["out_rise_slew"],
+                    slower["out_fall_slew"], mean)
 
 
 @pytest.fixture(scope="module")
@@ -352,10 +381,10 @@ def runs():
 
 @pytest.mark.slow
 @pytest.mark.parametrize("name", CELLS)
-def test_leakage_against_the_off_devices(runs, name):
+def test_leakage_against_the_devices_alone(runs, name):
     lib = compare.leakage(compare.read_cell(liberty(TT), name))
     hand = {when: watts * 1e9 for when, watts in runs[name].leakage.items()}
-    assert set(lib) == set(hand) == {"A", "!A"}
+    assert set(lib) == set(hand) == {when for when, _, _ in states(name)}
     for when in hand:
         assert within_factor(lib[when], hand[when], 1.3), (name, when, lib[when], hand[when])
     assert compare.worst(lib)[0] == compare.worst(hand)[0]
@@ -418,6 +447,22 @@ def test_hand_capacitance_of_one_device():
     expected = cox * 1e-6 * 2e-6 * 0.75 + 2 * 2.449068e-10 * 1e-6 + 3e-15
     assert hand_capacitance([device], wires, [0.45], 1.8) == pytest.approx(expected)
 
+    always_on = Device("X1", ("Y", "SLEEP", "VPWR", "VPB"), "sky130_fd_pr__pfet_01v8_hvt", "w=0.42 l=5")
+    assert hand_capacitance([device, always_on], wires, [0.45, -0.9], 1.8) == pytest.approx(expected)
+
+
+def test_leakage_states_follow_the_sleep_pin():
+    assert states("tpti_1") == [("!A&!SLEEP", 0, 0), ("!A&SLEEP", 0, 1), ("A&!SLEEP", 1, 0), ("A&SLEEP", 1, 1)]
+    assert sleep_pin("tpti_1") == ("SLEEP", 0) and sleep_pin("tnti_1") == ("SLEEP_B", 1)
+    assert port_volts("tnti_1", 0, 1, 1.8) == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8, "A": 0.0, "Y": 1.8,
+                                               "SLEEP_B": 1.8}
+
+
+@pytest.mark.parametrize("name", ["tsti_1", "tdff2_1"])
+def test_a_cell_without_one_sleep_input_has_no_leakage_states(name):
+    with pytest.raises(FigureError, match="one sleep input"):
+        states(name)
+
 
 # AREA
 
@@ -464,12 +509,34 @@ def test_garbled_values_raise(text):
         read_values(text, ["volts"])
 
 
-def test_settling_is_checked():
+def figures_found(**changes):
+    found = {f"{output}_{state}": 1e-10 for state in SLEEP_STATES for output in OUTPUTS}
+    found.update({f"out_first_{state}": 0.01 for state in SLEEP_STATES})
+    found.update({f"out_second_{state}": 1.79 for state in SLEEP_STATES})
+    found.update({f"cap{k}": 1e-15 for k in range(AC_POINTS + 1)})
+    found.update(changes)
+    return found
+
+
+@pytest.mark.parametrize("state", SLEEP_STATES)
+@pytest.mark.parametrize("end, volts", [("first", 0.181), ("second", 1.619)])
+def test_settling_is_checked(state, end, volts):
     bench = Plan("tpti_1", [], [], 1e-11, 1e-15, 1e-9, [])
-    found = {"out_first": 0.2, "out_second": 1.79, "out_rise": 1e-10, "out_fall": 1e-10, "out_rise_slew": 1e-10,
-             "out_fall_slew": 1e-10}
-    with pytest.raises(FigureError, match="not settled"):
-        measured(bench, found, 1.8)
+    with pytest.raises(FigureError, match=f"{state}: .*not within 0.1 VDD"):
+        measured(bench, figures_found(**{f"out_{end}_{state}": volts}), 1.8)
+
+
+def test_settling_just_inside_the_level_rule():
+    bench = Plan("tpti_1", [], [], 1e-11, 1e-15, 1e-9, [])
+    assert measured(bench, figures_found(out_first_awake=0.179, out_second_asleep=1.621), 1.8).rise == 1e-10
+
+
+@pytest.mark.parametrize("slow, fast", [("awake", "asleep"), ("asleep", "awake")])
+def test_the_slower_sleep_state_is_taken(slow, fast):
+    bench = Plan("tpti_1", [], [], 1e-11, 1e-15, 1e-9, [])
+    figures = measured(bench, figures_found(**{f"out_fall_{slow}": 3e-10, f"out_fall_{fast}": 2e-10,
+                                               f"out_rise_slew_{slow}": 5e-10}), 1.8)
+    assert figures.fall == 3e-10 and figures.rise_slew == 5e-10 and figures.rise == 1e-10
 
 
 NETLIST = ".subckt inv A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=6\nCw0 A VGND 1e-16\n.ends inv\n"
