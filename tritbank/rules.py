@@ -156,6 +156,13 @@ ALLOWED_SIZES = [
     Size("pfet_01v8_hvt", 0.42, 5.0),
     Size("pfet_01v8_hvt", 0.65, 0.35),
     Size("nfet_01v8", 0.65, 0.5),
+    Size("pfet_01v8_hvt", 0.42, 3.0),
+    Size("nfet_01v8", 0.42, 4.0),
+    Size("nfet_01v8", 0.42, 8.0),
+    Size("nfet_01v8", 0.42, 12.0),
+    Size("nfet_01v8", 0.65, 1.0),
+    Size("pfet_01v8_hvt", 0.84, 0.8),
+    Size("pfet_01v8_hvt", 1.0, 1.5),
 ]
 
 MODELS = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p", "pfet_01v8_lvt": "p"}
