@@ -106,8 +106,10 @@ doc/cells.md: $(CORNERS:%=lib/tritbank__%.lib) tritbank/compare.py $(wildcard tr
 doc/dff_compare.md: build/extracted/tdff2_1.spice cells/tdff2/tdff2_1.lef tritbank/dff_compare.py $(wildcard tritbank/characterize/*.py)
 	$(PYTHON) -m tritbank.dff_compare --jobs $(JOBS) --out $@
 
+include block/block.mk
+
 # TESTS AND SIGN-OFF
-test: all pytest signoff pending
+test: all block pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q

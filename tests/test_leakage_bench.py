@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from test_figures import ROOT, TT, Device, FigureError, agrees, off_devices, port_volts, read_netlist, run_ngspice
+from test_figures import ROOT, TT, Device, FigureError, agrees, read_netlist, run_ngspice
 
 CONFIG = "signoff/tritbank.toml"
 BENCH = "cell_leakage"
@@ -59,6 +59,15 @@ class Check:
 def supplied(level):
     """Ports whose current the cell draws from VPWR. Y counts when it is high, because the on pull-up feeds it."""
     return {"VPWR", "VPB"} | ({"Y"} if level == 0 else set())
+
+
+def port_volts(level, vdd):
+    return {"VGND": 0.0, "VNB": 0.0, "VPB": vdd, "VPWR": vdd, "A": level * vdd, "Y": (1 - level) * vdd}
+
+
+def off_devices(devices, level):
+    """The transistors an inverter holds off with its input at level."""
+    return [device for device in devices if device.channel == ("n" if level == 0 else "p")]
 
 
 def sleep_volts(mode, vdd):

@@ -104,11 +104,16 @@ def test_pin_order_is_the_catalog_port_order(cells, name):
     assert list(cells[name]["macro"]["pins"]) == catalog.cell(name).ports
 
 
+# The D straps of tdff2_1 are pins too, because a router that lands on D's li1 alone finds no room for a via.
+MET1_PINS = {("tdff2_1", "D0"), ("tdff2_1", "D1")}
+
+
 @pytest.mark.parametrize("name", CELL_NAMES)
 def test_signal_pins_are_on_li1(cells, name):
     pins = cells[name]["macro"]["pins"]
     for pin in catalog.cell(name).pins:
-        assert set(pins[pin.name]["layers"]) == {"li1"}, pin.name
+        layers = {"li1", "met1"} if (name, pin.name) in MET1_PINS else {"li1"}
+        assert set(pins[pin.name]["layers"]) == layers, pin.name
         assert pins[pin.name]["DIRECTION"] == pin.direction.upper()
         assert pins[pin.name]["USE"] == "SIGNAL"
         assert "SHAPE" not in pins[pin.name]

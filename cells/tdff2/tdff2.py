@@ -298,7 +298,7 @@ def strap(block, x, low=N_MCON_Y, high=P_MCON_Y):
     """Both row contacts of a column joined on met1."""
     mcon(block, x, low)
     mcon(block, x, high)
-    met1_line(block, x, low, x, high)
+    return met1_line(block, x, low, x, high)
 
 
 def li_upright(block, x, y):
@@ -317,7 +317,8 @@ def route_bit(block):
     xs = {tag: block.xs[k] for tag, k in block.tags.items()}
 
     # D: both row contacts on met1; the pfet contact's li reaches into the cell for the router
-    strap(block, xs["d"])
+    # The strap is a pin as well, because the li pocket beside it leaves no room for a via to met2.
+    drawing.pin(block.net("D"), "met1", *strap(block, xs["d"]))
     low, high = contact_li("n")
     n_pin = block.rect("li1", xs["d"] - HALF, low, xs["d"] + HALF, high)
     low, high = contact_li("p")

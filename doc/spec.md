@@ -172,7 +172,7 @@ tdff2_1 stores a trit as its bit pair in two rising-edge flip-flops that share o
 
 The cell is 29 sites (13.34 um, 36.28 um2). In each bit the nfet row reads D [clkneg] M [clkpos] dn [Mb] G [M] Mb [clkpos] Sb [clkneg] dn2 [S] G [Sb] S and the pfet row D [clkpos] M [clkneg] up [Mb] V [M] Mb [clkneg] Sb [clkpos] up2 [S] V [Sb] S, with the output inverter on a diffusion of its own. Each clocked pair is staggered by one column against the other row, so that no gate column carries both clock phases: six columns per bit hold one clock each, and four of them have a device in one row only. The first bit is mirrored and the clock driver sits between the bits.
 
-The pfet row is drawn as high as the rail contacts allow (2.065 to 2.485 um), which leaves three levels of gate contacts in the channel: L just above the nfets (licon.14), H just below the pfets (licon.14 and licon.9, with the psdm edge raised to 1.94 um over the H contacts), and MID between them. clkpos runs on a li1 track at L and clkneg on one at H, from the last clocked gate of one bit to that of the other, and every clock gate is contacted on its own track. The gates of the master and slave data (M, Mb) are contacted at MID. The nodes whose two rows must meet (D, M, Mb, Sb) are joined on met1 straps, because a li1 column through the channel would cross both clock tracks. Beyond the clock tracks, S and Q join their rows on li1, and the slave node Sb reaches both its inverters through one poly bridge with its contact in the gap between the diffusions. D, Q and CLK are li1 pins, and D's pfet contact reaches into the cell where the router can land an mcon clear of the strap.
+The pfet row is drawn as high as the rail contacts allow (2.065 to 2.485 um), which leaves three levels of gate contacts in the channel: L just above the nfets (licon.14), H just below the pfets (licon.14 and licon.9, with the psdm edge raised to 1.94 um over the H contacts), and MID between them. clkpos runs on a li1 track at L and clkneg on one at H, from the last clocked gate of one bit to that of the other, and every clock gate is contacted on its own track. The gates of the master and slave data (M, Mb) are contacted at MID. The nodes whose two rows must meet (D, M, Mb, Sb) are joined on met1 straps, because a li1 column through the channel would cross both clock tracks. Beyond the clock tracks, S and Q join their rows on li1, and the slave node Sb reaches both its inverters through one poly bridge with its contact in the gap between the diffusions. Q and CLK are li1 pins. Each D pin is its li1 contacts and its met1 strap, because the first routed block showed that a router reaching D on li1 alone found no room for a via beside the strap (8 violations left at the D pins after 20 iterations of detailed routing).
 
 Two gates with contacts at overlapping heights must sit 0.48 um apart (pad width plus poly.2), against 0.43 um between gates with a contact between them, so the MID contacts cost three widened gaps per bit. The nfet row keeps the kit's bottom edge (0.235 um): a lower row puts the poly end caps within poly.2 of a flipped row below.
 
@@ -286,6 +286,10 @@ These come from `python3 -m tritbank.characterize --jobs 2` pinned to two cores 
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 
+## Routed block
+
+`make block` places and routes `block/tritbank_block.v`, four trit register slices and a tsti_1, through ORFS on the sky130hd platform, and `signoff run` judges the routed GDS for DRC and LVS. Port buffering is off, and every trit net and every instance with a trit pin is dont_touch from before the floorplan, so that no kit buffer can turn a mid level into a rail level. VMID is a power net with a met2 rail in every row, drawn after pdngen. Taps are placed by our policy. The block, its figures and the flow steps kept from trit nets are described in the report Routed block.
+
 ## CI and budgets
 
 `.ci/run` on a clean clone with an empty HOME, pinned to two cores, took 1113 s at the commit that added tdff2_1's comparison. The plan gave characterisation 15 minutes for ten cells, which the flip-flops alone would now use up, so the 60 minutes are split again:
@@ -315,6 +319,7 @@ tdff2_2 will cost about as much as tdff2_1 (8 minutes for both corners), and the
 | fight current of the always-on devices | the windows of section Leakage budgets | cell_leakage bench |
 | decoder output at a nominal input | within 10 % of a rail | sizing sweep, logic check of `signoff` |
 | cell width | at most 20 um | generators |
-| distance to a tap | at most 10 um by our tap policy, 15 um by sign-off | tiler (not built yet), drc |
+| distance to a tap | at most 10 um by our tap policy, 15 um by sign-off | the block's tap script (`tritbank/taps.py`), the tiler (not built yet), drc |
+| kit cells on trit nets | none in the routed block, and every VMID pin on the VMID net | `python3 -m tritbank.blockcheck` in `make block` |
 | device sizes | in the allowed-size table | device-size test |
 | characterisation | at most twice the planned ngspice runs per cell | characteriser |
