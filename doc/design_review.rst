@@ -23,7 +23,7 @@ Findings of the design review
    * - 2
      - high
      - tnti's always-on nfet gated from VPWR carries 7 uA at tt, so the macro would burn about 118 uW in sleep.
-     - tnti_1's always-on nfet (MN2, 0.42/6) has its gate on SLEEP_B, so it is off in sleep. Awake with A = -1 it carries 9.40 uA at tt, held in a window, and asleep the cell draws 0.35 pA there (extracted).
+     - tnti_1's always-on nfet (MN2, 0.42/12) has its gate on SLEEP_B, so it is off in sleep. Awake with A = -1 it carries 4.78 uA at tt, held in a window, and asleep the cell draws 0.065 pA there (extracted).
      - cell_leakage rows ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt`` and ``tnti_sleep_low_ss``. The sleep_leakage study is pending (``plan:bench:sleep_leakage``).
    * - 3
      - high
@@ -33,7 +33,7 @@ Findings of the design review
    * - 4
      - high
      - tpti with an hvt pull-up has VIL - VMID = 0.02 V at tt against a 0.18 V limit, and the full-width hvtp band cannot draw another flavour.
-     - tpti_1's pull-up is pfet_01v8_lvt (2 x 0.42/0.35) against a 0.42/6 nfet. The template cuts an hvtp window that stops 0.38 um below the row edge, and the lvt strip sits in a local step of nwell and psdm. The noise margin and the bins are defined together in the specification.
+     - tpti_1's pull-up is pfet_01v8_lvt (2 x 0.42/0.35) against a 0.42/3 nfet. The template cuts an hvtp window that stops 0.38 um below the row edge, and the lvt strip sits in a local step of nwell and psdm. The noise margin and the bins are defined together in the specification.
      - Sizing sweep (schematic level). Drawn-check rows drc, lvs and abutment, and the vtc bench on the extracted netlist (``tpti_margin_low`` and ``tpti_margin_high``).
    * - 5
      - high
@@ -79,7 +79,7 @@ Cases of the second review
      - covered by
    * - 1
      - The always-on devices of the decoders keep fighting in sleep, so every slice draws microamps where the stored bits need picoamps.
-     - Each always-on device has its gate on a sleep pin (SLEEP on tpti_1, SLEEP_B on tnti_1) and is off in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.35 pA at tt (extracted). tmux3's decoder will reuse these cells.
+     - Each always-on device has its gate on a sleep pin (SLEEP on tpti_1, SLEEP_B on tnti_1) and is off in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.065 pA at tt (extracted). tmux3's decoder will reuse these cells.
      - cell_leakage rows ``tpti_sleep_low_*``, ``tpti_sleep_high_*``, ``tnti_sleep_low_*`` and ``tnti_sleep_high_*``. The slice-level figure is pending (``plan:bench:sleep_leakage``).
    * - 2
      - The stock flow may buffer trit nets with binary kit cells, and every check would still pass.
@@ -145,9 +145,9 @@ Decisions
    * - decision
      - reason
      - covered by
-   * - tpti_1 keeps an always-on pfet_01v8_hvt (MP2, 0.42/3) from VPWR to Y, with its gate on SLEEP.
-     - Awake the cell is the reference circuit. SLEEP at VPWR turns MP2 off, so the 3.12 uA fight at A = +1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
+   * - tpti_1 keeps an always-on pfet_01v8_hvt (MP2, 0.42/5) from VPWR to Y, with its gate on SLEEP.
+     - Awake the cell is the reference circuit. SLEEP at VPWR turns MP2 off, so the 1.84 uA fight at A = +1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
      - ``tpti_fight_tt``, ``tpti_fight_ss``, ``tpti_sleep_high_tt``, ``tpti_sleep_high_ss``, the asleep cases of the levels bench, and the fault ``tpti_always_on_svt``.
-   * - tnti_1 keeps an always-on nfet_01v8 (MN2, 0.42/6) from Y to VGND, with its gate on SLEEP_B.
-     - Awake the cell is the reference circuit. SLEEP_B at 0 V turns MN2 off, so the 9.40 uA fight at A = -1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
+   * - tnti_1 keeps an always-on nfet_01v8 (MN2, 0.42/12) from Y to VGND, with its gate on SLEEP_B.
+     - Awake the cell is the reference circuit. SLEEP_B at 0 V turns MN2 off, so the 4.78 uA fight at A = -1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
      - ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt``, ``tnti_sleep_low_ss`` and the asleep cases of the levels bench.

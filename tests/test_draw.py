@@ -181,6 +181,12 @@ def test_generator_refuses_a_size_off_the_table(family, options):
         generator(family)(**options)
 
 
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_tnti_refuses_an_even_pull_down(fingers):
+    with pytest.raises(ValueError, match="only an odd count"):
+        generator("tnti")(fingers=fingers)
+
+
 @pytest.mark.parametrize("name", sorted(catalog.CELLS))
 def test_drawn_cell_is_on_the_grid(tmp_path, name):
     path = tmp_path / f"{name}.gds"

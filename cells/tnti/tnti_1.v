@@ -44,7 +44,7 @@ module tnti_1 (
     // Delays are cell_rise and cell_fall at the middle slew and load index of each table.
     // Unate polarity (-=>) is left out because Yosys reads it only with -specify.
     specify
-        (A => Y) = (0.5498741, 0.1188943);  // slew 0.1225 ns and load 0.007071 pF
+        (A => Y) = (1.294687, 0.283738);  // slew 0.1225 ns and load 0.007071 pF
     endspecify
 
 endmodule

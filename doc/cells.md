@@ -10,7 +10,7 @@ Delays are read at an input slew of 0.1225 ns and a load of 0.007071 pF, which i
 | cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tpti_1 | 23.77 | 0.1498 | 0.9255 | 11.54 | - | - | 8.878e-05 | 3318 | - | - | 8.878e-05 | 11.19 | - | - | A&!SLEEP | `lib/tritbank__tt_025C_1v80.lib` |
-| tnti_1 | 21.27 | 0.5499 | 0.1189 | 4.087 | - | - | - | - | 0.0001705 | 0.001142 | - | - | 1.692e+04 | 0.001142 | !A&SLEEP_B | `lib/tritbank__tt_025C_1v80.lib` |
+| tnti_1 | 38.79 | 1.295 | 0.2837 | 19.82 | - | - | - | - | 0.0001168 | 0.001362 | - | - | 8597 | 0.001362 | !A&SLEEP_B | `lib/tritbank__tt_025C_1v80.lib` |
 | tsti_1 | 17.52 | 0.1369 | 0.155 | 3.314 | 5772 | 2.344e+04 | - | - | - | - | - | - | - | - | A | `lib/tritbank__tt_025C_1v80.lib` |
 | sky130_fd_sc_hd__inv_1 | 3.754 | 0.1256 | 0.07382 | 2.423 | 0.0002081 | 0.002711 | - | - | - | - | - | - | - | - | A | `build/compare/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib` |
 | sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1062 | 0.07523 | 2.302 | 0.0001958 | 0.01046 | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
@@ -21,7 +21,7 @@ Delays are read at an input slew of 0.1225 ns and a load of 0.007071 pF, which i
 | cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tpti_1 | 23.77 | 0.2165 | 1.604 | 11.37 | - | - | 0.003894 | 1618 | - | - | 0.003894 | 15.96 | - | - | A&!SLEEP | `lib/tritbank__ss_100C_1v60.lib` |
-| tnti_1 | 21.27 | 0.7723 | 0.1659 | 3.98 | - | - | - | - | 0.006455 | 0.002408 | - | - | 7601 | 0.002408 | !A&SLEEP_B | `lib/tritbank__ss_100C_1v60.lib` |
+| tnti_1 | 38.79 | 1.959 | 0.4351 | 19.18 | - | - | - | - | 0.005477 | 0.001341 | - | - | 3833 | 0.001341 | !A&SLEEP_B | `lib/tritbank__ss_100C_1v60.lib` |
 | tsti_1 | 17.52 | 0.1822 | 0.2329 | 3.249 | 2716 | 1.029e+04 | - | - | - | - | - | - | - | - | A | `lib/tritbank__ss_100C_1v60.lib` |
 | sky130_fd_sc_hd__inv_1 | 3.754 | 0.1576 | 0.1002 | 2.372 | 0.006554 | 0.003791 | - | - | - | - | - | - | - | - | !A | `build/compare/sky130_fd_sc_hd__inv_1__ss_100C_1v60.lib` |
 | sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1382 | 0.1189 | 2.24 | 0.4081 | 7.645 | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` |

@@ -54,7 +54,7 @@ Every trit cell runs at each level of its trit inputs. A decoder also runs aslee
 
 A sleep pin is a binary input and is never swept over the trit levels.
 
-The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met. From the same runs, tnti_1 leaves 0.020 V (0.011 VPWR) between its VIH and the bottom of the mid bin at tt and 0.004 V (0.002 VPWR) at ss, and tpti_1 leaves 0.034 V at tt and 0.040 V at ss between the top of the bin and its VIL, where the rule asks for 0.1 VPWR (0.18 V at tt, 0.16 V at ss). The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
+The mid bin's half-width plus its margin may not exceed VIL - VMID of the worst tpti, nor VMID - VIH of the worst tnti. With the plan's half-width of 0.1 VPWR this rule is not met. From the same runs, tnti_1 leaves 0.055 V (0.031 VPWR) between its VIH and the bottom of the mid bin at tt and 0.039 V (0.024 VPWR) at ss, and tpti_1 leaves 0.034 V (0.019 VPWR) at tt and 0.040 V (0.025 VPWR) at ss between the top of the bin and its VIL, where the rule asks for 0.1 VPWR (0.18 V at tt, 0.16 V at ss). The row stands in the pending list. A narrower mid bin would meet it, but tsti_1's mid level does not fit into a bin of half the width.
 
 ## Row template
 
@@ -92,20 +92,29 @@ The pull-up is lvt because an hvt pull-up cannot hold Y high with the input at V
 
 | device | model | W/L (um) | role |
 |---|---|---|---|
-| MN1 | nfet_01v8 | 0.65/0.5 | pull-down |
-| MP1 | pfet_01v8_hvt | 0.65/0.35 | pull-up |
-| MN2 | nfet_01v8 | 0.42/6 | always-on pull-down, gate SLEEP_B |
+| MN1 | nfet_01v8 | 0.65/1.0 | pull-down |
+| MP1 | pfet_01v8_hvt | 2 x 1.0/1.5 | pull-up |
+| MN2 | nfet_01v8 | 0.42/12 | always-on pull-down, gate SLEEP_B |
 
-The always-on nfet shares the pull-down's Y contact, on a narrower diffusion whose gate keeps poly.4 from the wider one. Its SLEEP_B contact lies over the long gate, past the end of the Y bar. The cell is 17 sites (7.82 um, 21.27 um2).
+The two pull-up fingers alternate VPWR and Y contacts and are joined by a poly bar below their strip, because the 1.0 um strip leaves no room for poly above it. The always-on nfet shares the pull-down's Y contact, on a narrower diffusion whose gate keeps poly.4 from the wider one. Its SLEEP_B contact lies over the long gate, past the last Y contact and the pull-up gates. The generator draws an odd count of pull-down fingers only, because an even count starts the strip on a Y contact whose li column would cross the A pad. The cell is 31 sites (14.26 um, 38.79 um2).
 
 ### Choice of the sizes
 
-The schematic-level study `python3 -m tritbank.sizing --sleep` swept 360 tpti and 1,080 tnti designs around the plan's starting points (always-on W/L, pull-down and pull-up sizes and fingers) at tt and ss, and the designs that passed at the skew points too. Designs were ranked as the brief asks: margins at tt and ss must pass, then the least sleep leakage at the parked rail (A = -1, asleep), then the drive rule (every output transition at most 1.5 ns at 7.07 fF and 0.1225 ns at ss) must pass, then the least area, then the least awake fight current. The first-ranked design of each cell was then drawn, extracted and run, because extraction moves the figures.
+The schematic-level study `python3 -m tritbank.sizing --sleep` swept 360 tpti and 2,166 tnti designs around the plan's starting points (always-on W/L, pull-down and pull-up sizes and fingers) at tt and ss, and the 1,084 designs that passed there at the four skew points. It made 239 ngspice runs in 2,607 s on 2 workers. Designs were ranked as the brief asks: margins at tt and ss must pass, then the least sleep leakage at the parked rail (A = -1, asleep), then the drive rule (every output transition at most 1.5 ns at 7.07 fF and 0.1225 ns at ss) must pass, then the least area, then the least awake fight current. The leading designs were then drawn, extracted and run, because extraction moves the figures, and the drive rule is judged on the extracted cell.
 
 - tpti: the first-ranked design (the plan's starting point, always-on 0.42/3) met every figure at schematic level but fell 1.609 ns at 7.07 fF at ss after extraction, past max_transition. Extracted, an always-on pfet of 0.42/5 falls in 1.489 ns and one of 0.42/6 in 1.477 ns, with the same sleep leakage, so we took 0.42/5, the smaller of the two. A 0.42/2 pull-down with the 0.42/3 always-on falls in 0.98 ns but leaks 2.54 pA asleep at ss (schematic) against 1.48 pA, which the ranking puts first. The margin to max_transition is thin (11 ps of 1.5 ns, and max_capacitance is 7.15 fF).
-- tnti: the first-ranked design (0.65/0.35 pull-up, one 0.65/0.5 pull-down, always-on 0.42/6) leaks 114 fA at tt and 2.84 pA at ss asleep at A = -1 (schematic), against 242 fA and 7.46 pA for the plan's starting point of two 1.0/0.35 pull-downs, and is smaller. Extracted, its high margin at ss is 0.164 V (0.102 VDD) against the 0.160 V limit (vtc bench below), the thinnest of all the signed-off margins. The second-ranked design (a 0.84/0.35 pull-up and a 0.42/4 always-on, 13 sites) keeps 0.182 V there and leaks about a tenth more asleep.
+- tnti: three designs were drawn besides the earlier cell (a 0.65/0.35 pull-up, a 0.65/0.5 pull-down and a 0.42/6 always-on, 17 sites), each through DRC, LVS, the spec rows and an ss characterisation of its extraction. The table gives the extracted figures, tt / ss.
 
-Both cells miss a margin at a skew point, as every ranked design of the study did (section Skew corners).
+| design | pull-up, pull-down, always-on | sites | asleep at A = -1 | ss rise at 7.07 fF | high margin, ss | high margin, fs 1.60 V 100 C | A capacitance |
+|---|---|---|---|---|---|---|---|
+| earlier cell | 0.65/0.35, 0.65/0.5, 0.42/6 | 17 | 0.095 / 4.03 pA | 0.680 ns | 0.164 V | 0.078 V | 4.1 fF |
+| study's first | 0.84/0.8, 0.65/1.0, 0.42/12 | 31 | 0.065 / 3.42 pA | 1.523 ns, fails | 0.201 V | 0.140 V | 8.3 fF |
+| study's second | 2 x 1.0/1.5, 0.65/1.0, 0.42/8 | 23 | 0.067 / 3.52 pA | 1.259 ns | 0.223 V | 0.164 V | about 20 fF |
+| tnti_1 (study's rank 2) | 2 x 1.0/1.5, 0.65/1.0, 0.42/12 | 31 | 0.065 / 3.42 pA | 1.302 ns | 0.199 V | 0.145 V | 19.8 fF |
+
+The study's first design fails the drive rule once extracted. The second meets every skew margin, but its VIL of 0.302 V at tt moves the top of the -1 bin to 0.1225 V, under the 0.1375 V that tsti_1 gives with A at +1, so the signed-off levels row fails at tt. The third design of the ranking has the least sleep leakage of those that pass, equal to the first, and is tnti_1. Against the earlier cell it leaks 15 % less asleep at ss and 31 % less at tt, and its high margin at ss grows from 0.164 to 0.199 V. It costs 14 sites more (82 % more area), about five times the input capacitance on A, twice the SLEEP_B capacitance, and max_capacitance falls from 20.4 to 9.4 fF. The ranking puts sleep leakage ahead of area and says nothing of input capacitance, which the trit net's driver must carry. A compact tnti with the earlier sizes would suit a design that is not sleep-bound, and is not in the library.
+
+Both cells miss a margin at a skew point (section Skew corners).
 
 ### Margins after extraction
 
@@ -115,8 +124,8 @@ The vtc bench (`benches/vtc.sp`) sweeps A in 1 mV steps on the extracted netlist
 |---|---|---|---|---|---|---|
 | tpti_1 | tt | 1.262 V | 1.114 V | 1.438 V | 0.214 V (0.119 VDD) | 0.362 V (0.201 VDD) |
 | tpti_1 | ss | 1.131 V | 1.000 V | 1.281 V | 0.200 V (0.125 VDD) | 0.319 V (0.200 VDD) |
-| tnti_1 | tt | 0.448 V | 0.352 V | 0.700 V | 0.352 V (0.196 VDD) | 0.200 V (0.111 VDD) |
-| tnti_1 | ss | 0.418 V | 0.335 V | 0.636 V | 0.335 V (0.210 VDD) | 0.164 V (0.102 VDD) |
+| tnti_1 | tt | 0.454 V | 0.387 V | 0.665 V | 0.387 V (0.215 VDD) | 0.235 V (0.131 VDD) |
+| tnti_1 | ss | 0.416 V | 0.357 V | 0.601 V | 0.357 V (0.223 VDD) | 0.199 V (0.124 VDD) |
 | inv_1 | tt | 0.792 V | 0.696 V | 0.876 V | 0.696 V | 0.924 V |
 | inv_1 | ss | 0.730 V | 0.654 V | 0.797 V | 0.654 V | 0.803 V |
 
@@ -124,12 +133,12 @@ The inverter's margins are taken against 0 and VDD. The earlier cells without al
 
 ### Drive
 
-Every output pin carries max_capacitance, the load at which its worst transition over all input slews reaches the library's max_transition (1.5 ns) at ss, found by linear interpolation in the ss tables and written into both Liberty files (`--drive-from`). A cell whose transition passes max_transition at the lightest load fails the build. At 7.07 fF and 0.1225 ns at ss the slowest transitions are the fall of tpti_1 (1.489 ns) and the rise of tnti_1 (0.680 ns), from the committed Liberty.
+Every output pin carries max_capacitance, the load at which its worst transition over all input slews reaches the library's max_transition (1.5 ns) at ss, found by linear interpolation in the ss tables and written into both Liberty files (`--drive-from`). A cell whose transition passes max_transition at the lightest load fails the build. At 7.07 fF and 0.1225 ns at ss the slowest transitions are the fall of tpti_1 (1.489 ns) and the rise of tnti_1 (1.302 ns), from the committed Liberty.
 
 | cell | output | max_capacitance (fF) |
 |---|---|---|
 | tpti_1 | Y | 7.15 |
-| tnti_1 | Y | 20.4 |
+| tnti_1 | Y | 9.41 |
 | tsti_1 | Y | 55.8 |
 | tdff2_1 | Q0, Q1 | 37.3 |
 
@@ -212,11 +221,11 @@ Each decoder has one long always-on device that works against its inverter at on
 | cell | device | model | W/L (um) | between | gate | awake | asleep |
 |---|---|---|---|---|---|---|---|
 | tpti_1 | MP2 | pfet_01v8_hvt | 0.42/5 | VPWR and Y | SLEEP | 0 V | VPWR |
-| tnti_1 | MN2 | nfet_01v8 | 0.42/6 | Y and VGND | SLEEP_B | VPWR | 0 V |
+| tnti_1 | MN2 | nfet_01v8 | 0.42/12 | Y and VGND | SLEEP_B | VPWR | 0 V |
 
 The fight happens in tpti_1 with A at +1, where MP2 pulls Y up against the pull-down, and in tnti_1 with A at -1, where MN2 pulls Y down against the pull-up. It lasts as long as the input stays at that rail and the cell is awake. Asleep, the device is off, and with A at a rail the skewed inverter alone holds Y within 10 % of a rail, so the Verilog function (Y = !A at the rails) does not depend on the sleep pin. The sleep pins are binary inputs. Asleep, only rail inputs are specified.
 
-In the fight the cell_leakage bench puts Y of tpti_1 at 0.056 V (0.031 VPWR) at tt and 0.054 V at ss, and Y of tnti_1 at 1.682 V (0.934 VPWR) at tt and 1.515 V (0.947 VPWR) at ss. Asleep, every decoder output of the levels bench lies within 0.6 mV of its rail.
+In the fight the cell_leakage bench puts Y of tpti_1 at 0.056 V (0.031 VPWR) at tt and 0.054 V at ss, and Y of tnti_1 at 1.729 V (0.960 VPWR) at tt and 1.546 V (0.966 VPWR) at ss. Asleep, every decoder output of the levels bench lies within 0.6 mV of its rail.
 
 An earlier sweep of the designs with an ungated always-on device (`python3 -m tritbank.sizing`, 1,000 designs at tt, ss, sf and fs) found that the device bought at most 0.03 V of margin and cost 1.4 to 2.3 uA at the fighting rail at tt, and the first cells were built without one. With the sleep pin that current flows only while the cell is awake, and the cells are the reference circuits again. The sizes come from the study in section Choice of the sizes, and every figure of section Leakage budgets depends on them.
 
@@ -236,31 +245,30 @@ We stated every row from this design before any fault was planted, by two rules:
 | tpti_1 awake, A = -1 | nfet 0.42/3 | 0.0493 pA | 0.074 pA | 2.43 pA | 3.7 pA | tpti_leakage_low |
 | tpti_1 asleep, A = -1 | nfet 0.42/3 | 0.0493 pA | 0.075 pA | 2.43 pA | 3.7 pA | tpti_sleep_low |
 | tpti_1 asleep, A = +1 | lvt pull-up, MP2 | 6.22 nA | 9.4 nA | 9.97 nA | 15 nA | tpti_sleep_high |
-| tnti_1 awake, A = +1 | hvt pfet 0.65/0.35 | 0.635 pA | 0.96 pA | 1.51 pA | 2.3 pA | tnti_leakage_high |
-| tnti_1 asleep, A = +1 | hvt pfet 0.65/0.35 | 0.635 pA | 0.96 pA | 1.51 pA | 2.3 pA | tnti_sleep_high |
-| tnti_1 asleep, A = -1 | nfet 0.65/0.5, MN2 | 0.0947 pA | 0.15 pA | 4.03 pA | 6.1 pA | tnti_sleep_low |
+| tnti_1 awake, A = +1 | hvt pfet 2 x 1.0/1.5 | 0.757 pA | 1.2 pA | 0.838 pA | 1.3 pA | tnti_leakage_high |
+| tnti_1 asleep, A = +1 | hvt pfet 2 x 1.0/1.5 | 0.757 pA | 1.2 pA | 0.838 pA | 1.3 pA | tnti_sleep_high |
+| tnti_1 asleep, A = -1 | nfet 0.65/1.0, MN2 | 0.0649 pA | 0.098 pA | 3.42 pA | 5.2 pA | tnti_sleep_low |
 
 | fight | tt figure | tt window | ss figure | ss window | rows |
 |---|---|---|---|---|---|
 | tpti_1 awake, A = +1 | 1.84 uA | 1.56 to 2.12 uA | 1.01 uA | 0.859 to 1.17 uA | tpti_fight |
-| tnti_1 awake, A = -1 | 9.40 uA | 7.98 to 10.9 uA | 4.75 uA | 4.03 to 5.47 uA | tnti_fight |
+| tnti_1 awake, A = -1 | 4.78 uA | 4.05 to 5.5 uA | 2.40 uA | 2.03 to 2.76 uA | tnti_fight |
 
 Each row name takes the corner as a suffix (tpti_fight_tt). In `tests/test_leakage_bench.py` the fight figure at tt agrees within 5 % with an operating point of the always-on device alone at the same bias, and each asleep figure at the fighting rail agrees within 30 % with the off devices alone.
 
-The fight current sets how hard the always-on device pulls against the inverter, so a device that is too strong or too weak is a design error either way, and the window has two sides. The bench is a deterministic operating point, so the window only has to cover a new extraction and small drawing changes. Its high side must stay below the smallest rise that a wrong flavour gives. An always-on pfet of tpti_1 drawn as pfet_01v8 raises the fight current 1.23 times at tt (2.28 uA) and 1.28 times at ss (1.29 uA) and leaves the asleep current where it was (6.22 nA at tt), so only the window catches it among the leakage rows (fault `tpti_always_on_svt`, caught by lvs and by tpti_fight_tt and tpti_fight_ss in `signoff run signoff/tritbank.toml`). An lvt pull-down in tnti_1 raises its asleep current at A = -1 to 0.434 pA at tt, against the 0.15 pA budget (fault `tnti_pull_down_lvt`). The asleep rows at the fighting rail catch an always-on gate tied to its rail instead of the sleep pin, which passes every awake row. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
+The fight current sets how hard the always-on device pulls against the inverter, so a device that is too strong or too weak is a design error either way, and the window has two sides. The bench is a deterministic operating point, so the window only has to cover a new extraction and small drawing changes. Its high side must stay below the smallest rise that a wrong flavour gives. An always-on pfet of tpti_1 drawn as pfet_01v8 raises the fight current 1.23 times at tt (2.28 uA) and 1.28 times at ss (1.29 uA) and leaves the asleep current where it was (6.22 nA at tt), so only the window catches it among the leakage rows (fault `tpti_always_on_svt`, caught by lvs and by tpti_fight_tt and tpti_fight_ss in `signoff run signoff/tritbank.toml`). An lvt pull-down in tnti_1 raises its asleep current at A = -1 to 0.334 pA at tt, against the 0.098 pA budget (fault `tnti_pull_down_lvt`). The asleep rows at the fighting rail catch an always-on gate tied to its rail instead of the sleep pin, which passes every awake row. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
 
-With the input at VMID both devices of a decoder conduct: 1.89 uA in tpti_1 and 0.10 uA in tnti_1 awake at tt. That is why no macro input is parked at VMID in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.095 pA at tt. Asleep at +1, tpti_1 still draws 6.2 nA through its lvt pull-up, which is why the inputs are parked at -1.
+With the input at VMID both devices of a decoder conduct: 1.89 uA in tpti_1 and 0.016 uA in tnti_1 awake at tt. That is why no macro input is parked at VMID in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.065 pA at tt. Asleep at +1, tpti_1 still draws 6.2 nA through its lvt pull-up, which is why the inputs are parked at -1.
 
 ## Skew corners
 
 Thresholds set by sizing move apart at sf and fs (design review, finding 5). The skew configuration (`signoff/skew.toml`) includes the library's and adds sf (1.60 V, 100 C) and fs (1.80 V, 25 C), and `signoff run signoff/skew.toml --only spec` runs every [[spec]] row at all four corners on the extracted netlists. The transfer curves at sf and fs, and how far each threshold moves, are in the vtc report. The misses at sf and fs are listed in the pending list with their measured values:
 
 - tpti_1's low margin is 0.085 VDD at sf, where the faster nfet pulls its switch point down.
-- tnti_1's high margin is 0.072 VDD at fs, where the slower nfet pulls its switch point up.
 - tsti_1's mid output is 0.585 V at sf and 1.448 V at fs, outside the mid bin.
-- The levels bench counts 2 mismatches at sf (tsti_1) and 3 at fs (tsti_1 twice, and tnti_1 awake at A = -1, whose 1.703 V lies under the +1 bin from 1.766 V).
+- The levels bench counts 1 mismatch at sf (tsti_1) and 3 at fs (tsti_1 twice, and tnti_1 awake at A = -1, whose 1.739 V lies under the +1 bin from 1.766 V).
 
-The study of section Choice of the sizes found no ranked design of either decoder that meets every margin at both skew points. Each skew section also runs at only one voltage and temperature, and the pending row own:skew_points keeps the other pairing open.
+tnti_1 meets both its margins at these two skew points, but its high margin falls to 0.145 V at fs, 1.60 V and 100 C, which this configuration does not run (section Choice of the sizes). No ranked tpti design of the study meets every margin at the skew points. Each skew section also runs at only one voltage and temperature, and the pending row own:skew_points keeps the other pairing open.
 
 ## Allowed device sizes
 

@@ -165,5 +165,4 @@ These rows of `signoff/pending` name tdff2_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
 | `own:tdff2_area` | tdff2_1 is 36.28 um2 (29 sites) against 40.04 um2 for two sky130_fd_sc_hd__dfxtp_1, 9.4 % less, which is short of the goal of well under two dfxtp_1: each clocked pair is staggered by a column against the other row, the MID contacts widen three gaps per bit, and the shared clock driver costs 0.91 um plus two diffusion breaks of 0.52 um |

@@ -21,9 +21,9 @@ The table gives the function at the three trit levels. Verilog has no third leve
 
 | pin | direction | kind | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|
-| A | input | trit | 4.087 | 3.98 |  |
-| SLEEP_B | input | binary | 17.44 | 17.2 |  |
-| Y | output | binary |  |  | 20.36 |
+| A | input | trit | 19.82 | 19.18 |  |
+| SLEEP_B | input | binary | 33.43 | 31.29 |  |
+| Y | output | binary |  |  | 9.408 |
 
 ## Supplies
 
@@ -38,7 +38,7 @@ The table gives the function at the three trit levels. Verilog has no third leve
 
 | width (um) | height (um) | sites | area (um2) |
 |---|---|---|---|
-| 7.820 | 2.720 | 17 | 21.27 |
+| 14.260 | 2.720 | 31 | 38.79 |
 
 ## Devices
 
@@ -46,9 +46,9 @@ The kit's standard cells use nfet_01v8 and pfet_01v8_hvt. Any other flavour is l
 
 | device | model | flavour | fingers | W (um) | L (um) | D G S | role |
 |---|---|---|---|---|---|---|---|
-| MN1 | nfet_01v8 | standard | 1 | 0.65 | 0.5 | Y A VGND | pull-down, strong enough to hold Y low from a mid-level input |
-| MP1 | pfet_01v8_hvt | hvt | 1 | 0.65 | 0.35 | Y A VPWR | hvt pull-up |
-| MN2 | nfet_01v8 | standard | 1 | 0.42 | 6 | Y SLEEP_B VGND | always-on pull-down, off in sleep |
+| MN1 | nfet_01v8 | standard | 1 | 0.65 | 1 | Y A VGND | pull-down, strong enough to hold Y low from a mid-level input |
+| MP1 | pfet_01v8_hvt | hvt | 2 | 1 | 1.5 | Y A VPWR | hvt pull-up, two fingers |
+| MN2 | nfet_01v8 | standard | 1 | 0.42 | 12 | Y SLEEP_B VGND | always-on pull-down, off in sleep |
 
 ## Timing
 
@@ -56,10 +56,10 @@ Delay and transition are read from the Liberty tables at an input slew of 0.1225
 
 | arc | table | tt (ns) | ss (ns) |
 |---|---|---|---|
-| A to Y | cell_rise | 0.5499 | 0.7723 |
-| A to Y | cell_fall | 0.1189 | 0.1659 |
-| A to Y | rise_transition | 0.4832 | 0.6803 |
-| A to Y | fall_transition | 0.1081 | 0.1636 |
+| A to Y | cell_rise | 1.295 | 1.959 |
+| A to Y | cell_fall | 0.2837 | 0.4351 |
+| A to Y | rise_transition | 0.8642 | 1.302 |
+| A to Y | fall_transition | 0.2359 | 0.3952 |
 
 ## Leakage
 
@@ -67,11 +67,11 @@ Leakage is the Liberty value per input state, in nW, and cell_leakage_power is t
 
 | state | when | tt (nW) | ss (nW) |
 |---|---|---|---|
-| !A&!SLEEP_B | `!A&!SLEEP_B` | 0.0001705 | 0.006455 |
-| !A&SLEEP_B | `!A&SLEEP_B` | 1.692e+04 | 7601 |
-| A&!SLEEP_B | `A&!SLEEP_B` | 0.001142 | 0.002408 |
-| A&SLEEP_B | `A&SLEEP_B` | 0.001142 | 0.002408 |
-| worst state |  | 1.692e+04 (`!A&SLEEP_B`) | 7601 (`!A&SLEEP_B`) |
+| !A&!SLEEP_B | `!A&!SLEEP_B` | 0.0001168 | 0.005477 |
+| !A&SLEEP_B | `!A&SLEEP_B` | 8597 | 3833 |
+| A&!SLEEP_B | `A&!SLEEP_B` | 0.001362 | 0.001341 |
+| A&SLEEP_B | `A&SLEEP_B` | 0.001362 | 0.001341 |
+| worst state |  | 8597 (`!A&SLEEP_B`) | 3833 (`!A&SLEEP_B`) |
 
 ## Bench figures
 
@@ -84,13 +84,13 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| switch point | tnti_switch_v | V | 0.44788 | 0.4181 |  |
-| VIL | tnti_vil_v | V | 0.35201 | 0.33523 |  |
-| VIH | tnti_vih_v | V | 0.70046 | 0.63649 |  |
-| low margin (VIL) | tnti_nm_low_v | V | 0.35201 | 0.33523 |  |
-| high margin (VMID - VIH) | tnti_nm_high_v | V | 0.19954 | 0.16351 |  |
-| low margin | tnti_nm_low_vdd | VDD | 0.19556 | 0.20952 | at least 0.1 |
-| high margin | tnti_nm_high_vdd | VDD | 0.11086 | 0.1022 | at least 0.1 |
+| switch point | tnti_switch_v | V | 0.45428 | 0.41593 |  |
+| VIL | tnti_vil_v | V | 0.38718 | 0.35721 |  |
+| VIH | tnti_vih_v | V | 0.66462 | 0.60096 |  |
+| low margin (VIL) | tnti_nm_low_v | V | 0.38718 | 0.35721 |  |
+| high margin (VMID - VIH) | tnti_nm_high_v | V | 0.23538 | 0.19904 |  |
+| low margin | tnti_nm_low_vdd | VDD | 0.2151 | 0.22326 | at least 0.1 |
+| high margin | tnti_nm_high_vdd | VDD | 0.13077 | 0.1244 | at least 0.1 |
 
 ### Rail leakage (cell_leakage bench, operating points)
 
@@ -99,13 +99,13 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current awake, A at -1 | tnti_low_pa | pA | 9.3986e+06 | 4.7505e+06 |  |
-| VPWR current awake, A at VMID | tnti_mid_pa | pA | 1.0163e+05 | 99731 |  |
-| VPWR current awake, A at +1 | tnti_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
-| VPWR current asleep, A at -1 | tnti_sleep_low_pa | pA | 0.094674 | 4.0345 | at most 0.15 (tt), at most 6.1 (ss) |
-| VPWR current asleep, A at +1 | tnti_sleep_high_pa | pA | 0.6346 | 1.505 | at most 0.96 (tt), at most 2.3 (ss) |
-| always-on device's current awake at its fighting rail | tnti_fight_ua | uA | 9.3986 | 4.7505 | at least 7.98 and at most 10.9 (tt), at least 4.03 and at most 5.47 (ss) |
-| Y awake at the fighting rail | tnti_fight_y_v | V | 1.6818 | 1.5151 |  |
+| VPWR current awake, A at -1 | tnti_low_pa | pA | 4.776e+06 | 2.3959e+06 |  |
+| VPWR current awake, A at VMID | tnti_mid_pa | pA | 15596 | 18727 |  |
+| VPWR current awake, A at +1 | tnti_high_pa | pA | 0.7568 | 0.83803 | at most 1.2 (tt), at most 1.3 (ss) |
+| VPWR current asleep, A at -1 | tnti_sleep_low_pa | pA | 0.06487 | 3.4232 | at most 0.098 (tt), at most 5.2 (ss) |
+| VPWR current asleep, A at +1 | tnti_sleep_high_pa | pA | 0.75678 | 0.83802 | at most 1.2 (tt), at most 1.3 (ss) |
+| always-on device's current awake at its fighting rail | tnti_fight_ua | uA | 4.776 | 2.3959 | at least 4.05 and at most 5.5 (tt), at least 2.03 and at most 2.76 (ss) |
+| Y awake at the fighting rail | tnti_fight_y_v | V | 1.7285 | 1.5457 |  |
 
 ## Known misses
 
@@ -113,7 +113,5 @@ These rows of `signoff/pending` name tnti_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
-| `skew:spec:tnti_margin_high` | 0.0719 VDD at fs, 1.80 V and 25 C (limit 0.1 VDD): VIH of tnti_1 rises towards VMID where the section named fs gives a slower nfet and a faster pfet; 0.111 VDD at tt and 0.102 VDD at ss |
-| `skew:spec:levels_mismatches` | 3 cases at fs and 2 at sf (limit 0): at fs tnti_1 awake with A at -1 gives 1.703 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin, and tsti_1 with A at 0 gives 1.448 V; at sf tsti_1 gives 0.585 V with A at 0 and 0.124 V with A at +1, between bins |
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
-| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.020 V at tt and 0.004 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.011 and 0.002 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
+| `skew:spec:levels_mismatches` | 3 cases at fs and 1 at sf (limit 0): at fs tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at sf tsti_1 gives 0.585 V with A at 0, between bins |
+| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.055 V at tt and 0.039 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.019 and 0.024 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |

@@ -101,10 +101,10 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current awake, A at -1 | tpti_low_pa | pA | 0.049308 | 2.434 | at most 0.074 (tt), at most 3.7 (ss) |
+| VPWR current awake, A at -1 | tpti_low_pa | pA | 0.049239 | 2.434 | at most 0.074 (tt), at most 3.7 (ss) |
 | VPWR current awake, A at VMID | tpti_mid_pa | pA | 1.891e+06 | 8.9062e+05 |  |
 | VPWR current awake, A at +1 | tpti_high_pa | pA | 1.8432e+06 | 1.0112e+06 |  |
-| VPWR current asleep, A at -1 | tpti_sleep_low_pa | pA | 0.049342 | 2.4339 | at most 0.075 (tt), at most 3.7 (ss) |
+| VPWR current asleep, A at -1 | tpti_sleep_low_pa | pA | 0.049287 | 2.4339 | at most 0.075 (tt), at most 3.7 (ss) |
 | VPWR current asleep, A at +1 | tpti_sleep_high_pa | pA | 6217.6 | 9973.1 | at most 9400 (tt), at most 15000 (ss) |
 | always-on device's current awake at its fighting rail | tpti_fight_ua | uA | 1.8432 | 1.0112 | at least 1.56 and at most 2.12 (tt), at least 0.859 and at most 1.17 (ss) |
 | Y awake at the fighting rail | tpti_fight_y_v | V | 0.055739 | 0.053883 |  |
@@ -116,5 +116,4 @@ These rows of `signoff/pending` name tpti_1 or one of its spec rows.
 | key | reason |
 |---|---|
 | `skew:spec:tpti_margin_low` | 0.0852 VDD at sf, 1.60 V and 100 C (limit 0.1 VDD): VIL of tpti_1 falls towards VMID where the section named sf gives a faster nfet and a slower pfet; 0.119 VDD at tt and 0.125 VDD at ss |
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
-| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.020 V at tt and 0.004 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.011 and 0.002 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
+| `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.055 V at tt and 0.039 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.019 and 0.024 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |

@@ -117,6 +117,5 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `tritbank:spec:tsti_margin_mid` | -0.093 VDD at tt and -0.067 VDD at ss (limit 0.1 VDD): the inverter and always-on gate of tsti_1 have a gain of 3.9 (tt) and 16 (ss) at VMID, so a mid input is not restored; the remedy is a tsti with a decoded mid (design review, finding 5), not built yet |
 | `skew:spec:tsti_margin_mid` | -0.0936 VDD at sf and -0.0498 VDD at fs (limit 0.1 VDD): VMID lies inside the single gain region of tsti_1 at every corner, as in tritbank:spec:tsti_margin_mid |
 | `skew:spec:tsti_mid_error` | 0.305 VDD at fs and 0.135 VDD at sf (limit 0.1 VDD): with A at VMID, Y of tsti_1 sits at 1.448 V at fs and 0.585 V at sf, the unrestored mid input of tsti_margin_mid |
-| `skew:spec:levels_mismatches` | 3 cases at fs and 2 at sf (limit 0): at fs tnti_1 awake with A at -1 gives 1.703 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin, and tsti_1 with A at 0 gives 1.448 V; at sf tsti_1 gives 0.585 V with A at 0 and 0.124 V with A at +1, between bins |
-| `tritbank:routed` | no block yet; the first routed block takes tpti_1, tnti_1, tsti_1 and tdff2_1 as drawn now (the plan, section Order of work, step 5); it must pass CTS with dont_touch only on trit nets and on instances with a trit pin (second review of the plan, finding 11) |
+| `skew:spec:levels_mismatches` | 3 cases at fs and 1 at sf (limit 0): at fs tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at sf tsti_1 gives 0.585 V with A at 0, between bins |
 | `plan:bench:swing` | built for tsti_1; tdrv, tsw and tmux3 join it when they exist |
