@@ -86,7 +86,8 @@ install: all
 # REPORTS
 vtc: doc/vtc.md build/vtc/vtc.png
 
-doc/vtc.md build/vtc/vtc.png &: $(GDS) benches/vtc.sp benches/vtc_post.py tritbank/vtc.py tritbank/vtc_report.py $(CONFIG) signoff/skew.toml
+doc/vtc.md build/vtc/vtc.png &: $(GDS) benches/vtc.sp benches/vtc_post.py tritbank/vtc.py tritbank/vtc_report.py tritbank/skew.py \
+		$(CONFIG) signoff/skew.toml
 	$(PYTHON) -m tritbank.vtc_report --out doc/vtc.md --plot build/vtc/vtc.png
 
 compare: doc/cells.md doc/dff_compare.md

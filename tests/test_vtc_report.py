@@ -7,13 +7,18 @@ import pytest
 
 from tritbank import vtc_report
 from tritbank.vtc import Transfer, read_wrdata
-from tritbank.vtc_report import (CELLS, Measured, Mid, ReportError, furthest_mid_output, largest_shift,
+from tritbank.vtc_report import (CELLS, Measured, Mid, ReportError, configs, furthest_mid_output, largest_shift,
                                  least_margin, main, markdown, misses, supplies, threshold_shifts)
 
-VDDS = {"tt": 1.8, "ss": 1.6, "sf": 1.6, "fs": 1.8}
+SF_1V60 = "fast_nfet_slow_pfet_100C_1v60"
+SF_1V80 = "fast_nfet_slow_pfet_025C_1v80"
+FS_1V60 = "slow_nfet_fast_pfet_100C_1v60"
+FS_1V80 = "slow_nfet_fast_pfet_025C_1v80"
+SKEW = (SF_1V60, SF_1V80, FS_1V60, FS_1V80)  # in the order of signoff/skew.toml
+VDDS = {"tt": 1.8, "ss": 1.6, SF_1V60: 1.6, SF_1V80: 1.8, FS_1V60: 1.6, FS_1V80: 1.8}
 GAIN_SCALE = 20.0  # 1/V, peak gain 18 at tt
 CENTRES = {"tpti": 0.72, "tnti": 0.31, "tsti": 0.52, "inv": 0.45}  # share of VPWR, in the column order of vtc.txt
-OFFSETS = {"tt": 0.0, "ss": 0.0, "sf": -0.03, "fs": 0.05}  # every centre moves by this share at the skew corners
+OFFSETS = {"tt": 0.0, "ss": 0.0, SF_1V60: -0.03, SF_1V80: -0.02, FS_1V60: 0.02, FS_1V80: 0.05}  # every centre moves by this share
 RAILS = {"tpti": (0.5, 1.0), "tnti": (0.0, 0.5), "tsti": (0.0, 1.0), "inv": (0.0, 1.0)}
 
 
@@ -106,12 +111,18 @@ def test_skew_corners_have_their_own_table(tmp_path):
     signed_off = section(text, "## Signed-off corners")
     skew = section(text, "## Skew corners")
     assert {corner for corner, _ in table(signed_off)} == {"tt", "ss"}
-    assert {corner for corner, _ in table(skew)} == {"sf", "fs"}
+    assert {corner for corner, _ in table(skew)} == set(SKEW)
+    assert [corner for corner, _ in table(skew)][::4] == list(SKEW)
 
-    # fs moves tnti's VIH to 0.36 VPWR + 0.106 V, so its high margin is 0.146 V at 1.8 V
-    _, vih = unity_points(1.8, centre("tnti", "fs"))
-    assert table(skew)["fs", "tnti_1"][6] == pytest.approx(0.9 - vih, abs=2e-3)
-    assert (f"The limit is missed by 1 of the 12 low and high margins: the high margin of tnti_1 at fs, "
+    # the models table gives each corner's section of the kit and its point
+    for corner, process, vdd, temp in [(SF_1V60, "sf", "1.60", "100"), (SF_1V80, "sf", "1.80", "25"),
+                                       (FS_1V60, "fs", "1.60", "100"), (FS_1V80, "fs", "1.80", "25")]:
+        assert f"| {corner} | {process} | {vdd} | {temp} |" in skew
+
+    # FS_1V80 moves tnti's VIH to 0.36 VPWR + 0.106 V, so its high margin is 0.146 V at 1.8 V
+    _, vih = unity_points(1.8, centre("tnti", FS_1V80))
+    assert table(skew)[FS_1V80, "tnti_1"][6] == pytest.approx(0.9 - vih, abs=2e-3)
+    assert (f"The limit is missed by 1 of the 24 low and high margins: the high margin of tnti_1 at {FS_1V80}, "
             f"{0.9 - vih:.3f} V") in skew
     assert "Every low and high margin meets the limit at tt and ss." in signed_off
 
@@ -145,9 +156,9 @@ def test_mid_table_of_tsti(tmp_path):
         assert volts == pytest.approx(margin, abs=2e-3)
         assert fraction == pytest.approx(margin / vdd, abs=2e-3)
 
-    # fs puts VIL above VMID, so its mid margin is positive but still under the limit
-    assert "VMID lies between VIL and VIH of tsti_1 at tt, ss and sf" in text
-    assert "The mid margin misses the limit at 4 of 4 corners (tt, ss, sf and fs)." in text
+    # FS_1V80 puts VIL above VMID, so its mid margin is positive but still under the limit
+    assert f"VMID lies between VIL and VIH of tsti_1 at tt, ss, {SF_1V60}, {SF_1V80} and {FS_1V60}, so" in text
+    assert f"The mid margin misses the limit at 6 of 6 corners (tt, ss, {', '.join(SKEW[:3])} and {FS_1V80})." in text
     assert "known miss" not in text
 
 
@@ -156,27 +167,20 @@ def test_threshold_shifts_against_tt(tmp_path):
     _, out, _ = report(tmp_path)
     text = section(out.read_text(), "## Skew corners")
 
-    rows = {}
-    for line in text.splitlines():
-        fields = [field.strip() for field in line.strip("|").split("|")]
-        if len(fields) == 6 and fields[0] in CELLS.values():
-            rows[fields[0], fields[1]] = [float(field) for field in fields[2:]]
-    assert len(rows) == 9
+    rows = table(text[text.index("### Threshold shifts"):], width=8)
+    assert len(rows) == 3 * len(SKEW)
     for kind in ("tpti", "tnti", "tsti"):
         tt = unity_points(1.8, CENTRES[kind])
-        found = rows[CELLS[kind], "switch point"]
-        assert found[0] == pytest.approx(OFFSETS["sf"] * 1.6 + CENTRES[kind] * (1.6 - 1.8), abs=2e-3)
-        assert found[1] == pytest.approx(OFFSETS["sf"], abs=2e-3)
-        assert found[2] == pytest.approx(OFFSETS["fs"] * 1.8, abs=2e-3)
-        assert found[3] == pytest.approx(OFFSETS["fs"], abs=2e-3)
-        for index, name in enumerate(("VIL", "VIH")):
-            sf = unity_points(1.6, centre(kind, "sf"))[index]
-            fs = unity_points(1.8, centre(kind, "fs"))[index]
-            assert rows[CELLS[kind], name] == pytest.approx(
-                [sf - tt[index], sf / 1.6 - tt[index] / 1.8, fs - tt[index], (fs - tt[index]) / 1.8], abs=2e-3)
+        for corner in SKEW:
+            vdd = VDDS[corner]
+            expected = [centre(kind, corner) * vdd - CENTRES[kind] * 1.8, OFFSETS[corner]]
+            for index in (0, 1):
+                found = unity_points(vdd, centre(kind, corner))[index]
+                expected += [found - tt[index], found / vdd - tt[index] / 1.8]
+            assert rows[corner, CELLS[kind]] == pytest.approx(expected, abs=2e-3)
 
-    # the VIL and VIH of every cell move by 0.05 VPWR at fs, the switch points by exactly that
-    assert "The largest shift is " in text and " at fs, +0.05" in text
+    # the VIL and VIH of every cell move by 0.05 VPWR at FS_1V80, the switch points by exactly that
+    assert "The largest shift is " in text and f" at {FS_1V80}, +0.05" in text
 
 
 # LEAST, LARGEST AND FURTHEST
@@ -241,56 +245,56 @@ def test_mid_limit_just_past(share, missed):
 
 
 def test_largest_shift_same_in_both_orders():
-    # the largest in volts is tpti VIH at sf, the largest as a share is a falling tnti VIL at fs
-    shifts = [("tpti_1", "vih", "sf", -0.224, -0.036), ("tnti_1", "vil", "fs", -0.080, -0.044),
-              ("tsti_1", "switch", "fs", 0.075, 0.042)]
+    # the largest in volts is tpti VIH at SF_1V60, the largest as a share is a falling tnti VIL at FS_1V80
+    shifts = [("tpti_1", "vih", SF_1V60, -0.224, -0.036), ("tnti_1", "vil", FS_1V80, -0.080, -0.044),
+              ("tsti_1", "switch", FS_1V80, 0.075, 0.042)]
     assert largest_shift(shifts) == largest_shift(shifts[::-1]) == shifts[1]
 
 
 def test_threshold_shifts_same_in_both_orders():
-    # every threshold sits at a fixed share of VPWR except tpti VIL at sf (-0.025) and tnti VIH at fs (+0.083)
+    # every threshold sits at a fixed share of VPWR except tpti VIL at SF_1V60 (-0.025) and tnti VIH at FS_1V80 (+0.083)
     def corners(order):
         found = {}
         for corner in order:
             vdd = VDDS[corner]
             transfers = {kind: transfer(0.3, 0.3, vdd=vdd, switch=0.70 * vdd, vil=0.65 * vdd, vih=0.75 * vdd)
                          for kind in CELLS}
-            if corner == "sf":
+            if corner == SF_1V60:
                 transfers["tpti"] = transfer(0.3, 0.3, vdd=vdd, switch=0.70 * vdd, vil=1.0, vih=0.75 * vdd)
-            if corner == "fs":
+            if corner == FS_1V80:
                 transfers["tnti"] = transfer(0.3, 0.3, vdd=vdd, switch=0.70 * vdd, vil=0.65 * vdd, vih=1.5)
             found[corner] = Measured(np.linspace(0, vdd, 11), {}, transfers, {})
         return threshold_shifts(found)
 
-    forward, backward = corners(("tt", "sf", "fs")), corners(("fs", "sf", "tt"))
+    forward, backward = corners(("tt", SF_1V60, FS_1V80)), corners((FS_1V80, SF_1V60, "tt"))
     assert sorted(forward) == sorted(backward)
     assert largest_shift(forward) == largest_shift(backward)
     cell, name, corner, volts, share = largest_shift(forward)
-    assert (cell, name, corner) == ("tnti_1", "vih", "fs")
+    assert (cell, name, corner) == ("tnti_1", "vih", FS_1V80)
     assert volts == pytest.approx(1.5 - 1.35)
     assert share == pytest.approx(1.5 / 1.8 - 0.75)
-    tpti_vil = [shift for shift in forward if shift[:3] == ("tpti_1", "vil", "sf")]
+    tpti_vil = [shift for shift in forward if shift[:3] == ("tpti_1", "vil", SF_1V60)]
     assert tpti_vil[0][3:] == pytest.approx((1.0 - 1.17, 1.0 / 1.6 - 0.65))
 
 
 def test_threshold_shifts_without_tt_raise():
     with pytest.raises(ReportError, match="no tt"):
-        threshold_shifts(results({"sf": {}, "fs": {}}))
+        threshold_shifts(results({SF_1V60: {}, FS_1V80: {}}))
 
 
 def test_furthest_mid_output_same_in_both_orders():
-    # fs is further in volts (0.30 V), sf further as a share (0.2 V of 1.6 V is 0.125, 0.30 of 1.8 is 0.167)
-    mids = {"sf": Mid(0.6, 3.0, -0.15), "fs": Mid(1.2, 4.8, -0.09), "tt": Mid(0.76, 3.9, -0.16)}
-    forward = furthest_mid_output(results({"tt": {}, "sf": {}, "fs": {}}, mids))
-    backward = furthest_mid_output(results({"fs": {}, "sf": {}, "tt": {}}, mids))
+    # FS_1V80 is further in volts (0.30 V of 1.8 V, 0.167), SF_1V60 nearer (0.2 V of 1.6 V, 0.125)
+    mids = {SF_1V60: Mid(0.6, 3.0, -0.15), FS_1V80: Mid(1.2, 4.8, -0.09), "tt": Mid(0.76, 3.9, -0.16)}
+    forward = furthest_mid_output(results({"tt": {}, SF_1V60: {}, FS_1V80: {}}, mids))
+    backward = furthest_mid_output(results({FS_1V80: {}, SF_1V60: {}, "tt": {}}, mids))
     assert forward == backward
-    assert forward[2:] == ("fs", "tsti_1")
+    assert forward[2:] == (FS_1V80, "tsti_1")
     assert forward[1] == pytest.approx(0.3)
 
 
 # MISSING AND GARBLED INPUTS
 
-@pytest.mark.parametrize("missing", ["ss", "sf"])
+@pytest.mark.parametrize("missing", ["ss", SF_1V60, FS_1V80])
 def test_missing_corner_fails(tmp_path, capsys, missing):
     for corner in VDDS:
         if corner != missing:
@@ -304,7 +308,7 @@ def test_missing_corner_fails(tmp_path, capsys, missing):
 @pytest.mark.parametrize("kinds", [("tpti", "tnti", "inv"), ("tpti", "tnti", "tsti")])
 def test_missing_cell_fails(tmp_path, capsys, kinds):
     write_all(tmp_path / "runs")
-    write_sweep(tmp_path / "runs", "fs", kinds=kinds)
+    write_sweep(tmp_path / "runs", FS_1V80, kinds=kinds)
     code, out, _ = report(tmp_path)
     assert code == 1
     assert "6 columns, expected 8" in capsys.readouterr().err
@@ -345,7 +349,7 @@ def test_missing_or_garbled_mid_figure_fails(tmp_path, monkeypatch, capsys, garb
     (lambda text: "\x00\x17\x99 \x01\n" + text, "columns"),
     (lambda text: "\n".join(text.splitlines()[:1200]) + "\n", "not 0 to 1.6"),
 ])
-@pytest.mark.parametrize("corner", ["ss", "sf"])
+@pytest.mark.parametrize("corner", ["ss", SF_1V60])
 def test_garbled_sweep_fails(tmp_path, capsys, garble, problem, corner):
     write_all(tmp_path / "runs")
     path = tmp_path / "runs" / corner / "vtc.txt"
@@ -379,7 +383,29 @@ def test_supplies_follow_the_include(tmp_path):
 
 
 def test_supplies_of_the_repository():
-    assert supplies() == {"tt": 1.8, "ss": 1.6, "sf": 1.6, "fs": 1.8}
+    assert supplies(configs()) == VDDS
+    assert list(configs()) == ["tt", "ss", *SKEW]
+
+
+def test_skew_corners_follow_the_configuration(tmp_path, monkeypatch):
+    skew = tmp_path / "skew.toml"
+    skew.write_text(f'include = "{vtc_report.ROOT / vtc_report.CONFIG}"\n'
+                    '[[corner]]\nname = "made_up_skew"\nprocess = "fs"\nvdd = 1.7\ntemp = 60\n')
+    monkeypatch.setattr(vtc_report, "SKEW_CONFIG", str(skew))
+    assert configs() == {"tt": vtc_report.CONFIG, "ss": vtc_report.CONFIG, "made_up_skew": str(skew)}
+    assert supplies(configs()) == {"tt": 1.8, "ss": 1.6, "made_up_skew": 1.7}
+
+
+@pytest.mark.parametrize("text", ['[[corner]]\nname = "made_up_skew"\nvdd = 1.7\n', '[[corner]\n'])
+def test_garbled_skew_configuration_fails(tmp_path, monkeypatch, capsys, text):
+    skew = tmp_path / "skew.toml"
+    skew.write_text(text)
+    monkeypatch.setattr(vtc_report, "SKEW_CONFIG", str(skew))
+    with pytest.raises(ReportError, match="no corners"):
+        configs()
+    write_all(tmp_path / "runs")
+    assert report(tmp_path)[0] == 1
+    assert "no corners" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("text, problem", [
@@ -429,13 +455,13 @@ def test_each_corner_runs_from_its_configuration(tmp_path, monkeypatch):
 
     assert [" ".join(call) for call in calls] == [
         "signoff sim signoff/tritbank.toml vtc --corner tt", "signoff sim signoff/tritbank.toml vtc --corner ss",
-        "signoff sim signoff/skew.toml vtc --corner sf", "signoff sim signoff/skew.toml vtc --corner fs"]
+        *(f"signoff sim signoff/skew.toml vtc --corner {corner}" for corner in SKEW)]
     text = (tmp_path / "vtc.md").read_text()
     assert ("The table comes from `signoff sim signoff/tritbank.toml vtc --corner tt` and "
             "`signoff sim signoff/tritbank.toml vtc --corner ss`.") in section(text, "## Signed-off corners")
-    assert ("`signoff sim signoff/skew.toml vtc --corner sf` and `signoff sim signoff/skew.toml vtc --corner fs`."
-            in section(text, "## Skew corners"))
-    assert (tmp_path / "runs" / "fs" / "vtc.txt").is_file()
+    assert (f"`signoff sim signoff/skew.toml vtc --corner {FS_1V60}` and "
+            f"`signoff sim signoff/skew.toml vtc --corner {FS_1V80}`." in section(text, "## Skew corners"))
+    assert all((tmp_path / "runs" / corner / "vtc.txt").is_file() for corner in SKEW)
 
 
 MISSED = ["vtc sf: tpti_switch_v=1.1055, tsti_nm_mid_vdd=-0.09363 and 9 more",

@@ -10,15 +10,14 @@ from typing import NamedTuple
 
 from matplotlib.figure import Figure
 
+from .skew import CONFIG as SKEW_CONFIG
+from .skew import SkewError, read_config
 from .vtc import MARGIN_FRACTION, MID_OUTPUT, analyse, mid_margin, read_wrdata, report_margins
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = "vtc"
+CONFIG = "signoff/tritbank.toml"
 SIGNED_OFF = ("tt", "ss")
-SKEW = ("sf", "fs")
-CONFIGS = {"tt": "signoff/tritbank.toml", "ss": "signoff/tritbank.toml",
-           "sf": "signoff/skew.toml", "fs": "signoff/skew.toml"}
-CORNERS = SIGNED_OFF + SKEW
 CELLS = {"tpti": "tpti_1", "tnti": "tnti_1", "tsti": "tsti_1", "inv": "sky130_fd_sc_hd__inv_1"}  # vtc.txt column order
 JUDGED = ("tpti", "tnti", "tsti")  # cells whose margins are held to the limit
 THRESHOLDS = ("switch", "vil", "vih")
@@ -64,7 +63,21 @@ def corner_supplies(config, seen=()):
     return found
 
 
-def supplies(configs=CONFIGS):
+def skew_corners():
+    try:
+        return read_config(SKEW_CONFIG)[0]
+    except SkewError as error:
+        raise ReportError(str(error)) from None
+
+
+def configs():
+    """{corner: configuration that runs it}, the signed-off corners first, then the skew corners in file order."""
+    found = dict.fromkeys(SIGNED_OFF, CONFIG)
+    found.update((corner.name, SKEW_CONFIG) for corner in skew_corners())
+    return found
+
+
+def supplies(configs):
     """VPWR of each corner, from the configuration that runs it."""
     loaded = {config: corner_supplies(config) for config in set(configs.values())}
     missing = [f"{corner} in {config}" for corner, config in configs.items() if corner not in loaded[config]]
@@ -73,8 +86,8 @@ def supplies(configs=CONFIGS):
     return {corner: loaded[config][corner] for corner, config in configs.items()}
 
 
-def command(corner):
-    return ["signoff", "sim", CONFIGS[corner], BENCH, "--corner", corner]
+def command(corner, config):
+    return ["signoff", "sim", config, BENCH, "--corner", corner]
 
 
 def only_missed_rows(printed, corner, code):
@@ -91,16 +104,16 @@ def only_missed_rows(printed, corner, code):
     return code == 1 and all(known) and judged and missed and any(line.startswith(figures) for line in printed)
 
 
-def run_bench(corner, work):
+def run_bench(corner, config, work):
     """Run the vtc bench at one corner and keep its sweep in work/CORNER/vtc.txt."""
-    words = " ".join(command(corner))
-    result = subprocess.run(command(corner), cwd=ROOT, capture_output=True, text=True)
+    words = " ".join(command(corner, config))
+    result = subprocess.run(command(corner, config), cwd=ROOT, capture_output=True, text=True)
     printed = (result.stdout + result.stderr).strip().splitlines()
     if result.returncode and not only_missed_rows(printed, corner, result.returncode):
         raise ReportError(f"{words} exited with {result.returncode}: {' / '.join(printed[-3:])}")
 
     # Every signoff sim empties its bench folder, so the sweep is copied out before the next corner runs.
-    sweep = BUILD / f"{Path(CONFIGS[corner]).stem}.sim.{BENCH}" / "spec" / BENCH / corner / "vtc.txt"
+    sweep = BUILD / f"{Path(config).stem}.sim.{BENCH}" / "spec" / BENCH / corner / "vtc.txt"
     if not sweep.is_file():
         raise ReportError(f"{words} left no {sweep}")
     kept = Path(work) / corner / "vtc.txt"
@@ -250,15 +263,13 @@ def _summary(results):
 
 
 def _shift_table(shifts):
-    corners = list(dict.fromkeys(shift[2] for shift in shifts))
-    header = "| cell | threshold | " + " | ".join(f"shift at {corner} (V) | shift at {corner} (VPWR)"
-                                                for corner in corners) + " |"
-    lines = [header, "|---|---|" + "---|---|" * len(corners)]
+    heads = [f"{THRESHOLD_NAMES[name]} ({unit})" for name in THRESHOLDS for unit in ("V", "VPWR")]
+    lines = ["| corner | cell | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     found = {(cell, name, corner): (volts, share) for cell, name, corner, volts, share in shifts}
-    for kind in JUDGED:
-        for name in THRESHOLDS:
-            cells = [CELLS[kind], THRESHOLD_NAMES[name]]
-            for corner in corners:
+    for corner in dict.fromkeys(shift[2] for shift in shifts):
+        for kind in JUDGED:
+            cells = [corner, CELLS[kind]]
+            for name in THRESHOLDS:
                 volts, share = found[CELLS[kind], name, corner]
                 cells += [_signed(volts, 3), _signed(share, 3)]
             lines.append("| " + " | ".join(cells) + " |")
@@ -307,11 +318,18 @@ def _mid_words(results):
     return " ".join(words)
 
 
-def markdown(results, sources):
-    """results: {corner: Measured} in table order. sources: {corner: what was run or read}."""
+def _section_table(corners):
+    lines = ["| corner | models | VPWR (V) | temperature (C) |", "|---|---|---|---|"]
+    lines += [f"| {corner.name} | {corner.process} | {corner.vdd:.2f} | {corner.temp:g} |" for corner in corners]
+    return lines
+
+
+def markdown(results, sources, sections=()):
+    """results: {corner: Measured} in table order. sources: {corner: what was run or read}.
+    sections: the skew corners as Corner, for the table of their model sections."""
     _check(results)
     signed_off = {corner: results[corner] for corner in SIGNED_OFF if corner in results}
-    skew = {corner: results[corner] for corner in SKEW if corner in results}
+    skew = {corner: measured for corner, measured in results.items() if corner not in SIGNED_OFF}
     if not signed_off:
         raise ReportError("no results at the signed-off corners")
 
@@ -336,8 +354,14 @@ def markdown(results, sources):
 
     if skew:
         lines += ["## Skew corners", "",
-                  "The skew corners are studied for thresholds and are not signed off. The table comes from "
-                  f"{_list(f'`{sources[corner]}`' for corner in skew)}.", ""]
+                  "The skew corners are studied for thresholds and are not signed off. Each runs one skew section "
+                  "of the kit's models at the VPWR and temperature of a signed-off corner. A corner is named after "
+                  "the speed that its section gives the nfet and the pfet against tt, then its temperature and VPWR.",
+                  ""]
+        named = [corner for corner in sections if corner.name in skew]
+        if named:
+            lines += _section_table(named) + [""]
+        lines += [f"The margins come from {_list(f'`{sources[corner]}`' for corner in skew)}.", ""]
         lines += _margin_table(skew)
         lines += ["", _summary(skew), ""]
         if "tt" in results:
@@ -351,7 +375,7 @@ def markdown(results, sources):
             lines += ["", f"The largest shift is {THRESHOLD_NAMES[name]} of {cell} at {corner}, "
                           f"{_signed(share, 3)} VPWR ({_signed(volts, 3)} V).", ""]
     else:
-        lines += ["The skew corners sf and fs were not run for this report.", ""]
+        lines += ["The skew corners were not run for this report.", ""]
 
     lines += ["## Mid input", "",
               "The mid margin of a cell with a mid output level is the distance from VMID to the nearer unity-gain "
@@ -368,7 +392,9 @@ def markdown(results, sources):
 # PLOT
 
 def plot(results, path):
-    rows = [[corner for corner in group if corner in results] for group in (SIGNED_OFF, SKEW)]
+    # The skew corners go two to a row, which keeps each section's two points side by side.
+    skew = [corner for corner in results if corner not in SIGNED_OFF]
+    rows = [[corner for corner in SIGNED_OFF if corner in results]] + [skew[i:i + 2] for i in range(0, len(skew), 2)]
     rows = [row for row in rows if row]
     columns = max(len(row) for row in rows)
     figure = Figure(figsize=(5.5 * columns, 4.4 * len(rows) + 0.6), layout="constrained")
@@ -390,8 +416,8 @@ def plot(results, path):
                 axis.plot(measured.sweep, measured.curves[kind], color=COLOURS[kind], label=name)
                 axis.plot([transfer.vil, transfer.vih], [transfer.voh, transfer.vol], "o", color=COLOURS[kind],
                           markersize=4)
-            state = "skew, not signed off" if corner in SKEW else "signed off"
-            axis.set_title(f"{corner} ({state}), VPWR = {vdd:g} V")
+            state = "signed off" if corner in SIGNED_OFF else "skew, not signed off"
+            axis.set_title(f"{corner} ({state})\nVPWR = {vdd:g} V", fontsize="medium")
             axis.set_xlabel("A (V)")
             axis.set_ylabel("Y (V)")
             axis.set_xlim(0, vdd)
@@ -414,17 +440,18 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        vdds = supplies()
+        runs = configs()
+        vdds = supplies(runs)
         results, sources = {}, {}
-        for corner in CORNERS:
+        for corner, config in runs.items():
             if options.read:
                 path = Path(options.work) / corner / "vtc.txt"
                 sources[corner] = str(path)
             else:
-                path = run_bench(corner, options.work)
-                sources[corner] = " ".join(command(corner))
+                path = run_bench(corner, config, options.work)
+                sources[corner] = " ".join(command(corner, config))
             results[corner] = measure(path, vdds[corner])
-        text = markdown(results, sources)
+        text = markdown(results, sources, skew_corners())
 
         # Both outputs are written only after every corner has been read.
         plot(results, options.plot)

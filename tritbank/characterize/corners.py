@@ -20,9 +20,13 @@ class Corner:
     temp: float
 
     @property
-    def label(self):
+    def point(self):
         temp = f"n{-self.temp:02.0f}" if self.temp < 0 else f"{self.temp:03.0f}"
-        return f"{self.process}_{temp}C_{self.vdd:.2f}".replace(".", "v")
+        return f"{temp}C_{self.vdd:.2f}".replace(".", "v")
+
+    @property
+    def label(self):
+        return f"{self.process}_{self.point}"
 
     @property
     def library(self):

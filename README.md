@@ -18,7 +18,7 @@ The machine must have the sky130A PDK under `$PDK_ROOT`, Python 3.11 with pip, n
     make          # the Python packages, then every view of every cell: GDS, LEF, extracted netlists, Liberty, Verilog, vtc report
     make test     # the views, pytest, then signoff run signoff/tritbank.toml
 
-`.ci/run` does the same from a clean clone, including the apt and pip installs. `make test` also runs `signoff run signoff/skew.toml --only spec`, the study of every specification row at the skew corners sf and fs, whose misses stand in the pending list.
+`.ci/run` does the same from a clean clone, including the apt and pip installs. `make test` also runs `signoff run signoff/skew.toml --only spec`, the study of every specification row at the four skew corners (the kit's sections sf and fs, each at 1.60 V and 100 C and at 1.80 V and 25 C), whose misses stand in the pending list.
 
 ## Sign-off
 

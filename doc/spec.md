@@ -17,7 +17,7 @@ A trit is one wire at one of three levels. VMID is an external supply held at VP
 | tt | tt | 1.80 V | 25 C | `lib/tritbank__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/tritbank__ss_100C_1v60.lib` |
 
-The skew corners sf (1.60 V, 100 C) and fs (1.80 V, 25 C) are studied for thresholds but not signed off (section Skew corners). All simulations use the kit's combined models (`libs.tech/combined/sky130.lib.spice`).
+Four skew corners run the kit's sections sf and fs at the VPWR and temperature of both signed-off corners, and are studied for thresholds but not signed off (section Skew corners). All simulations use the kit's combined models (`libs.tech/combined/sky130.lib.spice`).
 
 Inside the logic a trit travels as its bit pair, P (trit is not +1) and N (trit is -1). The pair (P, N) = (0, 1) is illegal.
 
@@ -262,13 +262,42 @@ With the input at VMID both devices of a decoder conduct: 1.89 uA in tpti_1 and 
 
 ## Skew corners
 
-Thresholds set by sizing move apart at sf and fs (design review, finding 5). The skew configuration (`signoff/skew.toml`) includes the library's and adds sf (1.60 V, 100 C) and fs (1.80 V, 25 C), and `signoff run signoff/skew.toml --only spec` runs every [[spec]] row at all four corners on the extracted netlists. The transfer curves at sf and fs, and how far each threshold moves, are in the vtc report. The misses at sf and fs are listed in the pending list with their measured values:
+Thresholds set by sizing move apart when one device type is fast and the other slow (design review, finding 5). The kit has two such model sections, and their names do not follow the usual order. The section named sf gives a faster nfet and a slower pfet than tt, and fs gives the reverse. We therefore name each skew corner after what its section does, then after its temperature and VPWR, and keep the kit's section name as the process key. Each section runs at the point of each signed-off corner.
 
-- tpti_1's low margin is 0.085 VDD at sf, where the faster nfet pulls its switch point down.
-- tsti_1's mid output is 0.585 V at sf and 1.448 V at fs, outside the mid bin.
-- The levels bench counts 1 mismatch at sf (tsti_1) and 3 at fs (tsti_1 twice, and tnti_1 awake at A = -1, whose 1.739 V lies under the +1 bin from 1.766 V).
+| corner | models | VPWR | temperature |
+|---|---|---|---|
+| fast_nfet_slow_pfet_100C_1v60 | sf | 1.60 V | 100 C |
+| fast_nfet_slow_pfet_025C_1v80 | sf | 1.80 V | 25 C |
+| slow_nfet_fast_pfet_100C_1v60 | fs | 1.60 V | 100 C |
+| slow_nfet_fast_pfet_025C_1v80 | fs | 1.80 V | 25 C |
 
-tnti_1 meets both its margins at these two skew points, but its high margin falls to 0.145 V at fs, 1.60 V and 100 C, which this configuration does not run (section Choice of the sizes). No ranked tpti design of the study meets every margin at the skew points. Each skew section also runs at only one voltage and temperature, and the pending row own:skew_points keeps the other pairing open.
+The section test (`python3 -m tritbank.skew`, run by pytest) takes an operating point of every flavour our cells use, with gate and drain at VPWR, in each section and in tt at the same point. The flavours are nfet_01v8, pfet_01v8 and pfet_01v8_hvt at W/L 1/0.15, and pfet_01v8_lvt at 1/0.35. A device counts as fast or slow when every flavour of it carries at least 3 % more or less current than at tt, and each corner's name must give that speed for the nfet and the pfet. A section that leaves a device at tt, moves its flavours apart or is named for the other pairing fails. The kit's sections move every flavour by 8 to 22 %.
+
+| section | point | nfet_01v8 | pfet_01v8 | pfet_01v8_hvt | pfet_01v8_lvt |
+|---|---|---|---|---|---|
+| sf | 1.60 V, 100 C | +10.1 % | -12.8 % | -16.0 % | -19.3 % |
+| sf | 1.80 V, 25 C | +8.0 % | -13.4 % | -16.8 % | -21.6 % |
+| fs | 1.60 V, 100 C | -9.9 % | +12.4 % | +18.6 % | +18.2 % |
+| fs | 1.80 V, 25 C | -8.0 % | +13.1 % | +19.9 % | +21.2 % |
+
+The skew configuration (`signoff/skew.toml`) includes the library's. `signoff run signoff/skew.toml --only spec` runs every [[spec]] row on the extracted netlists at tt, ss and the four skew corners. The transfer curves and threshold shifts are in the vtc report. The misses below stand in the pending list with their values (VDD, and cases for the levels bench), from that run on the cells as drawn now.
+
+| row | limit | fast_nfet_slow_pfet_100C_1v60 | fast_nfet_slow_pfet_025C_1v80 | slow_nfet_fast_pfet_100C_1v60 | slow_nfet_fast_pfet_025C_1v80 |
+|---|---|---|---|---|---|
+| tpti_margin_low | at least 0.1 | 0.085 | 0.050 | 0.238 | 0.182 |
+| tpti_margin_high | at least 0.1 | 0.236 | 0.288 | 0.042 | 0.119 |
+| tnti_margin_high | at least 0.1 | 0.150 | 0.156 | 0.091 | 0.103 |
+| tsti_margin_mid | at least 0.1 | -0.094 | -0.079 | -0.013 | -0.050 |
+| tsti_mid_error | at most 0.1 | 0.135 | 0.190 | 0.395 | 0.305 |
+| levels_mismatches | 0 | 1 | 1 | 7 | 3 |
+
+- The faster nfet pulls VIL of tpti_1 down towards VMID, most at 1.80 V and 25 C, where it is 0.091 V above VMID.
+- The faster pfet and slower nfet push VIH of tpti_1 up to 1.533 V at 1.60 V and 100 C, 0.067 V under VPWR. The two-point study did not run this pairing.
+- The slower nfet lets VIH of tnti_1 rise to 0.655 V at 1.60 V and 100 C, 0.145 V under VMID.
+- At slow_nfet_fast_pfet_100C_1v60 the +1 bin of the levels bench starts at 1.693 V, above VPWR, because it is set from the VIH of tpti_1. No +1 output can be read there, and 6 of the 7 mismatches are +1 outputs at or near VPWR. The bin rule itself fails at this corner, not only the cells.
+- The mid output of tsti_1 lies between bins at every skew corner, from 0.559 to 1.448 V.
+
+No ranked tpti design of the sizing study meets every margin at all four skew corners. The one tnti design that does, the study's second, fails the levels row at tt (section Choice of the sizes).
 
 ## Allowed device sizes
 
