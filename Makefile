@@ -108,9 +108,10 @@ doc/dff_compare.md: build/extracted/tdff2_1.spice cells/tdff2/tdff2_1.lef tritba
 	$(PYTHON) -m tritbank.dff_compare --jobs $(JOBS) --out $@
 
 include block/block.mk
+include tritbank/deck/deck.mk
 
 # TESTS AND SIGN-OFF
-test: all block pytest signoff pending
+test: all block pytest signoff deck pending
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from tritbank import deck as own_deck
 from tritbank import ruletest
 from tritbank.rules import MARKERS, RULES
 from tritbank.ruletest import RuleTestError, Structure, Violation
@@ -18,6 +19,8 @@ def rule_cases():
     misses = ruletest.read_misses(MISSES)
     for entry in ruletest.entries():
         for deck in ruletest.DECKS:
+            if deck == ruletest.OWN_DECK and entry not in own_deck.RULES:
+                continue
             marks = []
             if (deck, entry) in misses:
                 # Only a missing flag is expected. A dirty minimum still fails.
@@ -42,6 +45,21 @@ def test_rule(drc_results, deck, entry):
     assert not clean, f"{deck} flags {entry} at its value: {[(v.rule, v.box) for v in clean]}"
     if not flagged:
         raise NotFlagged(f"{deck} does not flag {entry} one grid step under its value")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("entry", list(ruletest.entries()))
+def test_own_deck_is_clean_at_every_minimum(drc_results, entry):
+    # Our deck must not flag a structure that meets the rule table, whichever rule the structure is drawn for.
+    clean, _ = ruletest.outcome(drc_results, ruletest.OWN_DECK, entry)
+    assert not clean, f"our deck flags {entry} at its value: {[(v.rule, v.box) for v in clean]}"
+
+
+def test_own_deck_covers_every_entry_both_kit_decks_miss():
+    misses = ruletest.read_misses(MISSES)
+    both = {entry for entry in ruletest.entries() if all((deck, entry) in misses for deck in ruletest.KIT_DECKS)}
+    assert both - set(own_deck.RULES) == set()
+    assert set(own_deck.RULES) <= set(ruletest.entries())
 
 
 def test_standardc_marker_has_no_rule():
@@ -261,8 +279,9 @@ def test_silent_tools_fail(tmp_path, monkeypatch):
         ("nodeck m1.1 no such deck", "unknown deck"),
         ("magic m1.1", "needs a deck"),
         ("magic npc.1 first\nmagic npc.1 second", "twice"),
+        ("tritbank hvtp.4 not flagged", "must flag every entry"),
     ],
-    ids=["entry", "deck", "reason", "twice"],
+    ids=["entry", "deck", "reason", "twice", "own-deck"],
 )
 def test_bad_miss_list_fails(tmp_path, line, message):
     path = tmp_path / "misses.txt"

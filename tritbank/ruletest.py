@@ -1,4 +1,4 @@
-"""Test structures for every design rule, checked with Magic and the kit's KLayout deck."""
+"""Test structures for every design rule, checked with Magic, the kit's KLayout deck and our own deck."""
 
 import json
 import os
@@ -10,10 +10,13 @@ from pathlib import Path
 
 import gdstk
 
+from tritbank import deck as own_deck
 from tritbank import rules
 
 KIT = "sky130A"
-DECKS = ("magic", "klayout")
+KIT_DECKS = ("magic", "klayout")
+OWN_DECK = "tritbank"
+DECKS = KIT_DECKS + (OWN_DECK,)
 CASES = ("min", "under")
 TOP_CELL = "RULETEST"
 
@@ -327,7 +330,8 @@ def lvtn_gate_enclosure(sketch, d):
 
 def lvtn_hvtp_spacing(sketch, d):
     # Low-Vt pfets need L >= 0.35 um (poly.1b), the high-Vt pfet above uses the 0.15 um gate.
-    nwell(sketch, 1000, 1000, 3500, 4000, 2900, 2400)
+    # The nwell reaches 0.38 um below the lvtn (lvtn.10).
+    nwell(sketch, 1000, 940, 3500, 4000, 2900, 2400)
     mos(sketch, 1750, 1500, implant="psdm", length=350)
     sketch.box("lvtn", 1570, 1320, 2280, 2100)
     gate = 2100 + d + 180
@@ -802,7 +806,7 @@ def magic_results(cells, structures):
 
 
 def run(run_dir, pdk_root=None):
-    """Draw every structure, run both decks once and return the violations per deck and structure."""
+    """Draw every structure, run every deck once and return the violations per deck and structure."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise RuleTestError("PDK_ROOT is not set")
@@ -835,6 +839,14 @@ def run(run_dir, pdk_root=None):
         "magic": magic_results(parse_magic(run_dir / "magic.txt"), structures),
         "klayout": assign(parse_klayout(run_dir / "klayout.lyrdb"), structures),
     }
+
+    # Our deck runs after the kit's tools, so that no more than two tools run at once.
+    try:
+        own = own_deck.run(gds, run_dir / f"{OWN_DECK}.lyrdb", top=TOP_CELL)
+    except own_deck.DeckError as error:
+        raise RuleTestError(f"our deck: {error}") from None
+    results[OWN_DECK] = assign([Violation(violation.rule, violation.box) for violation in own], structures)
+
     summary = {
         deck: {
             name: [[violation.rule, [value / 1000 for value in violation.box]] for violation in found]
@@ -870,7 +882,9 @@ def read_misses(path):
         if len(fields) < 3:
             raise RuleTestError(f"{path}:{number}: a miss needs a deck, an entry and a reason")
         deck, entry, reason = fields
-        if deck not in DECKS:
+        if deck == OWN_DECK:
+            raise RuleTestError(f"{path}:{number}: our own deck must flag every entry it covers")
+        if deck not in KIT_DECKS:
             raise RuleTestError(f"{path}:{number}: unknown deck {deck!r}")
         if entry not in table:
             raise RuleTestError(f"{path}:{number}: unknown entry {entry!r}")

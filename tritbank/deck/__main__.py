@@ -1,0 +1,5 @@
+import sys
+
+from tritbank.deck import main
+
+sys.exit(main())

@@ -76,6 +76,22 @@ Cells are tapless. The kit's sky130_fd_sc_hd__tapvpwrvgnd_1 is placed at each ro
 
 A pfet of another flavour than hvt needs a window in the hvtp band (lvtn.9, lvtn.4b). A window that reaches the top edge of the row meets the windows of cells in the row above at a corner or within hvtp.1 and hvtp.2, and the abutment check found exactly that in its first run. The window therefore stops 0.38 um (hvtp.1) below the top edge, and the lvt device sits lower in the cell, in a local step of nwell and psdm that keeps lvtn.10 (nwell enclosure of lvtn, 0.38 um) and difftap.9 to the nfet below.
 
+## Own rule deck
+
+Neither kit deck checks every entry of our rule table. The rule test draws each entry at its value and one grid step (5 nm) under it, and the miss list of the rule test (`tests/cases/rule_misses.txt`) names each entry that Magic or the kit's KLayout deck passes one step under. Where both miss an entry, and for hvtp.4, which Magic only sees where hvtp marks a device, we check the rule with a KLayout deck of our own (`tritbank/deck/tritbank.drc`, layers from `tritbank/deck/layers.map`). It runs flat on the top cell. Its values are written in the deck, and the rule test holds each of them to the rule table. A pfet gate is poly over diff inside nwell, and a poly licon is a licon that touches poly but no diff or tap.
+
+| rule | check |
+|---|---|
+| hvtp.3 | hvtp encloses every pfet gate it touches by 0.18 um |
+| hvtp.4 | hvtp keeps 0.18 um from every pfet gate outside it |
+| lvtn.4b | lvtn encloses every gate it touches by 0.18 um |
+| lvtn.10 | nwell encloses lvtn by 0.38 um, coincident edges exempt |
+| licon.15 | npc encloses every poly licon by 0.1 um |
+| npc.4 | npc keeps 0.09 um from every gate and does not overlap it |
+| nsd.5a, psd.5a | nsdm and psdm enclose their diff by 0.125 um, edges that butt a tap exempt |
+
+The rule test holds the deck to each of its entries at the value and one step under, and to a clean result on the structures of every other entry. `make deck` runs it on every cell, on the abutment array of `signoff run` and on the routed block, and `make test` fails on any error. The runner also fails on a missing layout, layer map or deck, on a report it cannot read and on a KLayout crash. A random fault draw moved the hvtp edge of tsti_1 to 0.175 um from its pull-up's gate, and every other check passed it. The drawn case (`tests/cases/tsti_hvtp4.py`) is flagged by this deck. The deck is a check of our own beside sign-off and does not change its verdict.
+
 ## Cells
 
 ### tpti_1
@@ -358,5 +374,6 @@ tdff2_2 will cost about as much as tdff2_1 (8 minutes for both corners), and the
 | cell width | at most 20 um | generators |
 | distance to a tap | at most 10 um by our tap policy, 15 um by sign-off | the block's tap script (`tritbank/taps.py`), the tiler (not built yet), drc |
 | kit cells on trit nets | none in the routed block, and every VMID pin on the VMID net | `python3 -m tritbank.blockcheck` in `make block` |
+| rules no kit deck flags (hvtp.3, hvtp.4, licon.15, lvtn.4b, lvtn.10, npc.4, nsd.5a, psd.5a) | no error on any cell, the abutment array or the routed block | `make deck` |
 | device sizes | in the allowed-size table | device-size test |
 | characterisation | at most twice the planned ngspice runs per cell | characteriser |
