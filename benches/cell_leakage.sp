@@ -1,4 +1,4 @@
-* cell_leakage: VPWR current of tpti_1 and tnti_1, awake at each input level and asleep at both rails
+* cell_leakage: supply currents of tpti_1, tnti_1 and tsti_1, awake at each input level and asleep at both rails
 .param vmid={vdd/2}
 .option gmin=1e-15 abstol=1e-15 reltol=1e-6
 
@@ -23,6 +23,16 @@ Vn2 n2 0 {vdd}
 Vn3 n3 0 {vdd}
 Vn4 n4 0 {vdd}
 Vn5 n5 0 {vdd}
+Vs1 s1 0 {vdd}
+Vs2 s2 0 {vdd}
+Vs3 s3 0 {vdd}
+Vs4 s4 0 {vdd}
+Vs5 s5 0 {vdd}
+Vm1 m1 0 {vmid}
+Vm2 m2 0 {vmid}
+Vm3 m3 0 {vmid}
+Vm4 m4 0 {vmid}
+Vm5 m5 0 {vmid}
 
 * TPTI_1 AWAKE, SLEEP LOW (A SLEEP VGND VNB VPB VPWR Y)
 Xp1 alow gate_low 0 0 p1 p1 yp1 tpti_1
@@ -42,8 +52,20 @@ Xn3 ahigh gate_high 0 0 n3 n3 yn3 tnti_1
 Xn4 alow gate_low 0 0 n4 n4 yn4 tnti_1
 Xn5 ahigh gate_low 0 0 n5 n5 yn5 tnti_1
 
+* TSTI_1 AWAKE (A SLEEP SLEEP_B VGND VMID VNB VPB VPWR Y)
+Xs1 alow gate_low gate_high 0 m1 0 s1 s1 ys1 tsti_1
+Xs2 amid gate_low gate_high 0 m2 0 s2 s2 ys2 tsti_1
+Xs3 ahigh gate_low gate_high 0 m3 0 s3 s3 ys3 tsti_1
+
+* TSTI_1 ASLEEP
+Xs4 alow gate_high gate_low 0 m4 0 s4 s4 ys4 tsti_1
+Xs5 ahigh gate_high gate_low 0 m5 0 s5 s5 ys5 tsti_1
+
 * The fight figures repeat the awake current at the rail where the always-on device works against the
-* inverter (tpti_1 at +1, tnti_1 at -1) in uA, with the output voltage that biases that device.
+* inverter (tpti_1 at +1, tnti_1 at -1) in uA, with the output voltage that biases that device. The
+* transmission gate of tsti_1 fights at both rails: with A at -1 it carries current from Y into VMID, read at
+* VPWR, and with A at +1 from VMID into Y, read at VMID. A VMID figure is the current through the VMID pin,
+* counted positive in the direction that the gate carries it awake at that rail.
 .control
 op
 let tpti_low_pa = -i(vp1) * 1e12
@@ -58,6 +80,17 @@ let tnti_sleep_low_pa = -i(vn4) * 1e12
 let tnti_sleep_high_pa = -i(vn5) * 1e12
 let tpti_fight_ua = -i(vp3) * 1e6
 let tnti_fight_ua = -i(vn1) * 1e6
+let tsti_mid_pa = -i(vs2) * 1e12
+let tsti_sleep_low_pa = -i(vs4) * 1e12
+let tsti_sleep_low_vmid_pa = i(vm4) * 1e12
+let tsti_sleep_high_pa = -i(vs5) * 1e12
+let tsti_sleep_high_vmid_pa = -i(vm5) * 1e12
+let tsti_fight_low_ua = -i(vs1) * 1e6
+let tsti_fight_low_vmid_ua = i(vm1) * 1e6
+let tsti_fight_high_ua = -i(vm3) * 1e6
+let tsti_fight_high_vpwr_pa = -i(vs3) * 1e12
+let tsti_fight_low_y_v = v(ys1)
+let tsti_fight_high_y_v = v(ys3)
 let tpti_fight_y_v = v(yp3)
 let tnti_fight_y_v = v(yn1)
 echo "tpti_low_pa = $&tpti_low_pa"
@@ -72,6 +105,17 @@ echo "tnti_sleep_low_pa = $&tnti_sleep_low_pa"
 echo "tnti_sleep_high_pa = $&tnti_sleep_high_pa"
 echo "tpti_fight_ua = $&tpti_fight_ua"
 echo "tnti_fight_ua = $&tnti_fight_ua"
+echo "tsti_mid_pa = $&tsti_mid_pa"
+echo "tsti_sleep_low_pa = $&tsti_sleep_low_pa"
+echo "tsti_sleep_low_vmid_pa = $&tsti_sleep_low_vmid_pa"
+echo "tsti_sleep_high_pa = $&tsti_sleep_high_pa"
+echo "tsti_sleep_high_vmid_pa = $&tsti_sleep_high_vmid_pa"
+echo "tsti_fight_low_ua = $&tsti_fight_low_ua"
+echo "tsti_fight_low_vmid_ua = $&tsti_fight_low_vmid_ua"
+echo "tsti_fight_high_ua = $&tsti_fight_high_ua"
+echo "tsti_fight_high_vpwr_pa = $&tsti_fight_high_vpwr_pa"
+echo "tsti_fight_low_y_v = $&tsti_fight_low_y_v"
+echo "tsti_fight_high_y_v = $&tsti_fight_high_y_v"
 echo "tpti_fight_y_v = $&tpti_fight_y_v"
 echo "tnti_fight_y_v = $&tnti_fight_y_v"
 .endc

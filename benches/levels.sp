@@ -24,10 +24,12 @@ Xtpti_1_high_asleep vpwr vpwr 0 0 vpwr vpwr y_tpti_1_high_asleep tpti_1
 Xtnti_1_low_asleep 0 0 0 0 vpwr vpwr y_tnti_1_low_asleep tnti_1
 Xtnti_1_high_asleep vpwr 0 0 0 vpwr vpwr y_tnti_1_high_asleep tnti_1
 
-* TRIT OUTPUTS (A VGND VMID VNB VPB VPWR Y)
-Xtsti_1_low 0 0 vmid 0 vpwr vpwr y_tsti_1_low tsti_1
-Xtsti_1_mid vmid 0 vmid 0 vpwr vpwr y_tsti_1_mid tsti_1
-Xtsti_1_high vpwr 0 vmid 0 vpwr vpwr y_tsti_1_high tsti_1
+* TSTI_1 AWAKE AND ASLEEP AT THE RAILS (A SLEEP SLEEP_B VGND VMID VNB VPB VPWR Y)
+Xtsti_1_low_awake 0 0 vpwr 0 vmid 0 vpwr vpwr y_tsti_1_low_awake tsti_1
+Xtsti_1_mid_awake vmid 0 vpwr 0 vmid 0 vpwr vpwr y_tsti_1_mid_awake tsti_1
+Xtsti_1_high_awake vpwr 0 vpwr 0 vmid 0 vpwr vpwr y_tsti_1_high_awake tsti_1
+Xtsti_1_low_asleep 0 vpwr 0 0 vmid 0 vpwr vpwr y_tsti_1_low_asleep tsti_1
+Xtsti_1_high_asleep vpwr vpwr 0 0 vmid 0 vpwr vpwr y_tsti_1_high_asleep tsti_1
 
 .dc Vsweep 0 {vdd} 0.001
 
@@ -38,6 +40,6 @@ set wr_singlescale
 run
 wrdata levels_sweep.txt v(sweep_tpti_1) v(sweep_tnti_1)
 op
-wrdata levels_op.txt v(y_tpti_1_low_awake) v(y_tpti_1_mid_awake) v(y_tpti_1_high_awake) v(y_tnti_1_low_awake) v(y_tnti_1_mid_awake) v(y_tnti_1_high_awake) v(y_tpti_1_low_asleep) v(y_tpti_1_high_asleep) v(y_tnti_1_low_asleep) v(y_tnti_1_high_asleep) v(y_tsti_1_low) v(y_tsti_1_mid) v(y_tsti_1_high)
+wrdata levels_op.txt v(y_tpti_1_low_awake) v(y_tpti_1_mid_awake) v(y_tpti_1_high_awake) v(y_tnti_1_low_awake) v(y_tnti_1_mid_awake) v(y_tnti_1_high_awake) v(y_tpti_1_low_asleep) v(y_tpti_1_high_asleep) v(y_tnti_1_low_asleep) v(y_tnti_1_high_asleep) v(y_tsti_1_low_awake) v(y_tsti_1_mid_awake) v(y_tsti_1_high_awake) v(y_tsti_1_low_asleep) v(y_tsti_1_high_asleep)
 .endc
 .end

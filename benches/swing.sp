@@ -11,9 +11,9 @@ Vmid vmid 0 {vmid}
 Vup a_up 0 PWL(0 0 1n 0 1.1n {vmid} 21n {vmid} 21.1n {vdd})
 Vdown a_down 0 PWL(0 {vdd} 1n {vdd} 1.1n {vmid} 21n {vmid} 21.1n 0)
 
-* CELLS (A VGND VMID VNB VPB VPWR Y)
-Xup a_up 0 vmid 0 vpwr vpwr y_up tsti_1
-Xdown a_down 0 vmid 0 vpwr vpwr y_down tsti_1
+* CELLS, AWAKE (A SLEEP SLEEP_B VGND VMID VNB VPB VPWR Y)
+Xup a_up 0 vpwr 0 vmid 0 vpwr vpwr y_up tsti_1
+Xdown a_down 0 vpwr 0 vmid 0 vpwr vpwr y_down tsti_1
 
 * LOAD
 Cup y_up 0 5f

@@ -15,7 +15,7 @@ module tritbank_block (
     wire [3:0] n_bit;
 
     // TERNARY INVERTER
-    tsti_1 invert (.A(trit_neg), .Y(trit_inverted));
+    tsti_1 invert (.A(trit_neg), .SLEEP(sleep), .SLEEP_B(sleep_b), .Y(trit_inverted));
 
     // SLICES
     tpti_1 decode_p0 (.A(trit_in[0]), .SLEEP(sleep), .Y(p_bit[0]));

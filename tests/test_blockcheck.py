@@ -214,9 +214,11 @@ def test_unknown_master_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("tsti_1 u_sti (.A(t_in[0]),", "tsti_1 u_sti (.A(t_in[0]), .SLEEP(sleep),", "tsti_1 u_sti: no pin SLEEP"),
+    ("tpti_1 u_pti (.A(t_in[1]),", "tpti_1 u_pti (.A(t_in[1]), .SLEEP_B(sleep_b),", "tpti_1 u_pti: no pin SLEEP_B"),
     (".SLEEP(sleep), .VGND(VGND)", ".SLEEP(sleep), .VMID(VMID), .VGND(VGND)", "tpti_1 u_pti: no pin VMID"),
-    (".SLEEP_B(sleep_b), ", "", "tnti_1 u_nti: pins not connected: SLEEP_B"),
+    ("(.A(t_in[1]), .SLEEP_B(sleep_b), ", "(.A(t_in[1]), ", "tnti_1 u_nti: pins not connected: SLEEP_B"),
+    (".SLEEP(sleep), .SLEEP_B(sleep_b), .VGND(VGND), .VMID", ".SLEEP(sleep), .VGND(VGND), .VMID",
+     "tsti_1 u_sti: pins not connected: SLEEP_B"),
     (".CLK(clk_leaf), ", ".CLK(), ", "tdff2_1 u_ff: pins not connected: CLK"),
     (".D0(p), .D1(n), .Q0(q[0]), .Q1(q[1]), .VGND(VGND), .VNB(VGND)", ".D0(p), .Q0(q[0]), .Q1(q[1]), .VGND(VGND)",
      "tdff2_1 u_ff: pins not connected: D1, VNB"),
@@ -246,7 +248,7 @@ def test_garbled_netlist_fails(capsys):
     (".A(t_in[0])", ".A(p[0])", "p is one net and has no bit 0"),
     (".D0(p)", ".D0(p_typo)", "net p_typo is not declared"),
     ("tnti_1 u_nti", "tnti_1 u_pti", "instance u_pti appears twice"),
-    (".SLEEP(sleep),", ".SLEEP(sleep), .SLEEP(sleep),", "u_pti: pin SLEEP is connected twice"),
+    (".SLEEP(sleep), .VGND", ".SLEEP(sleep), .SLEEP(sleep), .VGND", "u_pti: pin SLEEP is connected twice"),
     ("tpti_1 u_pti (", "tpti_1 #(.W(1)) u_pti (", "parameters on tpti_1 are not read"),
     (" wire n;\n", " wire n;\n wire n;\n", "n is declared again"),
     ("module clean (clk,", "module clean (extra, clk,", "port extra of clean has no direction"),

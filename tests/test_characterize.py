@@ -91,7 +91,7 @@ def test_garbled_netlist_fails(tmp_path, text, problem):
 
 def test_netlist_without_vmid_fails(tmp_path):
     path = write_file(tmp_path, ".subckt tsti_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB n w=1 l=1\n.ends\n")
-    with pytest.raises(NetlistError, match="expected A VGND VMID VNB VPB VPWR Y"):
+    with pytest.raises(NetlistError, match="expected A SLEEP SLEEP_B VGND VMID VNB VPB VPWR Y"):
         read_subckt(path, "tsti_1", catalog.cell("tsti_1").ports)
 
 
@@ -328,13 +328,52 @@ def test_sequential_function_is_refused():
 
 
 def test_catalog_cells_invert():
-    """The decoders' sleep pins enter no arc, only the side states of A's arcs."""
+    """The sleep pins enter no arc, only the side states of A's arcs."""
     for name in ("tpti_1", "tnti_1", "tsti_1"):
-        cell = catalog.cell(name)
-        arcs = logic.arcs(cell)
+        arcs = logic.arcs(catalog.cell(name))
         assert {(arc.input, arc.output) for arc in arcs} == {("A", "Y")}
         assert logic.sense(arcs) == "negative_unate"
-        assert len(arcs) == 2 ** (len(cell.inputs) - 1)
+        assert len(arcs) == 2
+
+
+# ALLOWED STATES
+
+def paired(legal):
+    return Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input"), Pin("S", "input"), Pin("S_B", "input"),
+                                                       Pin("Y", "output")), function={"Y": "!A"}, description="",
+                legal=legal)
+
+
+def test_arcs_keep_only_allowed_side_states():
+    assert [arc.side for arc in logic.arcs(catalog.cell("tsti_1"))] == [
+        (("SLEEP", 0), ("SLEEP_B", 1)), (("SLEEP", 1), ("SLEEP_B", 0))]
+
+
+def test_leakage_runs_only_allowed_states():
+    assert logic.states(paired("S ^ S_B")) == [
+        {"A": 0, "S": 0, "S_B": 1}, {"A": 0, "S": 1, "S_B": 0}, {"A": 1, "S": 0, "S_B": 1}, {"A": 1, "S": 1, "S_B": 0}]
+    assert len(logic.states(paired(None))) == 8
+    tasks, _ = runs.plan(paired("S ^ S_B"), [1e-10], [1e-15])
+    assert [task.states for task in tasks if isinstance(task, runs.Leakage)] == [4]
+
+
+def test_a_paired_pin_keeps_the_sides_where_one_of_its_levels_is_allowed():
+    cell = paired("S ^ S_B")
+    assert logic.sides(cell, "S", both=False) == [{"A": 0, "S_B": 0}, {"A": 0, "S_B": 1}, {"A": 1, "S_B": 0},
+                                                  {"A": 1, "S_B": 1}]
+    assert logic.sides(cell, "S") == []
+    assert logic.sides(cell, "A", both=False) == logic.sides(cell, "A") == [{"S": 0, "S_B": 1}, {"S": 1, "S_B": 0}]
+
+
+@pytest.mark.parametrize("legal, message", [
+    ("S ^ EN", "names EN, which is no input"),
+    ("S & !S", "allows no input state"),
+    ("S ^ ^ S_B", "cannot read|unexpected"),
+    ("S $ S_B", "unexpected"),
+])
+def test_bad_legal_expression_fails(legal, message):
+    with pytest.raises(CharacterizeError, match=message):
+        logic.arcs(paired(legal))
 
 
 # SUPPLIES IN THE DECK
@@ -345,7 +384,7 @@ def test_vmid_source_at_half_vdd(tmp_path, monkeypatch, corner, volts):
     netlist = write_file(tmp_path, "* tsti_1\n")
     text = runs.deck([runs.Bench(0, catalog.cell("tsti_1"), netlist)], CORNERS[corner])
     vdd = f"{CORNERS[corner].vdd:g}"
-    assert "x0 c0_a c0_vgnd c0_vmid c0_vnb c0_vpb c0_vpwr c0_y tsti_1" in text.splitlines()
+    assert "x0 c0_a c0_sleep c0_sleep_b c0_vgnd c0_vmid c0_vnb c0_vpb c0_vpwr c0_y tsti_1" in text.splitlines()
     sources = [line for line in text.splitlines() if line.startswith("vc0_v")]
     assert sorted(sources) == ["vc0_vgnd c0_vgnd 0 0", f"vc0_vmid c0_vmid 0 {volts}", "vc0_vnb c0_vnb 0 0",
                                f"vc0_vpb c0_vpb 0 {vdd}", f"vc0_vpwr c0_vpwr 0 {vdd}"]

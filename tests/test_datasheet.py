@@ -151,7 +151,10 @@ def test_devices_and_reasons_follow_the_cdl(tmp_path, runs):
 def test_trit_function_reads_a_mid_input_as_x():
     rows = trit_rows(CELLS["tsti_1"])
     shown = [(inputs[0][1][2], outputs[0][1][0], outputs[0][1][2]) for inputs, outputs in rows]
-    assert shown == [("0", 1, "1"), ("x", 0, "x"), ("1", -1, "0")]
+    # only the two allowed pairs of SLEEP and SLEEP_B, so each level of A comes twice
+    assert shown == [("0", 1, "1")] * 2 + [("x", 0, "x")] * 2 + [("1", -1, "0")] * 2
+    sleep = [(inputs[1][1][2], inputs[2][1][2]) for inputs, outputs in rows]
+    assert sleep == [("0", "1"), ("1", "0")] * 3
     tpti = [(inputs[0][1][2], outputs[0][1][2]) for inputs, outputs in trit_rows(CELLS["tpti_1"])]
     tnti = [(inputs[0][1][2], outputs[0][1][2]) for inputs, outputs in trit_rows(CELLS["tnti_1"])]
     # The sleep pin is the second input, so each level of A comes twice and Y does not follow the sleep pin.

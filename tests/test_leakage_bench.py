@@ -12,9 +12,15 @@ RUN = ROOT / "build" / "signoff" / f"tritbank.sim.{BENCH}" / "spec" / BENCH / "t
 WORK = ROOT / "build" / "leakage_bench"
 FIGURES = ["tpti_low_pa", "tpti_mid_pa", "tpti_high_pa", "tpti_sleep_low_pa", "tpti_sleep_high_pa",
            "tnti_low_pa", "tnti_mid_pa", "tnti_high_pa", "tnti_sleep_low_pa", "tnti_sleep_high_pa",
-           "tpti_fight_ua", "tnti_fight_ua", "tpti_fight_y_v", "tnti_fight_y_v"]
+           "tpti_fight_ua", "tnti_fight_ua", "tpti_fight_y_v", "tnti_fight_y_v",
+           "tsti_sleep_high_vmid_pa", "tsti_fight_low_ua", "tsti_fight_high_ua", "tsti_fight_low_y_v",
+           "tsti_fight_high_y_v"]
 ASLEEP = {"tpti_sleep_high_pa": ("tpti_1", 1), "tnti_sleep_low_pa": ("tnti_1", 0)}  # figure: (cell, input level)
 FIGHTS = {"tpti_fight_ua": ("tpti_1", 1, "tpti_fight_y_v"), "tnti_fight_ua": ("tnti_1", 0, "tnti_fight_y_v")}
+# tsti_1's gate to VMID: figure: (input level, mode, Y figure or None for the rail, ports that count)
+GATE_CHECKS = {"tsti_sleep_high_vmid_pa": (1, "asleep", None, {"VMID"}),
+               "tsti_fight_low_ua": (0, "awake", "tsti_fight_low_y_v", {"VPWR", "VPB", "Y"}),
+               "tsti_fight_high_ua": (1, "awake", "tsti_fight_high_y_v", {"VMID"})}
 SLEEP_PINS = {"SLEEP": (0.0, 1.0), "SLEEP_B": (1.0, 0.0)}  # pin: (awake, asleep) as a share of VDD
 SHARE = 0.3
 FIGHT_SHARE = 0.05
@@ -93,6 +99,22 @@ def fight_check(devices, level, output, vdd):
     return Check([always_on(devices)], volts, supplied(level))
 
 
+def gate_devices(devices):
+    """Every device whose gate is a sleep pin."""
+    return [device for device in devices if device.nodes[1].upper() in SLEEP_PINS]
+
+
+def gate_check(devices, level, mode, output, ports, vdd):
+    """The transmission gate to VMID of tsti_1 alone, with Y at the bench's level or at the rail."""
+    found = gate_devices(devices)
+    if len(found) != 2:
+        raise FigureError(f"expected two devices gated by the sleep pins, found {len(found)}")
+    volts = port_volts(level, vdd) | sleep_volts(mode, vdd) | {"VMID": vdd / 2}
+    if output is not None:
+        volts["Y"] = output
+    return Check(found, volts, set(ports))
+
+
 def hand_deck(checks, corner=TT):
     """One operating point of the devices of each check, each terminal on its own source."""
     lines = [f"* devices of cell_leakage alone at {corner.name}", corner.models(), f".temp {corner.temp}",
@@ -136,10 +158,12 @@ def leakage_run():
     figures = run_bench()
 
     # The hand calculation reads the netlist that the bench ran on, not build/extracted.
-    netlists = {cell: read_netlist(RUN / "cells.spice", cell)[0] for cell in ("tpti_1", "tnti_1")}
+    netlists = {cell: read_netlist(RUN / "cells.spice", cell)[0] for cell in ("tpti_1", "tnti_1", "tsti_1")}
     checks = {figure: asleep_check(netlists[cell], level, TT.vdd) for figure, (cell, level) in ASLEEP.items()}
     checks |= {figure: fight_check(netlists[cell], level, figures[output], TT.vdd)
                for figure, (cell, level, output) in FIGHTS.items()}
+    checks |= {figure: gate_check(netlists["tsti_1"], level, mode, output and figures[output], ports, TT.vdd)
+               for figure, (level, mode, output, ports) in GATE_CHECKS.items()}
     deck, names = hand_deck(checks)
     hand = hand_currents(checks, run_ngspice(deck, WORK, names))
     return figures, hand
@@ -161,6 +185,16 @@ def test_bench_fight_against_the_always_on_device_alone(leakage_run, figure):
     microamps = hand[figure] * 1e6
     assert microamps > 0 and figures[figure] > 0, (figure, figures[figure], microamps)
     assert agrees(figures[figure], microamps, FIGHT_SHARE), (figure, figures[figure], microamps)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("figure", sorted(GATE_CHECKS))
+def test_bench_tsti_currents_against_the_gate_alone(leakage_run, figure):
+    figures, hand = leakage_run
+    scale, share = (1e12, SHARE) if figure.endswith("_pa") else (1e6, FIGHT_SHARE)
+    alone = hand[figure] * scale
+    assert alone > 0 and figures[figure] > 0, (figure, figures[figure], alone)
+    assert agrees(figures[figure], alone, share), (figure, figures[figure], alone)
 
 
 # READING THE PRINTED FIGURES
@@ -230,6 +264,30 @@ def test_fight_check_takes_the_always_on_device_awake(devices, level, output, su
 def test_fight_check_needs_exactly_one_always_on_device(devices):
     with pytest.raises(FigureError, match="one device gated by a sleep pin"):
         fight_check(devices, 1, 0.1, 1.8)
+
+
+GATE_P = Device("X4", ("VMID", "SLEEP", "Y", "VPB"), "sky130_fd_pr__pfet_01v8_hvt", "w=0.42 l=1.5")
+GATE_N = Device("X5", ("Y", "SLEEP_B", "VMID", "VNB"), "sky130_fd_pr__nfet_01v8", "w=0.42 l=1.5")
+
+
+def test_gate_check_counts_only_the_vmid_terminals():
+    check = gate_check([PFET, GATE_P, NFET, GATE_N], 1, "asleep", None, {"VMID"}, 1.8)
+    assert check.devices == [GATE_P, GATE_N]
+    assert (check.volts["SLEEP"], check.volts["SLEEP_B"], check.volts["Y"], check.volts["VMID"]) == (1.8, 0.0, 0.0, 0.9)
+    # the pfet's drain and the nfet's source are at VMID; the current out of VMID counts positive
+    found = {f"i(vgate_{k}_{t})": current for k in (0, 1) for t, current in zip("dgsb", (-2e-13, 0.0, 5e-13, 1e-15))}
+    assert hand_currents({"gate": check}, found)["gate"] == pytest.approx(2e-13 - 5e-13)
+
+
+def test_gate_check_awake_puts_y_at_the_bench_level():
+    check = gate_check([GATE_P, GATE_N, PFET], 0, "awake", 1.75, {"VPWR", "VPB", "Y"}, 1.8)
+    assert (check.volts["SLEEP"], check.volts["SLEEP_B"], check.volts["Y"]) == (0.0, 1.8, 1.75)
+
+
+@pytest.mark.parametrize("devices", [[PFET, NFET, GATE_P], [GATE_P, GATE_N, HOLDER_N]])
+def test_gate_check_needs_both_gate_devices(devices):
+    with pytest.raises(FigureError, match="two devices gated by the sleep pins"):
+        gate_check(devices, 1, "asleep", None, {"VMID"}, 1.8)
 
 
 def test_factor_of_two_is_caught():

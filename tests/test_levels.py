@@ -153,7 +153,25 @@ SLEEP_CELL = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"
 def test_cell_with_a_sleep_pin_runs_awake_everywhere_and_asleep_at_the_rails():
     assert levels.combinations(SLEEP_CELL) == [
         ("low", "awake"), ("mid", "awake"), ("high", "awake"), ("low", "asleep"), ("high", "asleep")]
-    assert levels.combinations(catalog.cell("tsti_1")) == [("low",), ("mid",), ("high",)]
+    plain = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("Y", "output", "trit")),
+                 function={"Y": "!A"}, description="")
+    assert levels.combinations(plain) == [("low",), ("mid",), ("high",)]
+
+
+def test_two_sleep_pins_name_the_mode_once():
+    cell = catalog.cell("tsti_1")
+    assert levels.combinations(cell)[0] == ("low", "awake", "awake")
+    assert levels.combinations(cell)[-1] == ("high", "asleep", "asleep")
+    assert levels.node(cell, ("low", "asleep", "asleep"), "Y") == "y_tsti_1_low_asleep"
+    case = levels.Case("tsti_1", ("high", "awake", "awake"), "Y", 0.1, -1, -1)
+    assert case.name == "tsti_1_high_awake_y"
+
+
+def test_equal_trit_states_are_all_named():
+    cell = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("B", "input", "trit"),
+                                                       Pin("SLEEP", "input"), Pin("Y", "output")),
+                function={"Y": "!A"}, description="")
+    assert levels.node(cell, ("low", "low", "awake"), "Y") == "y_tcase_1_low_low_awake"
 
 
 @pytest.mark.parametrize("pin, awake, asleep", [("SLEEP", 0, 1), ("SLEEP_B", 1, 0)])

@@ -37,6 +37,7 @@ class Cell:
     clock: str = None  # rising-edge clock pin of a sequential cell
     flops: tuple = ()  # Flop of each bit on the clock
     order: tuple = ()  # port order where it is not the sorted one (kit cells)
+    legal: str = None  # Liberty expression of the allowed input states, where some are not
 
     @property
     def inputs(self):
@@ -86,11 +87,12 @@ CELLS = {
     "tsti_1": Cell(
         name="tsti_1",
         family="tsti",
-        pins=(Pin("A", "input", "trit"), Pin("Y", "output", "trit")),
+        pins=(Pin("A", "input", "trit"), Pin("SLEEP", "input"), Pin("SLEEP_B", "input"), Pin("Y", "output", "trit")),
         function={"Y": "!A"},
         description="simple ternary inverter, Y = -A, with its mid level from VMID",
         trit_model={"Y_P": "!A_N", "Y_N": "!A_P"},
         mid_supply=True,
+        legal="SLEEP ^ SLEEP_B",
     ),
     "tdff2_1": Cell(
         name="tdff2_1",

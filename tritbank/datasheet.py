@@ -10,6 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .characterize import logic
 from .catalog import CELLS, MID_SUPPLY, cell as catalog_cell
 from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, output_expressions, bit_names, liberty_flops, read_grid, \
     read_liberty, read_table, related_inputs, verilog_expression
@@ -91,6 +92,15 @@ FIGURES = {
         Figure("swing", "tsti_low_to_mid_error_vdd", "mid error 10 ns after a step from -1", "VDD"),
         Figure("swing", "tsti_mid_error_vdd", "mid error, worse step", "VDD"),
         Figure("swing", "tsti_mid_settle_ns", "time to enter VMID +- 0.1 VDD, slower step", "ns"),
+        Figure("cell_leakage", "tsti_mid_pa", "VPWR current awake, A at VMID", "pA"),
+        Figure("cell_leakage", "tsti_fight_low_ua", "VPWR current awake, A at -1, the gate against the pull-up", "uA"),
+        Figure("cell_leakage", "tsti_fight_low_y_v", "Y awake, A at -1", "V"),
+        Figure("cell_leakage", "tsti_fight_high_ua", "VMID current awake, A at +1, the gate against the pull-down",
+               "uA"),
+        Figure("cell_leakage", "tsti_fight_high_y_v", "Y awake, A at +1", "V"),
+        Figure("cell_leakage", "tsti_sleep_low_pa", "VPWR current asleep, A at -1", "pA"),
+        Figure("cell_leakage", "tsti_sleep_high_pa", "VPWR current asleep, A at +1", "pA"),
+        Figure("cell_leakage", "tsti_sleep_high_vmid_pa", "VMID current asleep, A at +1", "pA"),
     ],
     "tdff2_1": [],  # no bench reports it yet
 }
@@ -700,8 +710,13 @@ def trit_rows(cell):
         else:
             choices.append([(pin, (0, "VGND", "0")), (pin, (1, "VPWR", "1"))])
 
+    # only the allowed levels of paired sleep pins
+    allowed = logic.legal_check(cell)
     rows = []
     for combination in itertools.product(*choices):
+        if not allowed({pin.name: level[0] for pin, level in combination if pin.kind != "trit"}
+                       | {pin.name: 0 for pin, level in combination if pin.kind == "trit"}):
+            continue
         bits = {}
         for pin, level in combination:
             if pin.kind == "trit":

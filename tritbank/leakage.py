@@ -44,6 +44,14 @@ ROWS = [
         "VPWR current of tnti_1 asleep with A at -1, where the always-on nfet would fight the pull-up"),
     Row("tnti_fight", "tnti_fight_ua", "uA",
         "VPWR current of tnti_1 awake with A at -1, the always-on nfet against the pull-up", window=True),
+    Row("tsti_sleep_low", "tsti_sleep_low_pa", "pA", "VPWR current of tsti_1 asleep with A at -1"),
+    Row("tsti_sleep_high", "tsti_sleep_high_pa", "pA", "VPWR current of tsti_1 asleep with A at +1"),
+    Row("tsti_sleep_high_vmid", "tsti_sleep_high_vmid_pa", "pA",
+        "current from VMID into Y of tsti_1 asleep with A at +1, through the gate that would fight the pull-down"),
+    Row("tsti_fight_low", "tsti_fight_low_ua", "uA",
+        "VPWR current of tsti_1 awake with A at -1, the gate to VMID against the pull-up", window=True),
+    Row("tsti_fight_high", "tsti_fight_high_ua", "uA",
+        "VMID current of tsti_1 awake with A at +1, the gate to VMID against the pull-down", window=True),
 ]
 REASONS = {False: "the leakage budget is stated per corner", True: "the window is stated per corner"}
 

@@ -162,7 +162,7 @@ class Case:
 
     @property
     def name(self):
-        return f"{self.cell}_{'_'.join(self.states)}_{self.output.lower()}"
+        return f"{self.cell}_{'_'.join(case_parts(catalog.cell(self.cell), self.states))}_{self.output.lower()}"
 
     @property
     def mismatch(self):
@@ -224,9 +224,15 @@ def verilog_input(pin, state):
     return f"1'b{sleep_level(pin, state)}"
 
 
+def case_parts(cell, states):
+    """The state of each trit input, then the mode once, since a cell with two sleep pins has one mode."""
+    parts = [state for pin, state in zip(cell.inputs, states) if pin.kind == "trit"]
+    return parts + list(dict.fromkeys(state for pin, state in zip(cell.inputs, states) if pin.kind != "trit"))
+
+
 def node(cell, states, output):
     """Output node of one case in the bench deck."""
-    return f"{output.lower()}_{cell.name}_{'_'.join(states)}"
+    return f"{output.lower()}_{cell.name}_{'_'.join(case_parts(cell, states))}"
 
 
 def committed_models(cells, root=ROOT):

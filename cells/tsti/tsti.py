@@ -1,4 +1,4 @@
-"""Simple ternary inverter: an inverter and an always-on transmission gate to VMID."""
+"""Simple ternary inverter: an inverter and a transmission gate to VMID that is off in sleep."""
 
 import sys
 
@@ -13,8 +13,11 @@ HVTP_WIDTH = rule("hvtp.1")
 ENDCAP = rule("poly.8")
 M1_MCON = rule("m1.5")
 MID_Y = template.GATE_CONTACT_Y
-# pfet gate tie, in the free part of the nfet row just clear of the VGND band
-TIE_LOW_Y = round(template.LI_BOTTOM + LI_LICON_END + LICON / 2, 3)
+# SLEEP contact, in the free part of the nfet row just clear of the VGND band
+SLEEP_Y = round(template.LI_BOTTOM + LI_LICON_END + LICON / 2, 3)
+# Both sleep pins run along li1 to heights where a router's via keeps m1.2 from the rails and the VMID met1.
+SLEEP_TOP = 0.905
+SLEEP_B_TOP = 2.38
 
 
 def tsti(name="tsti_1", pull_up=(0.55, 0.15), pull_down=(0.55, 0.6), gate=(0.42, 1.5)):
@@ -38,9 +41,9 @@ def tsti(name="tsti_1", pull_up=(0.55, 0.15), pull_down=(0.55, 0.6), gate=(0.42,
 
     # TRANSMISSION GATE
     pass_p = drawing.strip("p", wt, snap(max(up.x1, down.x1) + DIFF_SPACE),
-                           [("c", "VMID"), ("g", Gate("VGND", lt, "pfet_01v8_hvt")), ("c", "Y")])
+                           [("c", "VMID"), ("g", Gate("SLEEP", lt, "pfet_01v8_hvt")), ("c", "Y")])
     pass_n = drawing.strip("n", wt, snap(pass_p.x1 + DIFF_SPACE),
-                           [("c", "Y"), ("g", Gate("VPWR", lt, "nfet_01v8")), ("c", "VMID")])
+                           [("c", "Y"), ("g", Gate("SLEEP_B", lt, "nfet_01v8")), ("c", "VMID")])
     drawing.width = template.width_for(max(pass_n.x1, pass_p.x1) + DIFF_SPACE / 2)
     drawing.draw_template(hvtp_cutouts=[window], hvtp_window_top=window_top)
 
@@ -48,22 +51,22 @@ def tsti(name="tsti_1", pull_up=(0.55, 0.15), pull_down=(0.55, 0.6), gate=(0.42,
     drawing.inverter_input(up, down)
     drawing.source_rails(up, down)
 
-    # PFET GATE TO VGND
+    # INPUT SLEEP
     # The poly runs under the Y bar to a contact in the empty part of the
     # nfet row, so that no li1 crosses the bar.
     gate_tp = pass_p.gates[0]
-    tie_x = snap(gate_tp.x0 + PAD_HALF)
-    drawing.rect("poly", tie_x - PAD_HALF, TIE_LOW_Y, tie_x + PAD_HALF, pass_p.y0 - ENDCAP + JOIN)
-    tie = drawing.poly_contact(tie_x, TIE_LOW_Y)
-    drawing.to_rail(tie[0], tie[2], tie[1], "VGND")
+    sleep_x = snap(gate_tp.x0 + PAD_HALF)
+    drawing.rect("poly", sleep_x - PAD_HALF, SLEEP_Y, sleep_x + PAD_HALF, pass_p.y0 - ENDCAP + JOIN)
+    pad = drawing.poly_contact(sleep_x, SLEEP_Y)
+    drawing.pin("SLEEP", "li1", *drawing.rect("li1", pad[0], pad[1], pad[2], SLEEP_TOP))
 
-    # NFET GATE TO VPWR
+    # INPUT SLEEP_B
     gate_tn = pass_n.gates[0]
-    # the tie's li1 keeps its spacing from the VMID contact beyond the gate
-    tie_x = snap(gate_tn.x1 - LICON_GATE - LI_SPACE - LICON / 2)
-    drawing.rect("poly", tie_x - PAD_HALF, pass_n.y1 + ENDCAP - JOIN, tie_x + PAD_HALF, MID_Y)
-    tie = drawing.poly_contact(tie_x, MID_Y)
-    drawing.to_rail(tie[0], tie[2], tie[3], "VPWR")
+    # the pin's li1 keeps its spacing from the VMID contact beyond the gate
+    sleep_x = snap(gate_tn.x1 - LICON_GATE - LI_SPACE - LICON / 2)
+    drawing.rect("poly", sleep_x - PAD_HALF, pass_n.y1 + ENDCAP - JOIN, sleep_x + PAD_HALF, MID_Y)
+    pad = drawing.poly_contact(sleep_x, MID_Y)
+    drawing.pin("SLEEP_B", "li1", *drawing.rect("li1", pad[0], pad[1], pad[2], SLEEP_B_TOP))
 
     # OUTPUT Y
     drawing.bar("Y", [drawing.contact_li(up, 2), drawing.contact_li(down, 2),

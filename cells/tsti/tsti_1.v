@@ -10,7 +10,9 @@
 `celldefine
 module tsti_1 (
     output wire Y,
-    input  wire A
+    input  wire A,
+    input  wire SLEEP,
+    input  wire SLEEP_B
 `ifdef USE_POWER_PINS
   , input  wire VPWR
   , input  wire VGND
@@ -33,6 +35,7 @@ module tsti_1 (
     wire A_N = (A === 1'b0);  // A is -1
 
     // FUNCTION
+    // SLEEP and SLEEP_B do not enter the function.
     // Y leaves the mid level as x because Verilog has no third level.
     wire Y_P = ~A_N;
     wire Y_N = ~A_P;
@@ -50,7 +53,7 @@ module tsti_1 (
     // Delays are cell_rise and cell_fall at the middle slew and load index of each table.
     // Unate polarity (-=>) is left out because Yosys reads it only with -specify.
     specify
-        (A => Y) = (0.1369341, 0.1549588);  // slew 0.1225 ns and load 0.007071 pF
+        (A => Y) = (0.1577041, 0.1550618);  // slew 0.1225 ns and load 0.007071 pF
     endspecify
 
 endmodule

@@ -117,6 +117,34 @@ def vectors(inputs):
     return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
+def legal_check(cell):
+    """A test of a full input vector against the cell's allowed states; every vector passes without them."""
+    if not cell.legal:
+        return lambda levels: True
+    function = Function(cell.legal)
+    inputs = [pin.name for pin in cell.inputs]
+    unknown = [name for name in function.names if name not in inputs]
+    if unknown:
+        raise CharacterizeError(f"{cell.name}: legal = {cell.legal} names {', '.join(unknown)}, which is no input")
+    if not any(function(levels) for levels in vectors(inputs)):
+        raise CharacterizeError(f"{cell.name}: legal = {cell.legal} allows no input state")
+    return lambda levels: bool(function(levels))
+
+
+def states(cell):
+    """Every allowed vector of all inputs."""
+    allowed = legal_check(cell)
+    return [levels for levels in vectors([pin.name for pin in cell.inputs]) if allowed(levels)]
+
+
+def sides(cell, pin, both=True):
+    """Side vectors of one input that stay allowed at both levels of the input, or at one of them."""
+    allowed = legal_check(cell)
+    others = [other.name for other in cell.inputs if other.name != pin]
+    test = all if both else any
+    return [side for side in vectors(others) if test(allowed({**side, pin: level}) for level in (0, 1))]
+
+
 def when(levels):
     """A Liberty condition for a set of pin levels."""
     return "&".join(pin if level else f"!{pin}" for pin, level in levels.items()) or "1"
@@ -139,8 +167,7 @@ def arcs(cell):
     for output, text in cell.function.items():
         function = Function(text)
         for pin in inputs:
-            others = [other for other in inputs if other != pin]
-            for side in vectors(others):
+            for side in sides(cell, pin):
                 low, high = function({**side, pin: 0}), function({**side, pin: 1})
                 if low != high:
                     found.append(Arc(output, pin, tuple(side.items()), high))

@@ -262,7 +262,7 @@ class Leakage:
         supplies = fed(cell)
         sources = supplies + bench.inputs
         found = []
-        for levels in logic.vectors(bench.inputs):
+        for levels in logic.states(cell):
             limit.take(cell.name)
             commands = ["reset"]
             for pin, level in levels.items():
@@ -294,11 +294,11 @@ def plan(cell, slews, loads):
     for arc in logic.arcs(cell):
         for edge in (1, 0):
             tasks += [Row(cell.name, arc, edge, slew, list(loads)) for slew in slews]
-    inputs = [pin.name for pin in cell.inputs]
-    for pin in inputs:
-        for side in logic.vectors([other for other in inputs if other != pin]):
+    # A pin of an allowed pair keeps the sides where one of its levels is allowed, since it never switches alone.
+    for pin in [pin.name for pin in cell.inputs]:
+        for side in logic.sides(cell, pin, both=False):
             tasks += [Capacitance(cell.name, pin, edge, tuple(side.items()), loads[0]) for edge in (1, 0)]
-    tasks.append(Leakage(cell.name, 2 ** len(inputs)))
+    tasks.append(Leakage(cell.name, len(logic.states(cell))))
     return tasks, sum(task.runs for task in tasks)
 
 

@@ -19,7 +19,7 @@ module clean (clk, sleep, t_in, t_out, q);
  sky130_fd_sc_hd__inv_1 u_sleep_inv (.A(sleep), .Y(sleep_b), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
  sky130_fd_sc_hd__clkbuf_4 clkbuf_0_clk (.A(clk), .X(clk_buf), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
  sky130_fd_sc_hd__clkbuf_1 clkbuf_1_0_clk (.A(clk_buf), .X(clk_leaf), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
- tsti_1 u_sti (.A(t_in[0]), .VGND(VGND), .VMID(VMID), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
+ tsti_1 u_sti (.A(t_in[0]), .SLEEP(sleep), .SLEEP_B(sleep_b), .VGND(VGND), .VMID(VMID), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
  tpti_1 u_pti (.A(t_in[1]), .SLEEP(sleep), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(p));
  tnti_1 u_nti (.A(t_in[1]), .SLEEP_B(sleep_b), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(n));
  tdff2_1 u_ff (.CLK(clk_leaf), .D0(p), .D1(n), .Q0(q[0]), .Q1(q[1]), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));

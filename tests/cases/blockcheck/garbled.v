@@ -7,5 +7,5 @@ module garbled (t_in, t_out);
  wire VGND;
  wire VMID;
 
- tsti_1 u_sti (.A(t_in), .VGND(VGND), .VMID(VMID), .VNB(VGND),
+ tsti_1 u_sti (.A(t_in), .SLEEP(VGND), .SLEEP_B(VPWR), .VGND(VGND), .VMID(VMID), .VNB(VGND),
  this line is not Verilog

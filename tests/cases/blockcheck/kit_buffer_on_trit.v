@@ -9,5 +9,5 @@ module kit_buffer_on_trit (t_in, t_out);
  wire VMID;
 
  sky130_fd_sc_hd__buf_1 input1 (.A(t_in), .X(t_in_buf), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
- tsti_1 u_sti (.A(t_in_buf), .VGND(VGND), .VMID(VMID), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
+ tsti_1 u_sti (.A(t_in_buf), .SLEEP(VGND), .SLEEP_B(VPWR), .VGND(VGND), .VMID(VMID), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
 endmodule

@@ -21,8 +21,8 @@ module trit_slice (clk, sleep, t_in, \t_out[0] , t_echo, q);
   sky130_fd_sc_hd__decap_3 DECAP_0 ();
 
   // TRIT PATH
-  tsti_1 u_sti0 (.A(t_in[0]), .Y(\mid[0] ));
-  tsti_1 u_sti1 (.A(\mid[0] ), .Y(\t_out[0] ));
+  tsti_1 u_sti0 (.A(t_in[0]), .SLEEP(sleep), .SLEEP_B(sleep_b), .Y(\mid[0] ));
+  tsti_1 u_sti1 (.A(\mid[0] ), .SLEEP(sleep), .SLEEP_B(sleep_b), .Y(\t_out[0] ));
   assign t_echo = \t_out[0] ;
 
   // REGISTER

@@ -7,5 +7,5 @@ module vmid_other_net (t_in, t_out);
  wire VGND;
  wire VMID;
 
- tsti_1 u_sti (.A(t_in), .VGND(VGND), .VMID(VPWR), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
+ tsti_1 u_sti (.A(t_in), .SLEEP(VGND), .SLEEP_B(VPWR), .VGND(VGND), .VMID(VPWR), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
 endmodule

@@ -7,5 +7,5 @@ module vmid_unconnected (t_in, t_out);
  wire VGND;
  wire VMID;
 
- tsti_1 u_sti (.A(t_in), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
+ tsti_1 u_sti (.A(t_in), .SLEEP(VGND), .SLEEP_B(VPWR), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR), .Y(t_out));
 endmodule

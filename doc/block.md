@@ -33,7 +33,7 @@ No kit cell may sit on a trit net, because a kit buffer turns a mid level into a
 - Port buffering is switched off (DONT_BUFFER_PORTS = 1).
 - repair_design, repair_timing and the buffer removal before global placement have no switch of their own. They are kept off by dont_touch on every trit net (5 nets) and every instance with a trit pin (9 instances), set before the floorplan. The marks are stored in the database and hold in every later stage.
 - tdff2_1 has only binary pins and stays free, because clock tree synthesis must reconnect every clock sink and a dont_touch sink stops it. CTS added 3 sky130_fd_sc_hd__clkbuf_4 on the clock.
-- repair_design added 5 kit delay buffers (3 sky130_fd_sc_hd__clkdlybuf4s50_1 and 2 clkdlybuf4s25_1) on the decoder outputs p_bit[0], p_bit[1], n_bit[2] and n_bit[3], between a decoder and its flip-flop. Those nets are binary. tpti_1 may drive only 7.15 fF (its max_capacitance) and tnti_1 9.41 fF, and a tdff2_1 D pin is 5.08 fF, so a routed decoder output is close to its limit.
+- repair_design added 4 kit buffers (sky130_fd_sc_hd__clkdlybuf4s50_1, clkdlybuf4s25_1 and 2 clkbuf_1) on the decoder outputs p_bit[1], n_bit[1], n_bit[2] and n_bit[3], between a decoder and its flip-flop. Those nets are binary. tpti_1 may drive only 7.15 fF (its max_capacitance) and tnti_1 9.41 fF, and a tdff2_1 D pin is 5.08 fF, so a routed decoder output is close to its limit.
 - Antenna repair is kept. It found no violation after global or detailed routing, so no diode was placed. A diode on a trit net would be a kit cell there and the trit-net check would fail.
 
 The global connections must come before dont_touch, because `global_connect` skips marked instances. `keep_trit.tcl` therefore joins VPWR, VPB, VGND, VNB and VMID of every cell first.
@@ -70,7 +70,7 @@ These come from OpenSTA on the netlist with the ss Liberty, before placement. Li
 
 ## Results
 
-The figures come from one `make block` with JOBS=2, not pinned to two cores and beside other runs, with tnti_1 as redrawn for the least sleep leakage (31 sites). The routed check of `signoff run signoff/tritbank.toml` passed on that run's `6_final.odb` and `6_final.gds` (DRC in Magic and KLayout, LVS).
+The figures come from one `make block` with JOBS=4, not pinned and beside other runs, with tnti_1 as redrawn for the least sleep leakage (31 sites) and tsti_1 with its SLEEP and SLEEP_B pins, which the block's sleep and sleep_b ports drive. The routed check of `signoff run signoff/tritbank.toml` passed on that run's `6_final.odb` and `6_final.gds` (DRC in Magic and KLayout, LVS), and `make deck` found no error in its GDS. The router's choice of buffers on the decoder outputs differs from run to run.
 
 | cell | count | area (um2) |
 |---|---|---|
@@ -79,22 +79,22 @@ The figures come from one `make block` with JOBS=2, not pinned to two cores and 
 | tsti_1 | 1 | 17.52 |
 | tdff2_1 | 4 | 145.14 |
 | sky130_fd_sc_hd__clkbuf_4 | 3 | 22.52 |
-| sky130_fd_sc_hd__clkdlybuf4s50_1 and clkdlybuf4s25_1 | 5 | 50.05 |
+| sky130_fd_sc_hd__clkdlybuf4s50_1, clkdlybuf4s25_1 and 2 clkbuf_1 | 4 | 27.53 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 39 | 48.80 |
-| total without fill | 60 | 534.3 |
+| total without fill | 59 | 511.7 |
 
 | figure | value |
 |---|---|
 | core area | 1398.8 um2 |
-| utilisation | 38 % |
-| worst setup slack, tt (flow) | 2.27 ns |
-| worst hold slack, tt (flow) | 0.72 ns |
-| worst setup slack, ss (`ss_timing.tcl`) | 1.14 ns |
-| worst hold slack, ss | 0.49 ns |
+| utilisation | 37 % |
+| worst setup slack, tt (flow) | 2.34 ns |
+| worst hold slack, tt (flow) | 0.74 ns |
+| worst setup slack, ss (`ss_timing.tcl`) | 1.28 ns |
+| worst hold slack, ss | 0.53 ns |
 | setup and hold violations, tt | 0 |
-| detailed routing | 0 violations after 6 iterations (24 after the first) |
-| routed wire | 601 um, 190 vias |
-| flow time, JOBS=2 | 103 s |
+| detailed routing | 0 violations after 4 iterations (26 after the first) |
+| routed wire | 583 um, 194 vias |
+| flow time, JOBS=4 | 83 s |
 
 The ss figures use the ss Liberty of the kit and of our cells with the SPEF of the flow's own extraction, so the wires are not at ss. The worst setup path at ss runs from trit_neg through tsti_1, whose load is now the larger A pins of the redrawn tnti_1, to store3 through the delay buffer on n_bit[3].
 

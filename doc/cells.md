@@ -7,24 +7,24 @@ Delays are read at an input slew of 0.1225 ns and a load of 0.007071 pF, which i
 
 ## tt_025C_1v80
 
-| cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tpti_1 | 23.77 | 0.1498 | 0.9255 | 11.54 | - | - | 8.878e-05 | 3318 | - | - | 8.878e-05 | 11.19 | - | - | A&!SLEEP | `lib/tritbank__tt_025C_1v80.lib` |
-| tnti_1 | 38.79 | 1.295 | 0.2837 | 19.82 | - | - | - | - | 0.0001168 | 0.001362 | - | - | 8597 | 0.001362 | !A&SLEEP_B | `lib/tritbank__tt_025C_1v80.lib` |
-| tsti_1 | 17.52 | 0.1369 | 0.155 | 3.314 | 5772 | 2.344e+04 | - | - | - | - | - | - | - | - | A | `lib/tritbank__tt_025C_1v80.lib` |
-| sky130_fd_sc_hd__inv_1 | 3.754 | 0.1256 | 0.07382 | 2.423 | 0.0002081 | 0.002711 | - | - | - | - | - | - | - | - | A | `build/compare/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib` |
-| sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1062 | 0.07523 | 2.302 | 0.0001958 | 0.01046 | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
-| our run over the kit's | 1 | 1.18 | 0.981 | 1.05 | 1.06 | 0.259 | - | - | - | - | - | - | - | - | same |  |
+| cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP&SLEEP_B (nW) | leakage A&!SLEEP&SLEEP_B (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP&!SLEEP_B (nW) | leakage A&SLEEP&!SLEEP_B (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tpti_1 | 23.77 | 0.1498 | 0.9255 | 11.54 | - | - | 8.878e-05 | 3318 | - | - | - | - | 8.878e-05 | 11.19 | - | - | - | - | A&!SLEEP | `lib/tritbank__tt_025C_1v80.lib` |
+| tnti_1 | 38.79 | 1.295 | 0.2837 | 19.82 | - | - | - | - | - | - | 0.0001168 | 0.001362 | - | - | - | - | 8597 | 0.001362 | !A&SLEEP_B | `lib/tritbank__tt_025C_1v80.lib` |
+| tsti_1 | 17.52 | 0.1577 | 0.1551 | 3.433 | - | - | - | - | 5772 | 2.344e+04 | - | - | - | - | 0.0001089 | 0.109 | - | - | A&!SLEEP&SLEEP_B | `lib/tritbank__tt_025C_1v80.lib` |
+| sky130_fd_sc_hd__inv_1 | 3.754 | 0.1256 | 0.07382 | 2.423 | 0.0002081 | 0.002711 | - | - | - | - | - | - | - | - | - | - | - | - | A | `build/compare/sky130_fd_sc_hd__inv_1__tt_025C_1v80.lib` |
+| sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1062 | 0.07523 | 2.302 | 0.0001958 | 0.01046 | - | - | - | - | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` |
+| our run over the kit's | 1 | 1.18 | 0.981 | 1.05 | 1.06 | 0.259 | - | - | - | - | - | - | - | - | - | - | - | - | same |  |
 
 ## ss_100C_1v60
 
-| cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tpti_1 | 23.77 | 0.2165 | 1.604 | 11.37 | - | - | 0.003894 | 1618 | - | - | 0.003894 | 15.96 | - | - | A&!SLEEP | `lib/tritbank__ss_100C_1v60.lib` |
-| tnti_1 | 38.79 | 1.959 | 0.4351 | 19.18 | - | - | - | - | 0.005477 | 0.001341 | - | - | 3833 | 0.001341 | !A&SLEEP_B | `lib/tritbank__ss_100C_1v60.lib` |
-| tsti_1 | 17.52 | 0.1822 | 0.2329 | 3.249 | 2716 | 1.029e+04 | - | - | - | - | - | - | - | - | A | `lib/tritbank__ss_100C_1v60.lib` |
-| sky130_fd_sc_hd__inv_1 | 3.754 | 0.1576 | 0.1002 | 2.372 | 0.006554 | 0.003791 | - | - | - | - | - | - | - | - | !A | `build/compare/sky130_fd_sc_hd__inv_1__ss_100C_1v60.lib` |
-| sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1382 | 0.1189 | 2.24 | 0.4081 | 7.645 | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` |
-| our run over the kit's | 1 | 1.14 | 0.843 | 1.06 | 0.0161 | 0.000496 | - | - | - | - | - | - | - | - | differs |  |
+| cell | area (um2) | cell_rise (ns) | cell_fall (ns) | C(A) (fF) | leakage !A (nW) | leakage A (nW) | leakage !A&!SLEEP (nW) | leakage A&!SLEEP (nW) | leakage !A&!SLEEP&SLEEP_B (nW) | leakage A&!SLEEP&SLEEP_B (nW) | leakage !A&!SLEEP_B (nW) | leakage A&!SLEEP_B (nW) | leakage !A&SLEEP (nW) | leakage A&SLEEP (nW) | leakage !A&SLEEP&!SLEEP_B (nW) | leakage A&SLEEP&!SLEEP_B (nW) | leakage !A&SLEEP_B (nW) | leakage A&SLEEP_B (nW) | worst state | from |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tpti_1 | 23.77 | 0.2165 | 1.604 | 11.37 | - | - | 0.003894 | 1618 | - | - | - | - | 0.003894 | 15.96 | - | - | - | - | A&!SLEEP | `lib/tritbank__ss_100C_1v60.lib` |
+| tnti_1 | 38.79 | 1.959 | 0.4351 | 19.18 | - | - | - | - | - | - | 0.005477 | 0.001341 | - | - | - | - | 3833 | 0.001341 | !A&SLEEP_B | `lib/tritbank__ss_100C_1v60.lib` |
+| tsti_1 | 17.52 | 0.2027 | 0.2331 | 3.36 | - | - | - | - | 2716 | 1.029e+04 | - | - | - | - | 0.007858 | 0.9369 | - | - | A&!SLEEP&SLEEP_B | `lib/tritbank__ss_100C_1v60.lib` |
+| sky130_fd_sc_hd__inv_1 | 3.754 | 0.1576 | 0.1002 | 2.372 | 0.006554 | 0.003791 | - | - | - | - | - | - | - | - | - | - | - | - | !A | `build/compare/sky130_fd_sc_hd__inv_1__ss_100C_1v60.lib` |
+| sky130_fd_sc_hd__inv_1, kit's Liberty | 3.754 | 0.1382 | 0.1189 | 2.24 | 0.4081 | 7.645 | - | - | - | - | - | - | - | - | - | - | - | - | A | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib` |
+| our run over the kit's | 1 | 1.14 | 0.843 | 1.06 | 0.0161 | 0.000496 | - | - | - | - | - | - | - | - | - | - | - | - | differs |  |
 
 At ss_100C_1v60 our leakage of sky130_fd_sc_hd__inv_1 is between 0.0005 and 0.016 times the kit's, so the kit's leakage is no check of ours at this corner.

@@ -166,14 +166,23 @@ Every cell has a cell_footprint of its own family (tritbank__tpti, tritbank__tnt
 |---|---|---|---|
 | MP1 | pfet_01v8 | 0.55/0.15 | inverter pull-up |
 | MN1 | nfet_01v8 | 0.55/0.6 | inverter pull-down |
-| MP2 | pfet_01v8_hvt | 0.42/1.5 | transmission gate to VMID, gate at VGND |
-| MN2 | nfet_01v8 | 0.42/1.5 | transmission gate to VMID, gate at VPWR |
+| MP2 | pfet_01v8_hvt | 0.42/1.5 | transmission gate to VMID, gate on SLEEP |
+| MN2 | nfet_01v8 | 0.42/1.5 | transmission gate to VMID, gate on SLEEP_B |
+
+| pin | direction | function |
+|---|---|---|
+| A | input, trit | |
+| SLEEP, SLEEP_B | input | high and low in sleep, which turns the gate to VMID off; only the pairs (0, 1) and (1, 0) are allowed |
+| Y | output, trit | -A awake; asleep, with A at a rail, the opposite rail |
+| VMID | supply | VPWR/2 |
 
 The simple ternary inverter of the full-adder paper (section 2) is an inverter whose output a transmission gate pulls towards VMID. With A at VMID both inverter devices conduct, so the inverter must be balanced there and the gate then sets the level. With A at a rail the gate fights the inverter, so the gate must be weak. We swept the inverter flavour and size and the gate length at schematic level at tt, ss, sf and fs (`python3 -m tritbank.sti_sweep`, 1,440 designs) and ranked them by their least distance to the limits at tt and ss (rails within 0.1 VPWR, mid within VMID +- 0.1 VPWR). Ours is fourth with 0.023 VPWR. The first, an lvt pull-up of 0.42/0.35 with a 0.65/0.4 nfet and a 1 um gate, reaches 0.032 VPWR, but an lvt pull-up needs the nwell step of tpti_1, and it leaves VMID inside the gain region just the same. The pull-up is a standard-threshold pfet_01v8: an hvt pull-up is nearly off with its gate at VMID, so the inverter cannot be balanced. It sits in an hvtp window that closes 0.38 um below the top edge, like the lvt window of tpti_1, but without the nwell step because hvtp.4 asks only 0.18 um.
 
-VMID enters on a met2 strap of 0.26 um (a via and its m2.4 enclosure) centred on y = 1.36 across the whole cell. Both VMID contacts of the gate meet on met1, and one via takes them to the strap.
+VMID enters on a met2 strap of 0.26 um (a via and its m2.4 enclosure) centred on y = 1.36 across the whole cell. Both VMID contacts of the gate meet on met1, and one via takes them to the strap. SLEEP is contacted in the free part of the nfet row and runs on li1 up to y = 0.905, and SLEEP_B is contacted at the gate-contact height and runs on li1 up to y = 2.38, so that a router's via lands on either pin at a met1 track clear of the rails and of the VMID met1 (tracks at y = 0.51 and 0.85 for SLEEP, 1.19 and 2.21 for SLEEP_B).
 
-The cell has no mid plateau. Its transfer curve is a single transition whose gain region contains VMID, with a gain of 3.9 at tt and 16 at ss there (`signoff sim signoff/tritbank.toml vtc`), so a mid input is not restored and its mid margin is negative. The low and high margins are large (0.41 and 0.39 VPWR at tt). The always-on gate costs a static current at both rails: 6.4 uA from VPWR into VMID with A at -1 and 26 uA from VMID to VGND with A at +1, at tt (operating points of the extracted netlist). The Liberty leakage counts the net power of both supplies, 5.8 and 23.4 uW. tsti_1 is not part of the register slice, so this current does not reach the sleep figure. A tsti with a decoded mid would remove both problems (design review, finding 5).
+The cell has no mid plateau. Its transfer curve is a single transition whose gain region contains VMID, with a gain of 3.9 at tt and 16 at ss there (`signoff sim signoff/tritbank.toml vtc`), so a mid input is not restored and its mid margin is negative. The low and high margins are large (0.41 and 0.39 VPWR at tt). Awake, the gate costs a static current at both rails, because it fights the inverter: 6.41 uA from VPWR into VMID with A at -1 and 26.0 uA from VMID to VGND with A at +1 at tt (3.40 and 12.9 uA at ss). Asleep, SLEEP turns MP2 off and SLEEP_B turns MN2 off, and the inverter alone drives Y to the rail. The currents then fall to off-state leakage: with A at -1, 0.060 pA from VPWR at tt (4.96 pA at ss), and with A at +1, 60.5 pA from VPWR through the standard-threshold pull-up (584 pA at ss) and 0.070 pA from VMID through the gate (2.18 pA at ss). These figures come from `signoff sim signoff/tritbank.toml cell_leakage` on the extracted netlist, and the rows of section Leakage budgets hold them. The Liberty leakage counts the net power of both supplies in each allowed state of A, SLEEP and SLEEP_B. The characteriser and the logic and arcs checks of `signoff` run only the allowed states (`legal = "SLEEP ^ SLEEP_B"`), and each delay is the slower of awake and asleep. A tsti with a decoded mid would remove the mid-input problem (design review, finding 5).
+
+Awake, from the vtc, cell_leakage and swing benches:
 
 | figure | tt | ss |
 |---|---|---|
@@ -232,22 +241,24 @@ The shared clock driver gives tdff2_1 about two thirds of the clock energy of tw
 
 ### Always-on devices
 
-Each decoder has one long always-on device that works against its inverter at one rail, and a sleep pin that turns it off. Awake, each cell is the reference circuit with its always-on device.
+Each decoder has one long always-on device that works against its inverter at one rail, and a sleep pin that turns it off. The transmission gate of tsti_1 works against its inverter at both rails, and SLEEP and SLEEP_B turn both of its devices off. Awake, each cell is the reference circuit with its always-on devices.
 
 | cell | device | model | W/L (um) | between | gate | awake | asleep |
 |---|---|---|---|---|---|---|---|
 | tpti_1 | MP2 | pfet_01v8_hvt | 0.42/5 | VPWR and Y | SLEEP | 0 V | VPWR |
 | tnti_1 | MN2 | nfet_01v8 | 0.42/12 | Y and VGND | SLEEP_B | VPWR | 0 V |
+| tsti_1 | MP2 | pfet_01v8_hvt | 0.42/1.5 | VMID and Y | SLEEP | 0 V | VPWR |
+| tsti_1 | MN2 | nfet_01v8 | 0.42/1.5 | Y and VMID | SLEEP_B | VPWR | 0 V |
 
-The fight happens in tpti_1 with A at +1, where MP2 pulls Y up against the pull-down, and in tnti_1 with A at -1, where MN2 pulls Y down against the pull-up. It lasts as long as the input stays at that rail and the cell is awake. Asleep, the device is off, and with A at a rail the skewed inverter alone holds Y within 10 % of a rail, so the Verilog function (Y = !A at the rails) does not depend on the sleep pin. The sleep pins are binary inputs. Asleep, only rail inputs are specified.
+The fight happens in tpti_1 with A at +1, where MP2 pulls Y up against the pull-down, in tnti_1 with A at -1, where MN2 pulls Y down against the pull-up, and in tsti_1 at both rails, where the gate pulls Y towards VMID. It lasts as long as the input stays at that rail and the cell is awake. Asleep, the device is off, and with A at a rail the skewed inverter alone holds Y within 10 % of a rail, so the Verilog function (Y = !A at the rails) does not depend on the sleep pin. The sleep pins are binary inputs. Asleep, only rail inputs are specified.
 
-In the fight the cell_leakage bench puts Y of tpti_1 at 0.056 V (0.031 VPWR) at tt and 0.054 V at ss, and Y of tnti_1 at 1.729 V (0.960 VPWR) at tt and 1.546 V (0.966 VPWR) at ss. Asleep, every decoder output of the levels bench lies within 0.6 mV of its rail.
+In the fight the cell_leakage bench puts Y of tpti_1 at 0.056 V (0.031 VPWR) at tt and 0.054 V at ss, and Y of tnti_1 at 1.729 V (0.960 VPWR) at tt and 1.546 V (0.966 VPWR) at ss. Asleep, every decoder output of the levels bench lies within 0.6 mV of its rail, and Y of tsti_1 within 1 uV (1.80000 and 0.00000 V at tt, `signoff sim signoff/tritbank.toml levels`).
 
 An earlier sweep of the designs with an ungated always-on device (`python3 -m tritbank.sizing`, 1,000 designs at tt, ss, sf and fs) found that the device bought at most 0.03 V of margin and cost 1.4 to 2.3 uA at the fighting rail at tt, and the first cells were built without one. With the sleep pin that current flows only while the cell is awake, and the cells are the reference circuits again. The sizes come from the study in section Choice of the sizes, and every figure of section Leakage budgets depends on them.
 
 ### Leakage budgets
 
-The cell_leakage bench (`benches/cell_leakage.sp`) holds each decoder awake at each input level and asleep at both rails, and reads the current of the source that feeds VPWR and VPB on the extracted netlist. The sleep pins have sources of their own. The bench runs operating points with gmin 1e-15 S, abstol 1e-15 A and reltol 1e-6.
+The cell_leakage bench (`benches/cell_leakage.sp`) holds each decoder and tsti_1 awake at each input level and asleep at both rails, and reads the current of the source that feeds VPWR and VPB on the extracted netlist, and for tsti_1 also that of its VMID source. The sleep pins have sources of their own. The bench runs operating points with gmin 1e-15 S, abstol 1e-15 A and reltol 1e-6.
 
 We stated every row from this design before any fault was planted, by two rules:
 
@@ -264,15 +275,22 @@ We stated every row from this design before any fault was planted, by two rules:
 | tnti_1 awake, A = +1 | hvt pfet 2 x 1.0/1.5 | 0.757 pA | 1.2 pA | 0.838 pA | 1.3 pA | tnti_leakage_high |
 | tnti_1 asleep, A = +1 | hvt pfet 2 x 1.0/1.5 | 0.757 pA | 1.2 pA | 0.838 pA | 1.3 pA | tnti_sleep_high |
 | tnti_1 asleep, A = -1 | nfet 0.65/1.0, MN2 | 0.0649 pA | 0.098 pA | 3.42 pA | 5.2 pA | tnti_sleep_low |
+| tsti_1 asleep, A = -1, VPWR | MN1, MP2 and MN2 | 0.0604 pA | 0.091 pA | 4.96 pA | 7.5 pA | tsti_sleep_low |
+| tsti_1 asleep, A = +1, VPWR | MP1 (pfet_01v8 0.55/0.15) | 60.5 pA | 91 pA | 584 pA | 880 pA | tsti_sleep_high |
+| tsti_1 asleep, A = +1, VMID | MP2 and MN2 | 0.0696 pA | 0.11 pA | 2.18 pA | 3.3 pA | tsti_sleep_high_vmid |
 
 | fight | tt figure | tt window | ss figure | ss window | rows |
 |---|---|---|---|---|---|
 | tpti_1 awake, A = +1 | 1.84 uA | 1.56 to 2.12 uA | 1.01 uA | 0.859 to 1.17 uA | tpti_fight |
 | tnti_1 awake, A = -1 | 4.78 uA | 4.05 to 5.5 uA | 2.40 uA | 2.03 to 2.76 uA | tnti_fight |
+| tsti_1 awake, A = -1, VPWR | 6.41 uA | 5.45 to 7.38 uA | 3.40 uA | 2.88 to 3.91 uA | tsti_fight_low |
+| tsti_1 awake, A = +1, VMID | 26.0 uA | 22.1 to 30 uA | 12.9 uA | 10.9 to 14.8 uA | tsti_fight_high |
 
-Each row name takes the corner as a suffix (tpti_fight_tt). In `tests/test_leakage_bench.py` the fight figure at tt agrees within 5 % with an operating point of the always-on device alone at the same bias, and each asleep figure at the fighting rail agrees within 30 % with the off devices alone.
+tsti_1 has no VMID row with A at -1. There the gate carries current from Y into VMID, and Y is fed from VPWR, so any current through the gate is part of the VPWR row. Asleep, that VMID current is 4.3e-5 pA at tt, below the bench's resolution (gmin of 1e-15 S at each junction), and it changes sign between tt and ss.
 
-The fight current sets how hard the always-on device pulls against the inverter, so a device that is too strong or too weak is a design error either way, and the window has two sides. The bench is a deterministic operating point, so the window only has to cover a new extraction and small drawing changes. Its high side must stay below the smallest rise that a wrong flavour gives. An always-on pfet of tpti_1 drawn as pfet_01v8 raises the fight current 1.23 times at tt (2.28 uA) and 1.28 times at ss (1.29 uA) and leaves the asleep current where it was (6.22 nA at tt), so only the window catches it among the leakage rows (fault `tpti_always_on_svt`, caught by lvs and by tpti_fight_tt and tpti_fight_ss in `signoff run signoff/tritbank.toml`). An lvt pull-down in tnti_1 raises its asleep current at A = -1 to 0.334 pA at tt, against the 0.098 pA budget (fault `tnti_pull_down_lvt`). The asleep rows at the fighting rail catch an always-on gate tied to its rail instead of the sleep pin, which passes every awake row. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
+Each row name takes the corner as a suffix (tpti_fight_tt). In `tests/test_leakage_bench.py` the fight figure at tt agrees within 5 % with an operating point of the always-on device alone at the same bias, and each asleep figure at the fighting rail agrees within 30 % with the off devices alone. For tsti_1 the two gate devices alone give 6.4123 against 6.4128 uA and 26.0479 against 26.048 uA awake, and 0.069567 against 0.069567 pA from VMID asleep at A = +1.
+
+The fight current sets how hard the always-on device pulls against the inverter, so a device that is too strong or too weak is a design error either way, and the window has two sides. The bench is a deterministic operating point, so the window only has to cover a new extraction and small drawing changes. Its high side must stay below the smallest rise that a wrong flavour gives. An always-on pfet of tpti_1 drawn as pfet_01v8 raises the fight current 1.23 times at tt (2.28 uA) and 1.28 times at ss (1.29 uA) and leaves the asleep current where it was (6.22 nA at tt), so only the window catches it among the leakage rows (fault `tpti_always_on_svt`, caught by lvs and by tpti_fight_tt and tpti_fight_ss in `signoff run signoff/tritbank.toml`). An lvt pull-down in tnti_1 raises its asleep current at A = -1 to 0.334 pA at tt, against the 0.098 pA budget (fault `tnti_pull_down_lvt`). The asleep rows at the fighting rail catch an always-on gate tied to its rail instead of the sleep pin, which passes every awake row. With the gates of tsti_1's MP2 and MN2 tied to VGND and VPWR in a copy of the extracted netlist, the bench gave 6.41 uA at tsti_sleep_low and 26.0 uA at tsti_sleep_high_vmid at tt, the awake fight currents, against budgets of 0.091 and 0.11 pA. With the gate of MP2 moved to VGND in the extracted netlist, the bench gave 3.12 uA asleep at A = +1 at tt against the 9.4 nA budget, and every awake figure stayed the same.
 
 With the input at VMID both devices of a decoder conduct: 1.89 uA in tpti_1 and 0.016 uA in tnti_1 awake at tt. That is why no macro input is parked at VMID in sleep. Parked at -1 and asleep, tpti_1 draws 0.049 pA and tnti_1 0.065 pA at tt. Asleep at +1, tpti_1 still draws 6.2 nA through its lvt pull-up, which is why the inputs are parked at -1.
 
@@ -305,12 +323,12 @@ The skew configuration (`signoff/skew.toml`) includes the library's. `signoff ru
 | tnti_margin_high | at least 0.1 | 0.150 | 0.156 | 0.091 | 0.103 |
 | tsti_margin_mid | at least 0.1 | -0.094 | -0.079 | -0.013 | -0.050 |
 | tsti_mid_error | at most 0.1 | 0.135 | 0.190 | 0.395 | 0.305 |
-| levels_mismatches | 0 | 1 | 1 | 7 | 3 |
+| levels_mismatches | 0 | 1 | 1 | 8 | 3 |
 
 - The faster nfet pulls VIL of tpti_1 down towards VMID, most at 1.80 V and 25 C, where it is 0.091 V above VMID.
 - The faster pfet and slower nfet push VIH of tpti_1 up to 1.533 V at 1.60 V and 100 C, 0.067 V under VPWR. The two-point study did not run this pairing.
 - The slower nfet lets VIH of tnti_1 rise to 0.655 V at 1.60 V and 100 C, 0.145 V under VMID.
-- At slow_nfet_fast_pfet_100C_1v60 the +1 bin of the levels bench starts at 1.693 V, above VPWR, because it is set from the VIH of tpti_1. No +1 output can be read there, and 6 of the 7 mismatches are +1 outputs at or near VPWR. The bin rule itself fails at this corner, not only the cells.
+- At slow_nfet_fast_pfet_100C_1v60 the +1 bin of the levels bench starts at 1.693 V, above VPWR, because it is set from the VIH of tpti_1. No +1 output can be read there, and 7 of the 8 mismatches are +1 outputs at or near VPWR. The bin rule itself fails at this corner, not only the cells.
 - The mid output of tsti_1 lies between bins at every skew corner, from 0.559 to 1.448 V.
 
 No ranked tpti design of the sizing study meets every margin at all four skew corners. The one tnti design that does, the study's second, fails the levels row at tt (section Choice of the sizes).

@@ -101,9 +101,9 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 |---|---|---|---|---|---|
 | VPWR current awake, A at -1 | tnti_low_pa | pA | 4.776e+06 | 2.3959e+06 |  |
 | VPWR current awake, A at VMID | tnti_mid_pa | pA | 15596 | 18727 |  |
-| VPWR current awake, A at +1 | tnti_high_pa | pA | 0.7568 | 0.83803 | at most 1.2 (tt), at most 1.3 (ss) |
-| VPWR current asleep, A at -1 | tnti_sleep_low_pa | pA | 0.06487 | 3.4232 | at most 0.098 (tt), at most 5.2 (ss) |
-| VPWR current asleep, A at +1 | tnti_sleep_high_pa | pA | 0.75678 | 0.83802 | at most 1.2 (tt), at most 1.3 (ss) |
+| VPWR current awake, A at +1 | tnti_high_pa | pA | 0.75683 | 0.83804 | at most 1.2 (tt), at most 1.3 (ss) |
+| VPWR current asleep, A at -1 | tnti_sleep_low_pa | pA | 0.064893 | 3.4232 | at most 0.098 (tt), at most 5.2 (ss) |
+| VPWR current asleep, A at +1 | tnti_sleep_high_pa | pA | 0.7568 | 0.83804 | at most 1.2 (tt), at most 1.3 (ss) |
 | always-on device's current awake at its fighting rail | tnti_fight_ua | uA | 4.776 | 2.3959 | at least 4.05 and at most 5.5 (tt), at least 2.03 and at most 2.76 (ss) |
 | Y awake at the fighting rail | tnti_fight_y_v | V | 1.7285 | 1.5457 |  |
 
@@ -114,5 +114,5 @@ These rows of `signoff/pending` name tnti_1 or one of its spec rows.
 | key | reason |
 |---|---|
 | `skew:spec:tnti_margin_high` | 0.0908 VDD (0.145 V) at slow_nfet_fast_pfet_100C_1v60 (limit 0.1 VDD), met with 0.103 VDD at slow_nfet_fast_pfet_025C_1v80 and 0.150 and 0.156 VDD at the fast_nfet_slow_pfet corners: the slower nfet lets VIH of tnti_1 rise to 0.655 V, towards VMID; 0.131 VDD at tt and 0.124 VDD at ss |
-| `skew:spec:levels_mismatches` | 7 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
+| `skew:spec:levels_mismatches` | 8 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
 | `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.055 V at tt and 0.039 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.019 and 0.024 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
