@@ -5,8 +5,8 @@ tritbank_block is the first placed and routed block of the library. It holds fou
 | port | direction | kind | function |
 |---|---|---|---|
 | clk | input | binary | rising edge stores every slice |
-| sleep | input | binary | SLEEP of every tpti_1 |
-| sleep_b | input | binary | SLEEP_B of every tnti_1 |
+| sleep | input | binary | SLEEP of every tpti_1 and of tsti_1 |
+| sleep_b | input | binary | SLEEP_B of every tnti_1 and of tsti_1 |
 | trit_in[2:0] | input | trit | trits of slices 0 to 2 |
 | trit_neg | input | trit | trit of slice 3, inverted by tsti_1 |
 | p_out[3:0] | output | binary | stored P bit, trit is not +1 |

@@ -349,11 +349,10 @@ Every clocked run first stores the old state with a 1 ns clock pulse, then waits
 
 | cells | corner | ngspice runs | time, 2 workers on 2 cores |
 |---|---|---|---|
-| tdff2_1 | tt | 718 | 221 s |
-| tdff2_1 | ss | 766 | 247 s |
-| tpti_1, tnti_1, tsti_1 | tt | 348 | 26 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1 | ss | 236 + 240 + 225 + 766 | 481 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1 | tt | 224 + 240 + 222 + 718 | 428 s |
 
-These come from `python3 -m tritbank.characterize --jobs 2` pinned to two cores with `taskset`, one cell set at a time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge.
+These come from `make lib` in the CI run of the commit that gave tsti_1 its sleep pins (`.ci/run` on a clean clone, `taskset -c 6,7`). An earlier run of tdff2_1 alone, pinned the same way, took 221 s at tt and 247 s at ss, so the flip-flop takes about half of the time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 
@@ -363,20 +362,20 @@ Trit pins are characterised rail to rail. A transition from or to the mid level 
 
 ## CI and budgets
 
-`.ci/run` on a clean clone with an empty HOME, pinned to two cores, took 1113 s at the commit that added tdff2_1's comparison. The plan gave characterisation 15 minutes for ten cells, which the flip-flops alone would now use up, so the 60 minutes are split again:
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`), took 1556 s at the commit that gave tsti_1 its sleep pins, with four cells, the routed block and the own deck. The 60 minutes are split as follows:
 
-| step | measured, 4 cells | budget on 2 cores |
+| step | measured, 4 cells and the block | budget on 2 cores |
 |---|---|---|
-| characterisation at tt and ss (`make lib`) | 314 + 344 s | 25 min |
-| pytest, including the rule test and the device-size test | 323 s | 10 min |
-| apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, both `signoff run` | 132 s together | 15 min |
-| block place and route | not built | 6 min |
+| characterisation at tt and ss (`make lib`) | 428 + 481 s | 25 min |
+| pytest, including the rule test and the device-size test | 354 s | 10 min |
+| block place and route (`make block`, of which the flow 65 s) | about 80 s | 6 min |
+| apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, both `signoff run`, `make deck` | about 210 s together | 15 min |
 | margin | | 4 min |
-| total | 1113 s | 60 min |
+| total | 1556 s | 60 min |
 
-The characteriser and pytest print their own times in the CI log, and the third row is what is left of the total.
+The characteriser, pytest and the block flow print their own times in the CI log, and the last row of steps is what is left of the total. `signoff run signoff/tritbank.toml` took about 100 s of it (its slowest check, arcs, ends after 100 s), the skew run 21 s and the deck about 30 s.
 
-tdff2_2 will cost about as much as tdff2_1 (8 minutes for both corners), and the five combinational cells still to come will cost about as much as the decoders each.
+At today's cost per cell, tdff2_2 (about 8 minutes for both corners, as tdff2_1) and the five combinational cells still to come (about 2.5 minutes each, as a decoder) would bring characterisation to about 35 minutes, past its 25, so the budget will be split again as they come.
 
 ## Limits so far
 
