@@ -1,13 +1,14 @@
-"""Mid-level error and settling times of tsti_1 from the swing transient."""
+"""Mid-level error and settling times of each trit output from the swing transient."""
 
 import os
 import sys
 from pathlib import Path
 
-from tritbank.swing import analyse, read_bench, report
+from tritbank.swing import analyse_cells, read_bench, report
 
 if __name__ == "__main__":
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, inputs, outputs = read_bench(folder / "swing.txt")
-    sys.stdout.write(report(analyse(time, inputs, outputs, vdd), vdd))
+    for cell, results in analyse_cells(time, inputs, outputs, vdd).items():
+        sys.stdout.write(report(results, vdd, prefix=cell))

@@ -167,6 +167,24 @@ def test_two_sleep_pins_name_the_mode_once():
     assert case.name == "tsti_1_high_awake_y"
 
 
+PAIR_CELL = Cell(name="tcase_1", family="tcase", pins=(Pin("P", "input"), Pin("N", "input"),
+                                                        Pin("Y", "output", "trit")), function={"Y": "!P"}, description="")
+
+
+def test_bit_pair_cell_runs_every_pair():
+    assert levels.combinations(PAIR_CELL) == [("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")]
+    assert levels.node(PAIR_CELL, ("0", "1"), "Y") == "y_tcase_1_p0_n1"
+    assert levels.state_text(Pin("P", "input"), "1") == "P at 1"
+    assert levels.verilog_input(Pin("N", "input"), "0") == "1'b0"
+
+
+def test_data_bit_beside_a_trit_input_is_still_refused():
+    cell = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("P", "input"),
+                                                       Pin("Y", "output")), function={"Y": "!A"}, description="")
+    with pytest.raises(LevelsError, match="P is no sleep pin"):
+        levels.combinations(cell)
+
+
 def test_equal_trit_states_are_all_named():
     cell = Cell(name="tcase_1", family="tcase", pins=(Pin("A", "input", "trit"), Pin("B", "input", "trit"),
                                                        Pin("SLEEP", "input"), Pin("Y", "output")),

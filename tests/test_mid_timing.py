@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from tritbank.mid_timing import MidTime, MidTimingError, mid_time, slowest
+from tritbank.mid_timing import (CASES, TRITS, MidTime, MidTimingError, clock_edge, decoded, hold_path, mid_time, report,
+                                slowest)
 
 VDD = 1.8
 NS = 1e-9
@@ -113,3 +114,93 @@ def test_slowest_settling_wins_over_a_later_entry():
 def test_slowest_of_nothing_fails():
     with pytest.raises(MidTimingError):
         slowest([])
+
+
+# HOLD PATH
+
+def ramp(time, start, end, at, width=0.2 * NS):
+    return np.clip(start + (end - start) * (time - at) / width, min(start, end), max(start, end))
+
+
+TIME = np.linspace(0, 16 * NS, 3201)
+CLOCK = ramp(TIME, 0.0, VDD, 6 * NS)
+EDGE_AT = 6.1 * NS
+
+
+def test_clock_edge_after_the_storing_pulse():
+    clock = ramp(TIME, 0.0, VDD, 1 * NS) - ramp(TIME, 0.0, VDD, 3 * NS) + ramp(TIME, 0.0, VDD, 6 * NS)
+    assert clock_edge(TIME, clock, 5 * NS, VDD) == pytest.approx(EDGE_AT)
+
+
+def test_clock_that_never_rises_fails():
+    with pytest.raises(MidTimingError, match="does not cross"):
+        clock_edge(TIME, np.zeros_like(TIME), 5 * NS, VDD)
+
+
+def test_hold_path_takes_the_later_of_two_switching_bits():
+    p_bit = ramp(TIME, 0.0, VDD, 7 * NS)  # +1 to -1: P and N rise
+    n_bit = ramp(TIME, 0.0, VDD, 8 * NS)
+    assert hold_path("high_to_low", TIME, p_bit, n_bit, EDGE_AT, VDD) == pytest.approx(2.0 * NS)
+    assert hold_path("high_to_low", TIME, n_bit, p_bit, EDGE_AT, VDD) == pytest.approx(2.0 * NS)
+
+
+def test_hold_path_ignores_a_bit_that_stays():
+    p_bit = ramp(TIME, 0.0, VDD, 7 * NS)  # +1 to 0: P rises, N stays low
+    n_bit = np.zeros_like(TIME) + 0.05
+    assert hold_path("high_to_mid", TIME, p_bit, n_bit, EDGE_AT, VDD) == pytest.approx(1.0 * NS)
+
+
+def test_hold_path_counts_the_last_crossing_of_a_glitch():
+    p_bit = ramp(TIME, 0.0, VDD, 7 * NS) - ramp(TIME, 0.0, VDD, 8 * NS) + ramp(TIME, 0.0, VDD, 9 * NS)
+    assert hold_path("high_to_mid", TIME, p_bit, np.zeros_like(TIME), EDGE_AT, VDD) == pytest.approx(3.0 * NS)
+
+
+def test_hold_path_past_a_limit_is_reported_past_it():
+    p_bit = ramp(TIME, 0.0, VDD, EDGE_AT + 4.505 * NS - 0.1 * NS)
+    found = hold_path("high_to_mid", TIME, p_bit, np.zeros_like(TIME), EDGE_AT, VDD)
+    assert 4.5 * NS < found < 4.51 * NS
+
+
+@pytest.mark.parametrize("name, p_bit, n_bit, message", [
+    ("high_to_mid", np.full_like(TIME, VDD), np.zeros_like(TIME), "P never crosses"),  # high before the edge
+    ("high_to_mid", ramp(TIME, 0.0, VDD, 7 * NS), np.full_like(TIME, VDD), "N ends at"),  # N should stay low
+    ("mid_to_high", ramp(TIME, VDD, 0.9, 7 * NS), np.zeros_like(TIME), "P ends at"),  # stops halfway
+])
+def test_decoded_bits_that_miss_fail(name, p_bit, n_bit, message):
+    with pytest.raises(MidTimingError, match=message):
+        hold_path(name, TIME, p_bit, n_bit, EDGE_AT, VDD)
+
+
+@pytest.mark.parametrize("name", ["high_to_high", "up_to_mid", "high-mid"])
+def test_unknown_change_fails(name):
+    with pytest.raises(MidTimingError, match="no change"):
+        hold_path(name, TIME, CLOCK, CLOCK, EDGE_AT, VDD)
+
+
+# WHOLE REPORT
+
+def bench_vectors():
+    vectors = {"v(clk)": ramp(TIME, 0.0, VDD, 1 * NS) - ramp(TIME, 0.0, VDD, 3 * NS) + ramp(TIME, 0.0, VDD, 6 * NS),
+               "v(y_high)": VDD / 2 + VDD / 2 * np.exp(-np.clip(TIME - 1 * NS, 0, None) / NS),
+               "v(y_low)": VDD / 2 - VDD / 2 * np.exp(-np.clip(TIME - 1 * NS, 0, None) / (2 * NS))}
+    for case in CASES:
+        before, _, after = case.partition("_to_")
+        old, new = decoded(TRITS[before]), decoded(TRITS[after])
+        for bit, was, now in (("p", old[0], new[0]), ("n", old[1], new[1])):
+            vectors[f"v({bit}_{case})"] = ramp(TIME, was * VDD, now * VDD, 7 * NS)
+    return vectors
+
+
+def test_report_names_every_figure():
+    lines = dict(line.split(" = ") for line in report(TIME, bench_vectors(), VDD).splitlines())
+    assert float(lines["tdrv_mid_settle_ns"]) == pytest.approx(float(lines["tdrv_low_to_mid_settle_ns"]))
+    assert float(lines["tdrv_low_to_mid_entry_ns"]) == pytest.approx(2 * math.log(5), rel=1e-2)
+    assert float(lines["hold_path_ns"]) == pytest.approx(1.0, rel=1e-3)
+    assert len(lines) == 6 + 7
+
+
+def test_report_without_a_column_fails():
+    vectors = bench_vectors()
+    del vectors["v(n_mid_to_low)"]
+    with pytest.raises(MidTimingError, match="no v\\(n_mid_to_low\\)"):
+        report(TIME, vectors, VDD)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tritbank.swing import Settling, SwingError, analyse, read_bench, report, steps
+from tritbank.swing import Settling, SwingError, analyse, analyse_cells, read_bench, report, steps
 
 VDD = 1.8
 VMID = VDD / 2
@@ -196,3 +196,19 @@ def test_missing_file_raises(tmp_path):
     with pytest.raises(ValueError):
         read_bench(tmp_path / "swing.txt")
 
+
+
+# CELLS OF ONE BENCH
+
+def test_each_cell_is_analysed_on_its_own():
+    one_cell, one_cell_outputs = bench()
+    inputs = {f"{cell}_{name}": wave for cell in ("tsti", "tdrv") for name, wave in one_cell.items()}
+    outputs = {f"{cell}_{name}": wave for cell in ("tsti", "tdrv") for name, wave in one_cell_outputs.items()}
+    found = analyse_cells(TIME, inputs, outputs, VDD)
+    assert sorted(found) == ["tdrv", "tsti"]
+    assert sorted(result.name for result in found["tdrv"]) == ["high_to_mid", "low_to_mid", "mid_to_high", "mid_to_low"]
+
+
+def test_instance_without_a_cell_name_fails():
+    with pytest.raises(SwingError, match="not named CELL_NAME"):
+        analyse_cells(TIME, {"up": TIME}, {"up": TIME}, VDD)

@@ -18,6 +18,7 @@ STATES = {"low": -1, "mid": 0, "high": 1}  # trit input state in node names -> t
 RAIL_STATES = ("low", "high")
 SLEEP_PINS = {"SLEEP": 1, "SLEEP_B": 0}  # binary level of each sleep pin asleep, the other one awake
 MODES = ("awake", "asleep")  # state of a sleep pin in node names
+BITS = ("0", "1")  # state of a data bit of a bit-pair cell
 VERILOG_INPUTS = {-1: "1'b0", 0: "1'bx", 1: "1'b1"}
 VERILOG_OUTPUTS = {"0": -1, "x": 0, "1": 1}  # z is no level
 MODEL_WAIT_NS = 100  # Icarus time before the outputs are printed, well past every specify delay
@@ -176,13 +177,18 @@ class Case:
 
 
 def trit_cells():
-    """Catalog cells with a trit input, in name order."""
-    return sorted((c for c in catalog.CELLS.values() if any(p.kind == "trit" for p in c.inputs)), key=lambda c: c.name)
+    """Catalog cells with a trit input or a trit output, in name order."""
+    return sorted((c for c in catalog.CELLS.values() if any(p.kind == "trit" for p in c.pins)), key=lambda c: c.name)
+
+
+def data_bit(cell, pin):
+    """A binary input that is no sleep pin is a data bit, which only a cell without trit inputs may have."""
+    return pin.kind != "trit" and pin.name not in SLEEP_PINS and not any(p.kind == "trit" for p in cell.inputs)
 
 
 def sleep_pins(cell):
-    """Binary inputs of a trit cell, each of which must be a sleep pin."""
-    pins = [pin for pin in cell.inputs if pin.kind != "trit"]
+    """Binary inputs of a trit cell that are not data bits, each of which must be a sleep pin."""
+    pins = [pin for pin in cell.inputs if pin.kind != "trit" and not data_bit(cell, pin)]
     for pin in pins:
         if pin.name not in SLEEP_PINS:
             raise LevelsError(f"{cell.name}: the binary input {pin.name} is no sleep pin ({', '.join(SLEEP_PINS)})")
@@ -199,35 +205,39 @@ def sleep_level(pin, mode):
 def combinations(cell):
     """Input states of every case of a cell, in pin order.
 
-    A cell without a sleep pin runs at every level of its trit inputs. A cell with one runs awake at every level,
-    and asleep with every trit input at a rail.
+    A cell without a sleep pin runs at every level of its trit inputs and data bits. A cell with one runs awake at
+    every level, and asleep with every trit input at a rail.
     """
-    trits = sum(pin.kind == "trit" for pin in cell.inputs)
     modes = {"awake": list(STATES), "asleep": list(RAIL_STATES)} if sleep_pins(cell) else {None: list(STATES)}
     found = []
     for mode, states in modes.items():
-        for levels in itertools.product(states, repeat=trits):
-            remaining = iter(levels)
-            found.append(tuple(next(remaining) if pin.kind == "trit" else mode for pin in cell.inputs))
+        choices = [states if pin.kind == "trit" else BITS if data_bit(cell, pin) else [mode] for pin in cell.inputs]
+        found += list(itertools.product(*choices))
     return found
 
 
 def state_text(pin, state):
     if pin.kind == "trit":
         return f"{pin.name} at {trit_name(STATES[state])}"
+    if state in BITS:
+        return f"{pin.name} at {state}"
     return f"{state} ({pin.name} at {sleep_level(pin, state)})"
 
 
 def verilog_input(pin, state):
     if pin.kind == "trit":
         return VERILOG_INPUTS[STATES[state]]
+    if state in BITS:
+        return f"1'b{state}"
     return f"1'b{sleep_level(pin, state)}"
 
 
 def case_parts(cell, states):
-    """The state of each trit input, then the mode once, since a cell with two sleep pins has one mode."""
-    parts = [state for pin, state in zip(cell.inputs, states) if pin.kind == "trit"]
-    return parts + list(dict.fromkeys(state for pin, state in zip(cell.inputs, states) if pin.kind != "trit"))
+    """The state of each trit input and data bit, then the mode once, since a cell with two sleep pins has one mode."""
+    parts = [state if pin.kind == "trit" else f"{pin.name.lower()}{state}"
+             for pin, state in zip(cell.inputs, states) if pin.kind == "trit" or data_bit(cell, pin)]
+    modes = [state for pin, state in zip(cell.inputs, states) if pin.kind != "trit" and not data_bit(cell, pin)]
+    return parts + list(dict.fromkeys(modes))
 
 
 def node(cell, states, output):

@@ -82,3 +82,90 @@ def slowest(results):
         if (result.settle, result.entry) > (best.settle, best.entry):
             best = result
     return best
+
+
+# HOLD PATH
+
+TRITS = {"high": 1, "mid": 0, "low": -1}
+CASES = ("high_to_mid", "low_to_mid", "mid_to_high", "mid_to_low", "high_to_low", "low_to_high")
+LEVEL_FRACTION = 0.1  # of VDD, for a decoder output to count as at its rail at the end
+
+
+def decoded(trit):
+    """(P, N) of a trit: P unless +1, N only at -1."""
+    return int(trit != 1), int(trit == -1)
+
+
+def crossings(time, y, level, after):
+    """Times after `after` where y crosses level, in order."""
+    time, y = _checked(time, y)
+    found = []
+    for k in np.flatnonzero(time[:-1] >= after):
+        if (y[k] - level) * (y[k + 1] - level) < 0 or (y[k + 1] == level and y[k] != level):
+            found.append(_crossing(time, y, k, level))
+    return found
+
+
+def clock_edge(time, clock, after, vdd):
+    """First crossing of VDD/2 by the clock after `after`."""
+    found = crossings(time, clock, vdd / 2, after)
+    if not found:
+        raise MidTimingError(f"the clock does not cross {vdd / 2:.4g} V after {after * 1e9:.3f} ns")
+    return found[0]
+
+
+def hold_path(name, time, p_bit, n_bit, edge, vdd):
+    """Time from the clock edge until the last decoder output that must switch has crossed VDD/2 for good."""
+    before, _, after = name.partition("_to_")
+    if before not in TRITS or after not in TRITS or before == after:
+        raise MidTimingError(f"{name} is no change of a stored trit")
+    old, new = decoded(TRITS[before]), decoded(TRITS[after])
+    last = edge
+    for bit, wave, was, now in (("P", p_bit, old[0], new[0]), ("N", n_bit, old[1], new[1])):
+        time, wave = _checked(time, wave)
+        end = float(wave[-1])
+        if abs(end - now * vdd) > LEVEL_FRACTION * vdd:
+            raise MidTimingError(f"{name}: the decoded {bit} ends at {end:.4f} V, not at {now * vdd:g} V")
+        if was == now:
+            continue
+        found = crossings(time, wave, vdd / 2, edge)
+        if not found:
+            raise MidTimingError(f"{name}: the decoded {bit} never crosses {vdd / 2:.4g} V after the edge")
+        last = max(last, found[-1])
+    return last - edge
+
+
+# BENCH
+
+EDGE = 1e-9  # s, the input edge of the two lone tdrv_1 instances
+CLOCK_AFTER = 5e-9  # s, the measured clock edge is the first after this
+
+
+def column(vectors, name):
+    try:
+        return vectors[name]
+    except KeyError:
+        raise MidTimingError(f"the transient has no {name}") from None
+
+
+def report(time, vectors, vdd):
+    """Figure lines of the mid_timing bench."""
+    end = float(np.asarray(time)[-1])
+    lines = []
+
+    # TDRV_1 FROM EACH RAIL
+    found = [mid_time(f"tdrv_{rail}_to_mid", time, column(vectors, f"v(y_{rail})"), EDGE, end, vdd)
+             for rail in ("high", "low")]
+    for result in found:
+        lines += [f"{result.name}_entry_ns = {result.entry * 1e9:.5f}",
+                  f"{result.name}_settle_ns = {result.settle * 1e9:.5f}"]
+    lines += [f"tdrv_mid_entry_ns = {max(result.entry for result in found) * 1e9:.5f}",
+              f"tdrv_mid_settle_ns = {slowest(found).settle * 1e9:.5f}"]
+
+    # HOLD PATH
+    edge = clock_edge(time, column(vectors, "v(clk)"), CLOCK_AFTER, vdd)
+    paths = {case: hold_path(case, time, column(vectors, f"v(p_{case})"), column(vectors, f"v(n_{case})"), edge, vdd)
+             for case in CASES}
+    lines += [f"hold_path_{case}_ns = {value * 1e9:.5f}" for case, value in paths.items()]
+    lines.append(f"hold_path_ns = {max(paths.values()) * 1e9:.5f}")
+    return "\n".join(lines) + "\n"

@@ -129,6 +129,19 @@ def analyse(time, inputs, outputs, vdd):
     return list(results.values())
 
 
+def analyse_cells(time, inputs, outputs, vdd):
+    """{cell: settling results} of instances named CELL_NAME, each cell analysed on its own."""
+    groups = {}
+    for instance in inputs:
+        cell, _, rest = instance.partition("_")
+        if not (cell and rest):
+            raise SwingError(f"instance {instance!r} is not named CELL_NAME")
+        groups.setdefault(cell, []).append(instance)
+    return {cell: analyse(time, {name: inputs[name] for name in names},
+                          {name: outputs[name] for name in names if name in outputs}, vdd)
+            for cell, names in sorted(groups.items())}
+
+
 def read_bench(path):
     """(time, inputs, outputs) from the wrdata file of benches/swing.sp, columns v(a_NAME) and v(y_NAME)."""
     time, vectors = read_vectors(path)
