@@ -376,6 +376,64 @@ def test_bad_legal_expression_fails(legal, message):
         logic.arcs(paired(legal))
 
 
+# ALLOWED INPUT STATES
+
+PAIR = Cell("pair_test", "test", (Pin("N", "input"), Pin("P", "input"), Pin("Y", "output", "trit")), {"Y": "!P"},
+            "bit pair to trit", mid_supply=True, legal="!(P ^ N)")
+SLEEPY = Cell("sleepy_test", "test", (Pin("A", "input"), Pin("SLEEP", "input"), Pin("SLEEP_B", "input"),
+                                      Pin("Y", "output")), {"Y": "!A"}, "inverter with a sleep pair", legal="SLEEP ^ SLEEP_B")
+
+
+def test_a_pair_that_may_not_move_alone_switches_together():
+    arcs = logic.arcs(PAIR)
+    assert [(arc.input, arc.side, arc.together, arc.rises_with) for arc in arcs] == [
+        ("N", (("P", 0),), ("P",), 0), ("P", (("N", 0),), ("N",), 0)]
+    assert [arc.levels(1) for arc in arcs] == [{"N": 1, "P": 1}, {"N": 1, "P": 1}]
+    assert logic.sense(arcs) == "negative_unate"
+
+
+def test_side_states_keep_to_the_allowed_set():
+    arcs = logic.arcs(SLEEPY)
+    assert [(arc.input, arc.side, arc.together) for arc in arcs] == [
+        ("A", (("SLEEP", 0), ("SLEEP_B", 1)), ()), ("A", (("SLEEP", 1), ("SLEEP_B", 0)), ())]
+    assert [logic.when(levels) for levels in logic.states(SLEEPY)] == ["!A&!SLEEP&SLEEP_B", "!A&SLEEP&!SLEEP_B",
+                                                                       "A&!SLEEP&SLEEP_B", "A&SLEEP&!SLEEP_B"]
+
+
+def test_plan_keeps_to_the_allowed_set():
+    tasks, planned = runs.plan(PAIR, [1e-10], [1e-15])
+    capacitance = [(task.pin, task.edge, task.together) for task in tasks if isinstance(task, runs.Capacitance)]
+    assert capacitance == [("N", 1, ("P",)), ("N", 0, ("P",)), ("P", 1, ("N",)), ("P", 0, ("N",))]
+    leakage, = [task for task in tasks if isinstance(task, runs.Leakage)]
+    assert leakage.states == 2
+    assert planned == 4 + 4 + 2
+
+
+@pytest.mark.parametrize("legal, problem", [("P ^", "ends too early"), ("P & Q", "no input"), ("P & !P", "no input state")])
+def test_garbled_or_empty_allowed_set_fails(legal, problem):
+    with pytest.raises(CharacterizeError, match=problem):
+        logic.arcs(dataclasses.replace(PAIR, legal=legal))
+
+
+def test_pair_level1_end_to_end(tmp_path):
+    cell = dataclasses.replace(PAIR, name="pair_level1")
+    (model,), counts = characterize([cell], BARE, {"pair_level1": CASES / "pair_level1.spice"}, {"pair_level1": 1.5},
+                                    [2e-11], [2e-15], tmp_path / "work", jobs=1)
+    assert counts == {"pair_level1": runs.plan(cell, [2e-11], [2e-15])[1]}
+    for pin in ("P", "N"):
+        arc = model.timing["Y", pin]
+        assert arc["sense"] == "negative_unate"
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert 1e-12 < arc[name][0][0] < 1e-9
+    assert [when for when, _ in model.leakage] == ["!N&!P", "N&P"]
+
+    # Each pin counts only its own gates, though its partner moves with it: P drives 2u + 1u of gate and N the same.
+    capacitance = model.capacitance
+    for pin in ("P", "N"):
+        assert 0 < capacitance[pin]["rise"] < 1e-13
+    assert capacitance["P"]["rise"] == pytest.approx(capacitance["N"]["rise"], rel=0.5)
+
+
 # SUPPLIES IN THE DECK
 
 @pytest.mark.parametrize("corner, volts", [("tt", "0.9"), ("ss", "0.8")])

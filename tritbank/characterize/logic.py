@@ -109,14 +109,23 @@ class Arc:
 
     output: str
     input: str
-    side: tuple  # ((pin, level), ...)
+    side: tuple  # ((pin, level), ...), each level while the input is 0
     rises_with: int  # the input level at which the output is 1
+    together: tuple = ()  # side pins that flip with the input, where it may not move alone
+
+    def levels(self, level):
+        """Every input with this one at level."""
+        found = {**dict(self.side), self.input: level}
+        for pin in self.together:
+            found[pin] ^= level
+        return found
 
 
 def vectors(inputs):
     return [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
 
 
+# ALLOWED INPUT STATES
 def legal_check(cell):
     """A test of a full input vector against the cell's allowed states; every vector passes without them."""
     if not cell.legal:
@@ -137,12 +146,20 @@ def states(cell):
     return [levels for levels in vectors([pin.name for pin in cell.inputs]) if allowed(levels)]
 
 
-def sides(cell, pin, both=True):
-    """Side vectors of one input that stay allowed at both levels of the input, or at one of them."""
+def moves(cell, pin):
+    """(side, together) of each way the pin can switch between two allowed states: alone, or with one other pin
+    where it may not move alone, as the sign-off tool drives such pairs."""
     allowed = legal_check(cell)
     others = [other.name for other in cell.inputs if other.name != pin]
-    test = all if both else any
-    return [side for side in vectors(others) if test(allowed({**side, pin: level}) for level in (0, 1))]
+    found = []
+    for side in vectors(others):
+        if not allowed({**side, pin: 0}):
+            continue
+        if allowed({**side, pin: 1}):
+            found.append((side, ()))
+            continue
+        found += [(side, (other,)) for other in others if allowed({**side, pin: 1, other: 1 - side[other]})]
+    return found
 
 
 def when(levels):
@@ -167,10 +184,11 @@ def arcs(cell):
     for output, text in cell.function.items():
         function = Function(text)
         for pin in inputs:
-            for side in sides(cell, pin):
-                low, high = function({**side, pin: 0}), function({**side, pin: 1})
+            for side, together in moves(cell, pin):
+                arc = Arc(output, pin, tuple(side.items()), 0, together)
+                low, high = function(arc.levels(0)), function(arc.levels(1))
                 if low != high:
-                    found.append(Arc(output, pin, tuple(side.items()), high))
+                    found.append(Arc(output, pin, arc.side, high, together))
     return found
 
 

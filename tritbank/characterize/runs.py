@@ -210,8 +210,7 @@ class Row:
 
     def run(self, session, limit, bench, vdd):
         level = self.arc.rises_with if self.edge else 1 - self.arc.rises_with
-        side = dict(self.arc.side)
-        before, after = {**side, self.arc.input: 1 - level}, {**side, self.arc.input: level}
+        before, after = self.arc.levels(1 - level), self.arc.levels(level)
         found, guess = [], FIRST_GUESS
         for load, heavier in zip(self.loads, self.loads[1:] + [None]):
             edge = transient(session, limit, bench, vdd, before, after, self.slew, load, guess)
@@ -237,10 +236,11 @@ class Capacitance:
     edge: int  # 1 when the input rises
     side: tuple
     load: float
+    together: tuple = ()  # pins that flip with this one, whose charge is not counted
 
     def run(self, session, limit, bench, vdd):
-        side = dict(self.side)
-        before, after = {**side, self.pin: 1 - self.edge}, {**side, self.pin: self.edge}
+        arc = logic.Arc("", self.pin, self.side, 0, self.together)
+        before, after = arc.levels(1 - self.edge), arc.levels(self.edge)
         edge = transient(session, limit, bench, vdd, before, after, CAPACITANCE_SLEW, self.load)
         return abs(edge.charges[self.pin]) / vdd
 
@@ -294,10 +294,9 @@ def plan(cell, slews, loads):
     for arc in logic.arcs(cell):
         for edge in (1, 0):
             tasks += [Row(cell.name, arc, edge, slew, list(loads)) for slew in slews]
-    # A pin of an allowed pair keeps the sides where one of its levels is allowed, since it never switches alone.
-    for pin in [pin.name for pin in cell.inputs]:
-        for side in logic.sides(cell, pin, both=False):
-            tasks += [Capacitance(cell.name, pin, edge, tuple(side.items()), loads[0]) for edge in (1, 0)]
+    for pin in cell.inputs:
+        for side, together in logic.moves(cell, pin.name):
+            tasks += [Capacitance(cell.name, pin.name, edge, tuple(side.items()), loads[0], together) for edge in (1, 0)]
     tasks.append(Leakage(cell.name, len(logic.states(cell))))
     return tasks, sum(task.runs for task in tasks)
 
