@@ -163,6 +163,9 @@ ALLOWED_SIZES = [
     Size("nfet_01v8", 0.65, 1.0),
     Size("pfet_01v8_hvt", 0.84, 0.8),
     Size("pfet_01v8_hvt", 1.0, 1.5),
+    Size("pfet_01v8_hvt", 1.0, 0.15),
+    Size("nfet_01v8", 0.65, 0.15),
+    Size("pfet_01v8_hvt", 0.42, 1.0),
 ]
 
 MODELS = {"nfet_01v8": "n", "pfet_01v8": "p", "pfet_01v8_hvt": "p", "pfet_01v8_lvt": "p"}
