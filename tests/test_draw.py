@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from tritbank import catalog, template
-from tritbank.draw import CellLayout
+from tritbank.draw import CellLayout, Gate
 from tritbank.rules import ALLOWED_SIZES, GRID, LAYERS, Size, check_size, rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -179,6 +179,18 @@ def test_hvtp_strip_under_the_width_rule_is_refused():
 def test_generator_refuses_a_size_off_the_table(family, options):
     with pytest.raises(ValueError, match="allowed-size table"):
         generator(family)(**options)
+
+
+def test_limited_contact_column_starts_at_the_low_end():
+    drawing = CellLayout("probe", PROBE_WIDTH)
+    strip = drawing.strip("p", 1.0, 0.2, [("c", "a", 1), ("g", Gate("g", 0.15, "pfet_01v8_hvt")), ("c", "b")])
+    short, full = drawing.contact_li(strip, 0), drawing.contact_li(strip, 2)
+    low = strip.y0 + rule("licon.5c")
+    assert short[1] == pytest.approx(low - rule("li.5"))
+    assert short[3] == pytest.approx(low + rule("licon.1") + rule("li.5"))
+    assert full[3] - full[1] > short[3] - short[1]
+    licons = [polygon for polygon in drawing.cell.polygons if (polygon.layer, polygon.datatype) == LAYERS["licon1"]]
+    assert len(licons) == 1 + 2
 
 
 @pytest.mark.parametrize("fingers", [2, 4])

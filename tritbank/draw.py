@@ -54,8 +54,9 @@ class Gate:
 class Strip:
     """One diffusion strip of a row: contacts and gates from left to right.
 
-    items: ("c", net) a contacted node, ("g", Gate) a gate, ("s", length) an
-    uncontacted node of at least `length` between two gates.
+    items: ("c", net) a contacted node, ("c", net, count) one with at most
+    count licons from the low end of the column, ("g", Gate) a gate, ("s",
+    length) an uncontacted node of at least `length` between two gates.
     """
     row: str  # "n" or "p"
     w: float
@@ -174,7 +175,7 @@ class CellLayout:
                 if previous == "g":
                     x += LICON_GATE
                 strip.contacts[index] = (snap(x), snap(x + LICON))
-                self._contact_column(strip, x)
+                self._contact_column(strip, x, item[2] if len(item) > 2 else None)
                 x += LICON
             elif kind == "g":
                 gate = item[1]
@@ -192,16 +193,20 @@ class CellLayout:
         return strip
 
     @staticmethod
-    def _column(strip):
-        """Bottom and count of the licons in a contact column."""
+    def _column(strip, limit=None):
+        """Bottom and count of the licons in a contact column, centred unless limited."""
         low = max(strip.y0 + LICON_DIFF_SIDE, template.LI_BOTTOM + LI_LICON_END)
         high = min(strip.y1 - LICON_DIFF_SIDE, template.LI_TOP - LI_LICON_END)
         count = max(1, int((high - low + LICON_SPACE + 1e-9) // (LICON + LICON_SPACE)))
+        if limit is not None and limit < count:
+            count = limit
+            height = count * LICON + (count - 1) * LICON_SPACE
+            return snap(low), count, height
         height = count * LICON + (count - 1) * LICON_SPACE
         return snap((low + high - height) / 2), count, height
 
-    def _contact_column(self, strip, x):
-        bottom, count, height = self._column(strip)
+    def _contact_column(self, strip, x, limit=None):
+        bottom, count, height = self._column(strip, limit)
         for k in range(count):
             y = bottom + k * (LICON + LICON_SPACE)
             self.rect("licon1", x, y, x + LICON, y + LICON)
@@ -215,7 +220,8 @@ class CellLayout:
     def contact_li(self, strip, index):
         """li1 column (x0, y0, x1, y1) over a strip's contact."""
         x0, x1 = strip.contacts[index]
-        bottom, count, height = self._column(strip)
+        item = strip.items[index]
+        bottom, count, height = self._column(strip, item[2] if len(item) > 2 else None)
         return (x0, snap(bottom - LI_LICON_END), x1, snap(bottom + height + LI_LICON_END))
 
     def poly_contact(self, xc, yc, vertical=True):
