@@ -181,6 +181,12 @@ def test_generator_refuses_a_size_off_the_table(family, options):
         generator(family)(**options)
 
 
+@pytest.mark.parametrize("fingers", [3, 5])
+def test_tdrv_refuses_an_odd_pull_up(fingers):
+    with pytest.raises(ValueError, match="even count"):
+        generator("tdrv")(up=(1.0, fingers))
+
+
 def test_limited_contact_column_starts_at_the_low_end():
     drawing = CellLayout("probe", PROBE_WIDTH)
     strip = drawing.strip("p", 1.0, 0.2, [("c", "a", 1), ("g", Gate("g", 0.15, "pfet_01v8_hvt")), ("c", "b")])

@@ -270,11 +270,38 @@ def power_ports(text):
 
 
 def test_vmid_is_a_power_pin(models):
-    assert power_ports(models["tsti_1"].read_text()) == ["VPWR", "VGND", "VPB", "VNB", "VMID"]
-    for name in sorted(set(CELLS) - {"tsti_1"}):
+    mid = sorted(name for name, cell in CELLS.items() if cell.mid_supply)
+    assert mid == ["tdrv_1", "tsti_1"]
+    for name in mid:
+        assert power_ports(models[name].read_text()) == ["VPWR", "VGND", "VPB", "VNB", "VMID"]
+    for name in sorted(set(CELLS) - set(mid)):
         text = models[name].read_text()
         assert power_ports(text) == ["VPWR", "VGND", "VPB", "VNB"]
         assert "VMID" not in text
+
+
+# Y of tdrv_1 for each (P, N); a mid pair or an unknown bit leaves as x.
+PAIRS = {"00": "1", "11": "0", "10": "x", "01": "x", "x0": "x", "1x": "x"}
+
+
+@pytest.mark.parametrize("options", [(), ("-gspecify",)])
+def test_bit_pair_truth_table(tmp_path, models, options):
+    vectors = [(pair, list(pair)) for pair in PAIRS]
+    printed = simulate(tmp_path, [models["tdrv_1"]], truth_bench("tdrv_1", ["P", "N"], vectors), options)
+    assert printed == PAIRS
+
+
+def test_bit_pair_power_pins(tmp_path, models):
+    vectors = [(pair, list(pair)) for pair in PAIRS]
+    bench = truth_bench("tdrv_1", ["P", "N"], vectors, power=True, mid=True)
+    bench = bench.replace('$finish;', 'VPWR = 0; #1 $display("@off %b", Y);\n        $finish;')
+    assert simulate(tmp_path, [models["tdrv_1"]], bench, ["-DUSE_POWER_PINS"]) == {**PAIRS, "off": "x"}
+
+
+def test_bit_pair_arcs_from_both_bits(models):
+    text = models["tdrv_1"].read_text()
+    assert "(P => Y) = (0.533, 0.633);" in text
+    assert "(N => Y) = (0.633, 0.733);" in text
 
 
 def test_both_models_together(tmp_path, models):

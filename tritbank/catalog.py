@@ -94,6 +94,16 @@ CELLS = {
         mid_supply=True,
         legal="SLEEP ^ SLEEP_B",
     ),
+    "tdrv_1": Cell(
+        name="tdrv_1",
+        family="tdrv",
+        pins=(Pin("N", "input"), Pin("P", "input"), Pin("Y", "output", "trit")),
+        function={"Y": "!P"},
+        description="bit pair to trit, Y at VPWR for (P, N) = (0, 0), at VGND for (1, 1) and at VMID otherwise",
+        trit_model={"Y_P": "P", "Y_N": "N"},
+        mid_supply=True,
+        legal="!(P ^ N)",
+    ),
     "tdff2_1": Cell(
         name="tdff2_1",
         family="tdff2",

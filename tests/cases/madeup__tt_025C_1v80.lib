@@ -281,6 +281,150 @@ library ("madeup__tt_025C_1v80") {
         }
     }
 
+    cell ("tdrv_1") {
+        area : 27.5000000000;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VMID") {
+            pg_type : "primary_power";
+            voltage_name : "VMID";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("N") {
+            capacitance : 0.0020000000;
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("P") {
+            capacitance : 0.0020000000;
+            direction : "input";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!P)";
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("0.7000000000, 0.7010000000, 0.7020000000, 0.7030000000, 0.7040000000, 0.7050000000, 0.7060000000", \
+                        "0.7100000000, 0.7110000000, 0.7120000000, 0.7130000000, 0.7140000000, 0.7150000000, 0.7160000000", \
+                        "0.7200000000, 0.7210000000, 0.7220000000, 0.7230000000, 0.7240000000, 0.7250000000, 0.7260000000", \
+                        "0.7300000000, 0.7310000000, 0.7320000000, 0.7330000000, 0.7340000000, 0.7350000000, 0.7360000000", \
+                        "0.7400000000, 0.7410000000, 0.7420000000, 0.7430000000, 0.7440000000, 0.7450000000, 0.7460000000", \
+                        "0.7500000000, 0.7510000000, 0.7520000000, 0.7530000000, 0.7540000000, 0.7550000000, 0.7560000000", \
+                        "0.7600000000, 0.7610000000, 0.7620000000, 0.7630000000, 0.7640000000, 0.7650000000, 0.7660000000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("0.6000000000, 0.6010000000, 0.6020000000, 0.6030000000, 0.6040000000, 0.6050000000, 0.6060000000", \
+                        "0.6100000000, 0.6110000000, 0.6120000000, 0.6130000000, 0.6140000000, 0.6150000000, 0.6160000000", \
+                        "0.6200000000, 0.6210000000, 0.6220000000, 0.6230000000, 0.6240000000, 0.6250000000, 0.6260000000", \
+                        "0.6300000000, 0.6310000000, 0.6320000000, 0.6330000000, 0.6340000000, 0.6350000000, 0.6360000000", \
+                        "0.6400000000, 0.6410000000, 0.6420000000, 0.6430000000, 0.6440000000, 0.6450000000, 0.6460000000", \
+                        "0.6500000000, 0.6510000000, 0.6520000000, 0.6530000000, 0.6540000000, 0.6550000000, 0.6560000000", \
+                        "0.6600000000, 0.6610000000, 0.6620000000, 0.6630000000, 0.6640000000, 0.6650000000, 0.6660000000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("1.1000000000, 1.1010000000, 1.1020000000, 1.1030000000, 1.1040000000, 1.1050000000, 1.1060000000", \
+                        "1.1100000000, 1.1110000000, 1.1120000000, 1.1130000000, 1.1140000000, 1.1150000000, 1.1160000000", \
+                        "1.1200000000, 1.1210000000, 1.1220000000, 1.1230000000, 1.1240000000, 1.1250000000, 1.1260000000", \
+                        "1.1300000000, 1.1310000000, 1.1320000000, 1.1330000000, 1.1340000000, 1.1350000000, 1.1360000000", \
+                        "1.1400000000, 1.1410000000, 1.1420000000, 1.1430000000, 1.1440000000, 1.1450000000, 1.1460000000", \
+                        "1.1500000000, 1.1510000000, 1.1520000000, 1.1530000000, 1.1540000000, 1.1550000000, 1.1560000000", \
+                        "1.1600000000, 1.1610000000, 1.1620000000, 1.1630000000, 1.1640000000, 1.1650000000, 1.1660000000");
+                }
+                related_pin : "N";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("1.0000000000, 1.0010000000, 1.0020000000, 1.0030000000, 1.0040000000, 1.0050000000, 1.0060000000", \
+                        "1.0100000000, 1.0110000000, 1.0120000000, 1.0130000000, 1.0140000000, 1.0150000000, 1.0160000000", \
+                        "1.0200000000, 1.0210000000, 1.0220000000, 1.0230000000, 1.0240000000, 1.0250000000, 1.0260000000", \
+                        "1.0300000000, 1.0310000000, 1.0320000000, 1.0330000000, 1.0340000000, 1.0350000000, 1.0360000000", \
+                        "1.0400000000, 1.0410000000, 1.0420000000, 1.0430000000, 1.0440000000, 1.0450000000, 1.0460000000", \
+                        "1.0500000000, 1.0510000000, 1.0520000000, 1.0530000000, 1.0540000000, 1.0550000000, 1.0560000000", \
+                        "1.0600000000, 1.0610000000, 1.0620000000, 1.0630000000, 1.0640000000, 1.0650000000, 1.0660000000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("0.6000000000, 0.6010000000, 0.6020000000, 0.6030000000, 0.6040000000, 0.6050000000, 0.6060000000", \
+                        "0.6100000000, 0.6110000000, 0.6120000000, 0.6130000000, 0.6140000000, 0.6150000000, 0.6160000000", \
+                        "0.6200000000, 0.6210000000, 0.6220000000, 0.6230000000, 0.6240000000, 0.6250000000, 0.6260000000", \
+                        "0.6300000000, 0.6310000000, 0.6320000000, 0.6330000000, 0.6340000000, 0.6350000000, 0.6360000000", \
+                        "0.6400000000, 0.6410000000, 0.6420000000, 0.6430000000, 0.6440000000, 0.6450000000, 0.6460000000", \
+                        "0.6500000000, 0.6510000000, 0.6520000000, 0.6530000000, 0.6540000000, 0.6550000000, 0.6560000000", \
+                        "0.6600000000, 0.6610000000, 0.6620000000, 0.6630000000, 0.6640000000, 0.6650000000, 0.6660000000");
+                }
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("0.5000000000, 0.5010000000, 0.5020000000, 0.5030000000, 0.5040000000, 0.5050000000, 0.5060000000", \
+                        "0.5100000000, 0.5110000000, 0.5120000000, 0.5130000000, 0.5140000000, 0.5150000000, 0.5160000000", \
+                        "0.5200000000, 0.5210000000, 0.5220000000, 0.5230000000, 0.5240000000, 0.5250000000, 0.5260000000", \
+                        "0.5300000000, 0.5310000000, 0.5320000000, 0.5330000000, 0.5340000000, 0.5350000000, 0.5360000000", \
+                        "0.5400000000, 0.5410000000, 0.5420000000, 0.5430000000, 0.5440000000, 0.5450000000, 0.5460000000", \
+                        "0.5500000000, 0.5510000000, 0.5520000000, 0.5530000000, 0.5540000000, 0.5550000000, 0.5560000000", \
+                        "0.5600000000, 0.5610000000, 0.5620000000, 0.5630000000, 0.5640000000, 0.5650000000, 0.5660000000");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("1.0000000000, 1.0010000000, 1.0020000000, 1.0030000000, 1.0040000000, 1.0050000000, 1.0060000000", \
+                        "1.0100000000, 1.0110000000, 1.0120000000, 1.0130000000, 1.0140000000, 1.0150000000, 1.0160000000", \
+                        "1.0200000000, 1.0210000000, 1.0220000000, 1.0230000000, 1.0240000000, 1.0250000000, 1.0260000000", \
+                        "1.0300000000, 1.0310000000, 1.0320000000, 1.0330000000, 1.0340000000, 1.0350000000, 1.0360000000", \
+                        "1.0400000000, 1.0410000000, 1.0420000000, 1.0430000000, 1.0440000000, 1.0450000000, 1.0460000000", \
+                        "1.0500000000, 1.0510000000, 1.0520000000, 1.0530000000, 1.0540000000, 1.0550000000, 1.0560000000", \
+                        "1.0600000000, 1.0610000000, 1.0620000000, 1.0630000000, 1.0640000000, 1.0650000000, 1.0660000000");
+                }
+                related_pin : "P";
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0200000000, 0.0500000000, 0.1000000000, 0.2000000000, 0.5000000000, 1.0000000000");
+                    index_2("0.0005000000, 0.0010000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000, 0.0500000000");
+                    values("0.9000000000, 0.9010000000, 0.9020000000, 0.9030000000, 0.9040000000, 0.9050000000, 0.9060000000", \
+                        "0.9100000000, 0.9110000000, 0.9120000000, 0.9130000000, 0.9140000000, 0.9150000000, 0.9160000000", \
+                        "0.9200000000, 0.9210000000, 0.9220000000, 0.9230000000, 0.9240000000, 0.9250000000, 0.9260000000", \
+                        "0.9300000000, 0.9310000000, 0.9320000000, 0.9330000000, 0.9340000000, 0.9350000000, 0.9360000000", \
+                        "0.9400000000, 0.9410000000, 0.9420000000, 0.9430000000, 0.9440000000, 0.9450000000, 0.9460000000", \
+                        "0.9500000000, 0.9510000000, 0.9520000000, 0.9530000000, 0.9540000000, 0.9550000000, 0.9560000000", \
+                        "0.9600000000, 0.9610000000, 0.9620000000, 0.9630000000, 0.9640000000, 0.9650000000, 0.9660000000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+
     cell ("tdff2_1") {
         area : 20.0000000000;
         ff ("IQ0", "IQ0_N") {
