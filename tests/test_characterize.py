@@ -357,12 +357,10 @@ def test_leakage_runs_only_allowed_states():
     assert [task.states for task in tasks if isinstance(task, runs.Leakage)] == [4]
 
 
-def test_a_paired_pin_keeps_the_sides_where_one_of_its_levels_is_allowed():
+def test_a_paired_pin_moves_with_its_partner():
     cell = paired("S ^ S_B")
-    assert logic.sides(cell, "S", both=False) == [{"A": 0, "S_B": 0}, {"A": 0, "S_B": 1}, {"A": 1, "S_B": 0},
-                                                  {"A": 1, "S_B": 1}]
-    assert logic.sides(cell, "S") == []
-    assert logic.sides(cell, "A", both=False) == logic.sides(cell, "A") == [{"S": 0, "S_B": 1}, {"S": 1, "S_B": 0}]
+    assert logic.moves(cell, "S") == [({"A": 0, "S_B": 1}, ("S_B",)), ({"A": 1, "S_B": 1}, ("S_B",))]
+    assert logic.moves(cell, "A") == [({"S": 0, "S_B": 1}, ()), ({"S": 1, "S_B": 0}, ())]
 
 
 @pytest.mark.parametrize("legal, message", [
