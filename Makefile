@@ -1,6 +1,6 @@
 # Tritbank: ternary standard cells for sky130A
 
-CELLS := tpti_1 tnti_1 tsti_1 tdff2_1
+CELLS := tpti_1 tnti_1 tsti_1 tdff2_1 tdrv_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 PYTHON ?= python3
 JOBS ?= $(shell nproc)

@@ -31,6 +31,12 @@ Xtsti_1_high_awake vpwr 0 vpwr 0 vmid 0 vpwr vpwr y_tsti_1_high_awake tsti_1
 Xtsti_1_low_asleep 0 vpwr 0 0 vmid 0 vpwr vpwr y_tsti_1_low_asleep tsti_1
 Xtsti_1_high_asleep vpwr vpwr 0 0 vmid 0 vpwr vpwr y_tsti_1_high_asleep tsti_1
 
+* TDRV_1 AT EVERY BIT PAIR, THE ILLEGAL (P, N) = (0, 1) INCLUDED (N P VGND VMID VNB VPB VPWR Y)
+Xtdrv_1_n0_p0 0 0 0 vmid 0 vpwr vpwr y_tdrv_1_n0_p0 tdrv_1
+Xtdrv_1_n0_p1 0 vpwr 0 vmid 0 vpwr vpwr y_tdrv_1_n0_p1 tdrv_1
+Xtdrv_1_n1_p0 vpwr 0 0 vmid 0 vpwr vpwr y_tdrv_1_n1_p0 tdrv_1
+Xtdrv_1_n1_p1 vpwr vpwr 0 vmid 0 vpwr vpwr y_tdrv_1_n1_p1 tdrv_1
+
 .dc Vsweep 0 {vdd} 0.001
 
 * Vector names go into the first line of each file, and the post script finds its columns by name.
@@ -40,6 +46,6 @@ set wr_singlescale
 run
 wrdata levels_sweep.txt v(sweep_tpti_1) v(sweep_tnti_1)
 op
-wrdata levels_op.txt v(y_tpti_1_low_awake) v(y_tpti_1_mid_awake) v(y_tpti_1_high_awake) v(y_tnti_1_low_awake) v(y_tnti_1_mid_awake) v(y_tnti_1_high_awake) v(y_tpti_1_low_asleep) v(y_tpti_1_high_asleep) v(y_tnti_1_low_asleep) v(y_tnti_1_high_asleep) v(y_tsti_1_low_awake) v(y_tsti_1_mid_awake) v(y_tsti_1_high_awake) v(y_tsti_1_low_asleep) v(y_tsti_1_high_asleep)
+wrdata levels_op.txt v(y_tpti_1_low_awake) v(y_tpti_1_mid_awake) v(y_tpti_1_high_awake) v(y_tnti_1_low_awake) v(y_tnti_1_mid_awake) v(y_tnti_1_high_awake) v(y_tpti_1_low_asleep) v(y_tpti_1_high_asleep) v(y_tnti_1_low_asleep) v(y_tnti_1_high_asleep) v(y_tsti_1_low_awake) v(y_tsti_1_mid_awake) v(y_tsti_1_high_awake) v(y_tsti_1_low_asleep) v(y_tsti_1_high_asleep) v(y_tdrv_1_n0_p0) v(y_tdrv_1_n0_p1) v(y_tdrv_1_n1_p0) v(y_tdrv_1_n1_p1)
 .endc
 .end

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tritbank.mid_timing import (CASES, TRITS, MidTime, MidTimingError, clock_edge, decoded, hold_path, mid_time, report,
+from tritbank.mid_timing import (CASES, EDGE, TRITS, MidTime, MidTimingError, clock_edge, decoded, hold_path, mid_time, report,
                                 slowest)
 
 VDD = 1.8
@@ -181,8 +181,8 @@ def test_unknown_change_fails(name):
 
 def bench_vectors():
     vectors = {"v(clk)": ramp(TIME, 0.0, VDD, 1 * NS) - ramp(TIME, 0.0, VDD, 3 * NS) + ramp(TIME, 0.0, VDD, 6 * NS),
-               "v(y_high)": VDD / 2 + VDD / 2 * np.exp(-np.clip(TIME - 1 * NS, 0, None) / NS),
-               "v(y_low)": VDD / 2 - VDD / 2 * np.exp(-np.clip(TIME - 1 * NS, 0, None) / (2 * NS))}
+               "v(y_high)": VDD / 2 + VDD / 2 * np.exp(-np.clip(TIME - EDGE, 0, None) / NS),
+               "v(y_low)": VDD / 2 - VDD / 2 * np.exp(-np.clip(TIME - EDGE, 0, None) / (2 * NS))}
     for case in CASES:
         before, _, after = case.partition("_to_")
         old, new = decoded(TRITS[before]), decoded(TRITS[after])

@@ -137,7 +137,7 @@ def hold_path(name, time, p_bit, n_bit, edge, vdd):
 
 # BENCH
 
-EDGE = 1e-9  # s, the input edge of the two lone tdrv_1 instances
+EDGE = 1.102e-9  # s, halfway up the 0.204 ns input ramp of the two lone tdrv_1 instances from 1 ns
 CLOCK_AFTER = 5e-9  # s, the measured clock edge is the first after this
 
 
