@@ -157,6 +157,7 @@ Every output pin carries max_capacitance, the load at which its worst transition
 | tnti_1 | Y | 9.41 |
 | tsti_1 | Y | 55.8 |
 | tdff2_1 | Q0, Q1 | 37.3 |
+| tdrv_1 | Y | 72.6 |
 
 Every cell has a cell_footprint of its own family (tritbank__tpti, tritbank__tnti, ...), so the resizer no longer takes tnti_1 for tpti_1.
 
@@ -238,6 +239,65 @@ The schematic-level capture bench (`python3 tests/test_tdff2_schematic.py`, 5 fF
 | leakage with CLK low, worst stored pair and D | 36.8 / 36.3 pW | 39.4 / 60.4 pW |
 
 The shared clock driver gives tdff2_1 about two thirds of the clock energy of two dfxtp_1 and an equal leakage at tt, at the price of a slower Q and a positive hold time. D must stay 135 ps (tt) and 205 ps (ss) past the clock edge. The slice's own feedback from Q can reach D only after a clock-to-Q of at least 406 ps. The kit's Liberty gives dfxtp_1 14.65 nW of leakage at ss_100C_1v60, which the combined models do not reproduce (16.5 pA from VPWR at an operating point of the extracted cell, CLK and D low), so we compare only what both designs give on one bench.
+
+### tdrv_1
+
+tdrv_1 turns the bit pair that tdff2_1 stores back into one trit wire. The pull-up and the pull-down are each a stack of two devices, so only a pair that agrees reaches a rail, and the inner node of each stack reaches VMID through a device on the inverted bit. No pair turns on both rail paths, and the illegal pair (0, 1), which a tdff2 can hold at power-up, has a path of its own to VMID.
+
+| pin | direction | function |
+|---|---|---|
+| P, N | input | the stored bit pair; the sign-off tool and the Liberty drive only P = N |
+| Y | output | VPWR for (P, N) = (0, 0), VGND for (1, 1), VMID for (1, 0) and (0, 1) |
+
+| device | model | W/L (um) | between | gate | on for |
+|---|---|---|---|---|---|
+| MP1 | pfet_01v8_hvt | 1.0/0.15 | VPWR and up | P | (0, 0), (0, 1) |
+| MP2 | pfet_01v8_hvt | 4 x 1.0/0.15 | up and Y | N | (0, 0), (1, 0) |
+| MP3 | pfet_01v8_hvt | 3 x 1.0/0.15 | up and VMID | not_p | (1, 0), (1, 1) |
+| MN1 | nfet_01v8 | 0.42/0.15 | down and VGND | N | (1, 1), (0, 1) |
+| MN2 | nfet_01v8 | 0.65/0.15 | Y and down | P | (1, 1), (1, 0) |
+| MN3 | nfet_01v8 | 0.65/0.15 | down and VMID | not_n | (1, 0), (0, 0) |
+| MP4, MN4 | pfet_01v8_hvt, nfet_01v8 | 0.42/0.15 | inverter | P | gives not_p |
+| MP5, MN5 | pfet_01v8_hvt, nfet_01v8 | 0.42/0.15 | inverter | N | gives not_n |
+| MP6, MP7 | pfet_01v8_hvt | 0.42/1.0 | Y to VMID in series | not_n, P | (0, 1) |
+
+For (1, 0) MP2 and MP3 take Y from VPWR down to VMID, and MN2 and MN3 take it up from VGND, so each path to VMID is a pair of one kind whose sources sit on the rail side of the swing, with nearly the full supply on its gates where the swing starts. A pair of an nfet and a pfet gated straight by P and N would need no inverters, but one device of it always has its source at VMID, where its gate drive is VPWR/2 less a threshold raised by the body effect. At each stored rail pair the idle device next to Y sits with its gate VMID beyond off (MN2 for (0, 0) and MP2 for (1, 1)), because MN3 or MP3 holds its inner node at VMID. The remaining off currents are MP3 and MN1 for (0, 0), MP1 and MN3 for (1, 1), MP1 and MN1 for (1, 0), and one device of each inverter.
+
+For the inverter delay after P falls, MP1 and MP3 both conduct from VPWR to VMID, and after N rises MN1 and MN3 both conduct from VMID to VGND. No path joins the two rails, but VMID takes that short current.
+
+#### Choice of the sizes
+
+The schematic-level study `python3 -m tritbank.tdrv_sizing` (report in `doc/tdrv_sizing.md`) ran 96 designs at tt and ss: the finger counts of MP2 (hvt at 1.0 um, or pfet_01v8 at 0.65 um under an hvtp window), MP3 and MN2 with MN3, the widths of MP1 and MN1, and the length of the inverters. A design must give every DC level within 0.1 VPWR of its target, the mid level within 0.1 VPWR of VMID 10 ns after the edge under 5 fF, every rail transition within 1.5 ns at 50 fF, and at ss an entry into VMID +- 0.1 VPWR within 2.5 ns from either rail at 50 fF. Of the 14 designs that pass, the hvt pull-ups come first, because a pull-up takes another flavour only where a threshold needs it, then the least power of the worst stored legal pair at ss, then the least area. The first design with MP2 as pfet_01v8 leaks 4 % less (4.95 against 5.17 pW), which does not warrant the exception. MP1 at 0.42 um misses the rise transition at 50 fF (2.57 ns at ss in the first such design), and inverters of L = 1 um leak more at ss (11.2 against 6.16 pW with the other sizes the same) and delay the mid gates.
+
+We propose 50 fF as the maximum load on Q. Behind the tmux3 switch the slice's hold path puts the A pins of tpti_1 and tnti_1 on Q (11.5 and 19.8 fF at tt, from their datasheets), and with our estimate of the switch diffusions and the wire about 35 fF are used inside the slice, which leaves about 15 fF for the macro's reader. The figures of the study at that load are below. The mid_timing bench (pending) will time the extracted cell against it.
+
+| figure, schematic | tt | ss |
+|---|---|---|
+| entry into VMID +- 0.1 VPWR from +1 / -1, 50 fF | 1.279 / 0.934 ns | 2.364 / 1.992 ns |
+| rise / fall delay at 7.07 fF | 0.184 / 0.142 ns | 0.243 / 0.216 ns |
+| rise / fall transition at 50 fF | 0.727 / 0.490 ns | 1.019 / 0.851 ns |
+| VPWR current at -1 / 0 / +1 | 10.7 / 2.49 / 0.166 pA | 2.81 / 1.23 / 1.09 pA |
+| VMID current at -1 / 0 / +1 | -0.078 / -0.121 / -0.016 pA | 0.843 / -0.354 / -0.776 pA |
+
+#### Layout
+
+The cell is 22 sites (10.12 um, 27.53 um2). The pfet row reads, from the left, the three fingers of MP3 ([VMID] not_p [up] ...), the inverter of P, a gap for the pad of P, one strip with MP1 and the four fingers of MP2 ([VPWR] P [up] N [Y] N [up] N [Y] N [up]), the inverter of N, and the illegal-pair path MP6 and MP7. MN2 shares the gate column of MP1, MN1 that of the third finger of MP2, and MN3 sits under the gate of MP6. The inner node up joins its contacts on a li1 bar along the top of the pfet row, and the other contacts under that bar stop at one licon. The two strips of up meet on met1 over the inverter of P. The fingers of MP2, MN1 and the inverter of N meet on a poly bar under the pfet row, and the gates of MP3 on another.
+
+Y is a li1 bar between the rows that joins MN2 and the Y fingers of MP2, and the illegal-pair path reaches it on met1. The inner node down runs on met1, and P reaches MP7 on met1 under the pad of N. Each VMID contact rises to an mcon and a via stacked on one met1 pad at the strap. Every piece of met1 keeps to a track of 0.34 um pitch from 0.17 um, so that P, N and Y each keep room for an mcon and its pad on a free track (`python3 -m tritbank.access`, also run by pytest on every cell). The cells drawn before this rule miss it: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK) have li1 pads on no track.
+
+#### Figures after extraction
+
+From the committed Liberty, at 0.1225 ns input slew and 7.07 fF on Y, with P and N moving together:
+
+| figure | tt | ss |
+|---|---|---|
+| rise / fall delay | 0.213 / 0.160 ns | 0.290 / 0.252 ns |
+| rise / fall transition | 0.171 / 0.103 ns | 0.237 / 0.181 ns |
+| max_capacitance of Y | 72.6 fF | 72.6 fF |
+| capacitance P / N | 6.71 / 7.25 fF | 6.61 / 7.11 fF |
+| leakage at +1 (0, 0) / -1 (1, 1) | 0.148 / 19.0 pW | 13.1 / 20.7 pW |
+
+The Liberty has an arc from each bit, both timed with the pair moving together, because the router sees two nets. Transitions into and out of VMID are not in Liberty and wait for the mid_timing bench.
 
 ### Always-on devices
 
@@ -393,4 +453,5 @@ At today's cost per cell, tdff2_2 (about 8 minutes for both corners, as tdff2_1)
 | kit cells on trit nets | none in the routed block, and every VMID pin on the VMID net | `python3 -m tritbank.blockcheck` in `make block` |
 | rules no kit deck flags (hvtp.3, hvtp.4, licon.15, lvtn.4b, lvtn.10, npc.4, nsd.5a, psd.5a) | no error on any cell, the abutment array or the routed block | `make deck` |
 | device sizes | in the allowed-size table | device-size test |
+| load on Q of tdrv_1 | at most 50 fF, proposed from the sizing study | mid_timing bench (not built yet) |
 | characterisation | at most twice the planned ngspice runs per cell | characteriser |
