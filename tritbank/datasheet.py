@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .characterize import logic
 from .catalog import CELLS, MID_SUPPLY, cell as catalog_cell
+from .characterize.logic import legal_check
 from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, output_expressions, bit_names, liberty_flops, read_grid, \
     read_liberty, read_table, related_inputs, verilog_expression
 
@@ -103,6 +104,7 @@ FIGURES = {
         Figure("cell_leakage", "tsti_sleep_high_vmid_pa", "VMID current asleep, A at +1", "pA"),
     ],
     "tdff2_1": [],  # no bench reports it yet
+    "tdrv_1": [],
 }
 
 BENCH_TITLES = {
@@ -700,9 +702,14 @@ def _evaluate(text, names, bits):
 
 
 def trit_rows(cell):
-    """(input levels, output levels) for every combination of input levels."""
+    """(input levels, output levels) for every combination of input levels.
+
+    Outside the cell's allowed input states an output may carry the illegal pair (0, 1), which the model drives
+    as x and the datasheet shows as the mid level.
+    """
     names = bit_names(cell)
     expressions = output_expressions(cell)
+    allowed = legal_check(cell)
     choices = []
     for pin in cell.inputs:
         if pin.kind == "trit":
@@ -733,6 +740,8 @@ def trit_rows(cell):
             else:
                 pair = (_evaluate(parts["P"], names, bits), _evaluate(parts["N"], names, bits))
                 trit = {(0, 0): 1, (1, 0): 0, (1, 1): -1}.get(pair)
+                if trit is None and not allowed({pin.name: bits[pin.name] for pin in cell.inputs if pin.kind != "trit"}):
+                    trit = 0
                 if trit is None:
                     raise DatasheetError(f"{cell.name}: illegal bit pair {pair} on {pin.name}")
                 outputs.append((pin, next(level for level in TRIT_LEVELS if level[0] == trit)))
