@@ -90,7 +90,7 @@ doc/vtc.md build/vtc/vtc.png &: $(GDS) benches/vtc.sp benches/vtc_post.py tritba
 		$(CONFIG) signoff/skew.toml
 	$(PYTHON) -m tritbank.vtc_report --out doc/vtc.md --plot build/vtc/vtc.png
 
-compare: doc/cells.md doc/dff_compare.md
+compare: doc/cells.md doc/tdrv_buf.md doc/dff_compare.md
 
 DATASHEETS := $(CELLS:%=doc/datasheets/%.md)
 datasheets: $(DATASHEETS)
@@ -103,6 +103,10 @@ $(DATASHEETS) &: $(CORNERS:%=lib/tritbank__%.lib) $(GDS) benches/vtc.sp benches/
 
 doc/cells.md: $(CORNERS:%=lib/tritbank__%.lib) tritbank/compare.py $(wildcard tritbank/characterize/*.py)
 	$(PYTHON) -m tritbank.compare --jobs $(JOBS) --out $@
+
+doc/tdrv_buf.md: $(CORNERS:%=lib/tritbank__%.lib) tritbank/compare.py $(wildcard tritbank/characterize/*.py)
+	$(PYTHON) -m tritbank.compare --jobs $(JOBS) --out $@ --kit-cell sky130_fd_sc_hd__buf_1 --kit-pins A X \
+		--cells tdrv_1 --pins P Y --work build/compare_buf
 
 doc/dff_compare.md: build/extracted/tdff2_1.spice cells/tdff2/tdff2_1.lef tritbank/dff_compare.py $(wildcard tritbank/characterize/*.py)
 	$(PYTHON) -m tritbank.dff_compare --jobs $(JOBS) --out $@

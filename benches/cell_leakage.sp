@@ -80,7 +80,8 @@ Xd4 gate_high gate_low 0 md4 0 d4 d4 yd4 tdrv_1
 * inverter (tpti_1 at +1, tnti_1 at -1) in uA, with the output voltage that biases that device. The
 * transmission gate of tsti_1 fights at both rails: with A at -1 it carries current from Y into VMID, read at
 * VPWR, and with A at +1 from VMID into Y, read at VMID. A VMID figure is the current through the VMID pin,
-* counted positive in the direction that the gate carries it awake at that rail. The VMID figures of tdrv_1 are the
+* counted positive in the direction that the gate carries it awake at that rail. signoff prints at most 30 figures
+* of a bench, so only these are reported. The VMID figures of tdrv_1 are the
 * size of the current through its VMID pin, whose direction changes between corners at these levels.
 .control
 op
@@ -98,13 +99,10 @@ let tpti_fight_ua = -i(vp3) * 1e6
 let tnti_fight_ua = -i(vn1) * 1e6
 let tsti_mid_pa = -i(vs2) * 1e12
 let tsti_sleep_low_pa = -i(vs4) * 1e12
-let tsti_sleep_low_vmid_pa = i(vm4) * 1e12
 let tsti_sleep_high_pa = -i(vs5) * 1e12
 let tsti_sleep_high_vmid_pa = -i(vm5) * 1e12
 let tsti_fight_low_ua = -i(vs1) * 1e6
-let tsti_fight_low_vmid_ua = i(vm1) * 1e6
 let tsti_fight_high_ua = -i(vm3) * 1e6
-let tsti_fight_high_vpwr_pa = -i(vs3) * 1e12
 let tsti_fight_low_y_v = v(ys1)
 let tsti_fight_high_y_v = v(ys3)
 let tdrv_low_pa = -i(vd1) * 1e12
@@ -115,7 +113,6 @@ let tdrv_low_vmid_pa = abs(i(vmd1)) * 1e12
 let tdrv_mid_vmid_pa = abs(i(vmd2)) * 1e12
 let tdrv_high_vmid_pa = abs(i(vmd3)) * 1e12
 let tdrv_illegal_vmid_pa = abs(i(vmd4)) * 1e12
-let tdrv_illegal_y_v = v(yd4)
 let tpti_fight_y_v = v(yp3)
 let tnti_fight_y_v = v(yn1)
 echo "tpti_low_pa = $&tpti_low_pa"
@@ -132,13 +129,10 @@ echo "tpti_fight_ua = $&tpti_fight_ua"
 echo "tnti_fight_ua = $&tnti_fight_ua"
 echo "tsti_mid_pa = $&tsti_mid_pa"
 echo "tsti_sleep_low_pa = $&tsti_sleep_low_pa"
-echo "tsti_sleep_low_vmid_pa = $&tsti_sleep_low_vmid_pa"
 echo "tsti_sleep_high_pa = $&tsti_sleep_high_pa"
 echo "tsti_sleep_high_vmid_pa = $&tsti_sleep_high_vmid_pa"
 echo "tsti_fight_low_ua = $&tsti_fight_low_ua"
-echo "tsti_fight_low_vmid_ua = $&tsti_fight_low_vmid_ua"
 echo "tsti_fight_high_ua = $&tsti_fight_high_ua"
-echo "tsti_fight_high_vpwr_pa = $&tsti_fight_high_vpwr_pa"
 echo "tsti_fight_low_y_v = $&tsti_fight_low_y_v"
 echo "tsti_fight_high_y_v = $&tsti_fight_high_y_v"
 echo "tdrv_low_pa = $&tdrv_low_pa"
@@ -149,7 +143,6 @@ echo "tdrv_low_vmid_pa = $&tdrv_low_vmid_pa"
 echo "tdrv_mid_vmid_pa = $&tdrv_mid_vmid_pa"
 echo "tdrv_high_vmid_pa = $&tdrv_high_vmid_pa"
 echo "tdrv_illegal_vmid_pa = $&tdrv_illegal_vmid_pa"
-echo "tdrv_illegal_y_v = $&tdrv_illegal_y_v"
 echo "tpti_fight_y_v = $&tpti_fight_y_v"
 echo "tnti_fight_y_v = $&tnti_fight_y_v"
 .endc

@@ -11,7 +11,7 @@ export SYNTH_NETLIST_FILES = $(BLOCK_HOME)/tritbank_block.v
 export SDC_FILE = $(BLOCK_HOME)/tritbank_block.sdc
 export ADDITIONAL_LEFS = $(TRITBANK_HOME)/lef/tritbank.lef
 export ADDITIONAL_LIBS = $(TRITBANK_HOME)/lib/tritbank__tt_025C_1v80.lib
-export ADDITIONAL_GDS = $(foreach cell,tpti_1 tnti_1 tsti_1 tdff2_1,$(TRITBANK_HOME)/build/gds/$(cell).gds)
+export ADDITIONAL_GDS = $(foreach cell,tpti_1 tnti_1 tsti_1 tdff2_1 tdrv_1,$(TRITBANK_HOME)/build/gds/$(cell).gds)
 
 # FLOORPLAN
 export DIE_AREA = 0 0 50 48

@@ -251,12 +251,13 @@ class Figures:
     leakage: dict  # when -> nW
 
 
-def figures(path, name, source, area=None):
+def figures(path, name, source, area=None, pins=(INPUT, OUTPUT)):
     cell = read_cell(path, name)
-    timing = {word: lookup(table(cell, OUTPUT, INPUT, f"cell_{word}"), SLEW_NS, LOAD_PF, f"{path} {name} cell_{word}")
-              for word in ("rise", "fall")}
+    source_pin, output = pins
+    timing = {word: lookup(table(cell, output, source_pin, f"cell_{word}"), SLEW_NS, LOAD_PF,
+                           f"{path} {name} cell_{word}") for word in ("rise", "fall")}
     return Figures(name, source, cell.value("area") if area is None else area, timing["rise"], timing["fall"],
-                   cell.child("pin", INPUT).value("capacitance"), leakage(cell))
+                   cell.child("pin", source_pin).value("capacitance"), leakage(cell))
 
 
 # RUNS OF THE KIT CELL
@@ -268,37 +269,37 @@ def pdk_root():
     return Path(root)
 
 
-def extract(work):
+def extract(work, kit_name=KIT_CELL):
     """The kit cell's Magic extraction, copied into work."""
     if not shutil.which("signoff"):
         raise CompareError("signoff is not on the path")
     config = work / "kit.toml"
     library = f"$PDK_ROOT/{KIT_FOLDER}"
-    config.write_text(f'kind = "cells"\nkit = "sky130"\n[library]\ncells = ["{KIT_CELL}"]\n'
+    config.write_text(f'kind = "cells"\nkit = "sky130"\n[library]\ncells = ["{kit_name}"]\n'
                       f'layout = "{library}/gds/sky130_fd_sc_hd.gds"\nschematic = "{library}/spice/sky130_fd_sc_hd.spice"\n')
-    done = subprocess.run(["signoff", "extract", str(config), KIT_CELL], capture_output=True, text=True)
-    extracted = Path("build/extracted") / f"{KIT_CELL}.spice"
+    done = subprocess.run(["signoff", "extract", str(config), kit_name], capture_output=True, text=True)
+    extracted = Path("build/extracted") / f"{kit_name}.spice"
     if done.returncode or not extracted.is_file():
-        raise CompareError(f"signoff extract {KIT_CELL} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+        raise CompareError(f"signoff extract {kit_name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
     netlist = work / extracted.name
     shutil.copyfile(extracted, netlist)
     return netlist
 
 
-def kit_cell(corner):
+def kit_cell(corner, kit_name=KIT_CELL):
     """The kit cell as the characteriser sees it, with pins and function from the kit's Liberty."""
-    cell = read_cell(pdk_root() / KIT_FOLDER / "lib" / f"sky130_fd_sc_hd__{corner.label}.lib", KIT_CELL)
+    cell = read_cell(pdk_root() / KIT_FOLDER / "lib" / f"sky130_fd_sc_hd__{corner.label}.lib", kit_name)
     pins = [Pin(pin.name, pin.text("direction")) for pin in cell.children("pin")]
     function = {pin.name: cell.child("pin", pin.name).text("function") for pin in pins if pin.direction == "output"}
-    return Cell(KIT_CELL, "kit", tuple(pins), function, "kit cell")
+    return Cell(kit_name, "kit", tuple(pins), function, "kit cell")
 
 
-def characterize_kit(netlist, corner, area, work, jobs):
+def characterize_kit(netlist, corner, area, work, jobs, kit_name=KIT_CELL):
     """Liberty of the kit cell on our full grid, written into work."""
-    cell = kit_cell(corner)
-    models, _ = characterize([cell], corner, {KIT_CELL: netlist}, {KIT_CELL: area}, [slew * 1e-9 for slew in SLEWS_NS],
+    cell = kit_cell(corner, kit_name)
+    models, _ = characterize([cell], corner, {kit_name: netlist}, {kit_name: area}, [slew * 1e-9 for slew in SLEWS_NS],
                              [load * 1e-12 for load in LOADS_PF], work / "runs", jobs)
-    out = work / f"{KIT_CELL}__{corner.label}.lib"
+    out = work / f"{kit_name}__{corner.label}.lib"
     write(out, corner, models)
     return out
 
@@ -317,11 +318,11 @@ def shared_states(ours, theirs):
     return [when for when in ours.leakage if when in theirs.leakage and theirs.leakage[when]]
 
 
-def section(corner, rows, kit_row):
+def section(corner, rows, kit_row, input_pin=INPUT):
     """Our cells, our run of the kit cell last, then the kit's own figures and our run over them."""
     states = sorted({when for row in rows + [kit_row] for when in row.leakage},
                     key=lambda when: (when.lstrip("!"), not when.startswith("!")))
-    heads = ["cell", "area (um2)", "cell_rise (ns)", "cell_fall (ns)", f"C({INPUT}) (fF)"]
+    heads = ["cell", "area (um2)", "cell_rise (ns)", "cell_fall (ns)", f"C({input_pin}) (fF)"]
     heads += [f"leakage {when} (nW)" for when in states] + ["worst state", "from"]
     lines = [f"## {corner.label}", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
     for row, label in [(row, row.cell) for row in rows] + [(kit_row, f"{kit_row.cell}, kit's Liberty")]:
@@ -339,26 +340,33 @@ def section(corner, rows, kit_row):
     return lines
 
 
-def markdown(sections, sources):
+INTRODUCTIONS = {
+    "sky130_fd_sc_hd__inv_1": "The ternary inverters are set here beside the kit's smallest inverter.",
+    "sky130_fd_sc_hd__buf_1": "tdrv_1 is set here beside the kit's smallest buffer, rail to rail, from P with N moving "
+                              "with it. Its transitions into and out of the mid level are in the mid_timing bench.",
+}
+
+
+def markdown(sections, sources, kit_name=KIT_CELL, input_pin=INPUT):
     """sections: [(corner, figures of our cells and our run of the kit cell, figures from the kit's Liberty)]."""
     lines = [f"<!-- Generated by tritbank/compare.py from {', '.join(sources)}; do not edit -->",
-             f"# {LIBRARY} cells against {KIT_CELL}", "",
-             f"The ternary inverters are set here beside the kit's smallest inverter. The figures of {KIT_CELL} "
+             f"# {LIBRARY} cells against {kit_name}", "",
+             f"{INTRODUCTIONS.get(kit_name, '')} The figures of {kit_name} "
              "come from our characteriser, run on the Magic extraction of the kit's layout (`signoff extract`) "
              "with the same models, grid and thresholds as our cells. The next row gives the kit's own Liberty values "
              "for the same cell as a check, and the last row of each table divides our run by the kit's values.", "",
              f"Delays are read at an input slew of {SLEW_NS:g} ns and a load of {LOAD_PF:g} pF, which is a point of "
              "our grid. The kit's tables share our slews but not our loads, so the kit's delays are interpolated "
-             "linearly in slew and in load between the neighbouring points. The capacitance of pin A is the average "
+             f"linearly in slew and in load between the neighbouring points. The capacitance of pin {input_pin} is the average "
              "of its rise and fall capacitance. Leakage is given for each input state, and the worst state is the one "
-             f"that sets cell_leakage_power. The area of {KIT_CELL} in our run is the SIZE of its macro in the kit's LEF.",
+             f"that sets cell_leakage_power. The area of {kit_name} in our run is the SIZE of its macro in the kit's LEF.",
              ""]
     for corner, rows, kit_row in sections:
-        lines += section(corner, rows, kit_row) + [""]
+        lines += section(corner, rows, kit_row, input_pin) + [""]
         ours = rows[-1]
         shares = [ours.leakage[when] / kit_row.leakage[when] for when in shared_states(ours, kit_row)]
         if shares and not all(1 / LEAKAGE_FACTOR <= share <= LEAKAGE_FACTOR for share in shares):
-            lines += [f"At {corner.label} our leakage of {KIT_CELL} is between {min(shares):.2g} and {max(shares):.2g} "
+            lines += [f"At {corner.label} our leakage of {kit_name} is between {min(shares):.2g} and {max(shares):.2g} "
                       "times the kit's, so the kit's leakage is no check of ours at this corner.", ""]
     return "\n".join(lines)
 
@@ -374,8 +382,14 @@ def shown(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tritbank.compare",
-                                     description=f"Markdown table of our cells beside {KIT_CELL}.")
+                                     description="Markdown table of our cells beside a kit cell.")
     parser.add_argument("--out", default="doc/cells.md", help="default: %(default)s")
+    parser.add_argument("--kit-cell", default=KIT_CELL, help="default: %(default)s")
+    parser.add_argument("--kit-pins", nargs=2, default=[INPUT, OUTPUT], metavar=("INPUT", "OUTPUT"),
+                        help="input and output of the kit cell (default: A Y)")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="our cells (default: %(default)s)")
+    parser.add_argument("--pins", nargs=2, default=[INPUT, OUTPUT], metavar=("INPUT", "OUTPUT"),
+                        help="input and output of our cells (default: A Y)")
     parser.add_argument("--libs", default="lib", help="folder of our Liberty files (default: %(default)s)")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss"], choices=sorted(CORNERS))
     parser.add_argument("--work", default="build/compare", help="run folder of the kit cell (default: %(default)s)")
@@ -387,25 +401,26 @@ def main(argv=None):
         work = Path(options.work)
         work.mkdir(parents=True, exist_ok=True)
         kit = pdk_root() / KIT_FOLDER
-        area = lef_area(kit / "lef" / "sky130_fd_sc_hd.lef", KIT_CELL)
+        kit_name, kit_pins, pins = options.kit_cell, tuple(options.kit_pins), tuple(options.pins)
+        area = lef_area(kit / "lef" / "sky130_fd_sc_hd.lef", kit_name)
         # FIGURES READ FROM LIBERTY
         pairs = []
         for name in options.corners:
             corner = CORNERS[name]
             ours = Path(options.libs) / f"{corner.library}.lib"
             theirs = kit / "lib" / f"sky130_fd_sc_hd__{corner.label}.lib"
-            pairs.append((corner, ours, [figures(ours, cell, shown(ours)) for cell in CELLS],
-                          figures(theirs, KIT_CELL, shown(theirs))))
+            pairs.append((corner, ours, [figures(ours, cell, shown(ours), pins=pins) for cell in options.cells],
+                          figures(theirs, kit_name, shown(theirs), pins=kit_pins)))
 
         # OUR RUNS OF THE KIT CELL
-        netlist = Path(options.netlist) if options.netlist else extract(work)
+        netlist = Path(options.netlist) if options.netlist else extract(work, kit_name)
         sections, sources = [], []
         for corner, ours, rows, kit_row in pairs:
-            run = characterize_kit(netlist, corner, area, work, options.jobs)
-            sections.append((corner, rows + [figures(run, KIT_CELL, shown(run))], kit_row))
+            run = characterize_kit(netlist, corner, area, work, options.jobs, kit_name)
+            sections.append((corner, rows + [figures(run, kit_name, shown(run), pins=kit_pins)], kit_row))
             sources += [shown(ours), shown(run)]
         sources.append(f"{shown(netlist)} and the kit's sky130_fd_sc_hd Liberty and LEF")
-        text = markdown(sections, sources)
+        text = markdown(sections, sources, kit_name, pins[0])
         out = Path(options.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)

@@ -52,6 +52,14 @@ ROWS = [
         "VPWR current of tsti_1 awake with A at -1, the gate to VMID against the pull-up", window=True),
     Row("tsti_fight_high", "tsti_fight_high_ua", "uA",
         "VMID current of tsti_1 awake with A at +1, the gate to VMID against the pull-down", window=True),
+    Row("tdrv_low", "tdrv_low_pa", "pA", "VPWR current of tdrv_1 holding -1, (P, N) = (1, 1)"),
+    Row("tdrv_low_vmid", "tdrv_low_vmid_pa", "pA", "size of the VMID current of tdrv_1 holding -1, (P, N) = (1, 1)"),
+    Row("tdrv_mid", "tdrv_mid_pa", "pA", "VPWR current of tdrv_1 holding 0, (P, N) = (1, 0)"),
+    Row("tdrv_mid_vmid", "tdrv_mid_vmid_pa", "pA", "size of the VMID current of tdrv_1 holding 0, (P, N) = (1, 0)"),
+    Row("tdrv_high", "tdrv_high_pa", "pA", "VPWR current of tdrv_1 holding +1, (P, N) = (0, 0)"),
+    Row("tdrv_high_vmid", "tdrv_high_vmid_pa", "pA", "size of the VMID current of tdrv_1 holding +1, (P, N) = (0, 0)"),
+    Row("tdrv_illegal", "tdrv_illegal_pa", "pA", "VPWR current of tdrv_1 holding the illegal pair, (P, N) = (0, 1)"),
+    Row("tdrv_illegal_vmid", "tdrv_illegal_vmid_pa", "pA", "size of the VMID current of tdrv_1 holding the illegal pair, (P, N) = (0, 1)"),
 ]
 REASONS = {False: "the leakage budget is stated per corner", True: "the window is stated per corner"}
 

@@ -346,7 +346,7 @@ We stated every row from this design before any fault was planted, by two rules:
 | tsti_1 awake, A = -1, VPWR | 6.41 uA | 5.45 to 7.38 uA | 3.40 uA | 2.88 to 3.91 uA | tsti_fight_low |
 | tsti_1 awake, A = +1, VMID | 26.0 uA | 22.1 to 30 uA | 12.9 uA | 10.9 to 14.8 uA | tsti_fight_high |
 
-tsti_1 has no VMID row with A at -1. There the gate carries current from Y into VMID, and Y is fed from VPWR, so any current through the gate is part of the VPWR row. Asleep, that VMID current is 4.3e-5 pA at tt, below the bench's resolution (gmin of 1e-15 S at each junction), and it changes sign between tt and ss.
+tsti_1 has no VMID row with A at -1. There the gate carries current from Y into VMID, and Y is fed from VPWR, so any current through the gate is part of the VPWR row. Asleep, that VMID current was 4.3e-5 pA at tt in the first run of the bench with tsti_1's sleep pins, below the bench's resolution (gmin of 1e-15 S at each junction), and it changed sign between tt and ss. The bench no longer prints it, because `signoff` prints at most 30 figures of a bench.
 
 Each row name takes the corner as a suffix (tpti_fight_tt). In `tests/test_leakage_bench.py` the fight figure at tt agrees within 5 % with an operating point of the always-on device alone at the same bias, and each asleep figure at the fighting rail agrees within 30 % with the off devices alone. For tsti_1 the two gate devices alone give 6.4123 against 6.4128 uA and 26.0479 against 26.048 uA awake, and 0.069567 against 0.069567 pA from VMID asleep at A = +1.
 
