@@ -10,7 +10,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterize import logic
 from .catalog import CELLS, MID_SUPPLY, cell as catalog_cell
 from .characterize.logic import legal_check
 from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, output_expressions, bit_names, liberty_flops, read_grid, \
@@ -104,14 +103,30 @@ FIGURES = {
         Figure("cell_leakage", "tsti_sleep_high_vmid_pa", "VMID current asleep, A at +1", "pA"),
     ],
     "tdff2_1": [],  # no bench reports it yet
-    "tdrv_1": [],
+    "tdrv_1": [
+        Figure("mid_timing", "tdrv_high_to_mid_entry_ns", "entry into VMID +- 0.1 VDD from +1, 50 fF", "ns"),
+        Figure("mid_timing", "tdrv_low_to_mid_entry_ns", "entry into VMID +- 0.1 VDD from -1, 50 fF", "ns"),
+        Figure("mid_timing", "tdrv_mid_settle_ns", "settling in VMID +- 0.1 VDD, slower step, 50 fF", "ns"),
+        Figure("mid_timing", "hold_path_ns", "hold path, CLK of tdff2_1 to the decoded bits, slowest change", "ns"),
+        Figure("swing", "tdrv_mid_error_vdd", "mid error 10 ns after the step, worse step, 50 fF", "VDD"),
+        Figure("cell_leakage", "tdrv_low_pa", "VPWR current at -1, (P, N) = (1, 1)", "pA"),
+        Figure("cell_leakage", "tdrv_mid_pa", "VPWR current at 0, (1, 0)", "pA"),
+        Figure("cell_leakage", "tdrv_high_pa", "VPWR current at +1, (0, 0)", "pA"),
+        Figure("cell_leakage", "tdrv_illegal_pa", "VPWR current at the illegal pair (0, 1)", "pA"),
+        Figure("cell_leakage", "tdrv_low_vmid_pa", "size of the VMID current at -1", "pA"),
+        Figure("cell_leakage", "tdrv_mid_vmid_pa", "size of the VMID current at 0", "pA"),
+        Figure("cell_leakage", "tdrv_high_vmid_pa", "size of the VMID current at +1", "pA"),
+        Figure("cell_leakage", "tdrv_illegal_vmid_pa", "size of the VMID current at the illegal pair", "pA"),
+    ],
 }
 
 BENCH_TITLES = {
     "vtc": "Transfer curve (vtc bench, 1 mV steps)",
     "cell_leakage": "Rail leakage (cell_leakage bench, operating points)",
-    "swing": "Mid level (swing bench, 5 fF on Y)",
+    "swing": "Mid level (swing bench, 5 fF on tsti_1, 50 fF on tdrv_1)",
+    "mid_timing": "Mid-level timing (mid_timing bench, 50 fF on Y)",
 }
+MID_LOADS = {"tdrv_1": 50}  # fF, the maximum load for the mid level, which the mid_timing bench times
 
 
 class DatasheetError(Exception):
@@ -717,12 +732,12 @@ def trit_rows(cell):
         else:
             choices.append([(pin, (0, "VGND", "0")), (pin, (1, "VPWR", "1"))])
 
-    # only the allowed levels of paired sleep pins
-    allowed = logic.legal_check(cell)
+    # A cell with trit inputs shows only the allowed levels of its paired sleep pins, and a bit-pair cell every pair.
     rows = []
     for combination in itertools.product(*choices):
-        if not allowed({pin.name: level[0] for pin, level in combination if pin.kind != "trit"}
-                       | {pin.name: 0 for pin, level in combination if pin.kind == "trit"}):
+        sleep = {pin.name: level[0] for pin, level in combination if pin.kind != "trit"}
+        trits = {pin.name: 0 for pin, level in combination if pin.kind == "trit"}
+        if trits and not allowed(sleep | trits):
             continue
         bits = {}
         for pin, level in combination:
@@ -898,6 +913,9 @@ def datasheet(cell, sources):
     header = ["pin", "direction", "kind", *(["role"] if roles else []),
               f"capacitance {tt} (fF)", f"capacitance {ss} (fF)", "max load (fF)"]
     lines += _table(header, rows) + [""]
+    if cell.name in MID_LOADS:
+        lines += [f"The maximum load on Y for its mid level is {MID_LOADS[cell.name]} fF in all, below the "
+                  "max_capacitance of the rail edges. The mid_timing figures below are taken at that load.", ""]
 
     lines += ["## Supplies", ""]
     rows = [[name, views[tt].supplies[name][0], number(views[tt].supplies[name][1]),

@@ -1,6 +1,6 @@
 # Routed block
 
-tritbank_block is the first placed and routed block of the library. It holds four trit register slices and uses every row cell drawn so far. In slices 0 to 2 a trit port drives a tpti_1 and a tnti_1, whose P and N bits are stored in a tdff2_1 (D0 = P, D1 = N) and leave as binary ports. Slice 3 takes its trit from a tsti_1, so one trit net runs from cell to cell. The netlist is structural (`block/tritbank_block.v`) and enters ORFS as SYNTH_NETLIST_FILES, so synthesis leaves it alone.
+tritbank_block is the first placed and routed block of the library. It holds four trit register slices and uses every row cell drawn so far. In slices 0 to 2 a trit port drives a tpti_1 and a tnti_1, whose P and N bits are stored in a tdff2_1 (D0 = P, D1 = N), and a tdrv_1 turns the stored pair back into a trit port. Slice 3 takes its trit from a tsti_1, so one trit net runs from cell to cell. The netlist is structural (`block/tritbank_block.v`) and enters ORFS as SYNTH_NETLIST_FILES, so synthesis leaves it alone.
 
 | port | direction | kind | function |
 |---|---|---|---|
@@ -9,8 +9,7 @@ tritbank_block is the first placed and routed block of the library. It holds fou
 | sleep_b | input | binary | SLEEP_B of every tnti_1 and of tsti_1 |
 | trit_in[2:0] | input | trit | trits of slices 0 to 2 |
 | trit_neg | input | trit | trit of slice 3, inverted by tsti_1 |
-| p_out[3:0] | output | binary | stored P bit, trit is not +1 |
-| n_out[3:0] | output | binary | stored N bit, trit is -1 |
+| q[3:0] | output | trit | stored trits, from tdrv_1 |
 | VDD, VSS, VMID | inout | supply | met5 pins of the grid |
 
 ## Flow
@@ -28,23 +27,23 @@ The die is 50 by 48 um with a core of 39.56 by 35.36 um (13 rows). Our steps ent
 
 ## Trit nets
 
-No kit cell may sit on a trit net, because a kit buffer turns a mid level into a rail level and every sign-off check would still pass. The trit pins come from the catalog (A of tpti_1 and tnti_1, A and Y of tsti_1). What each flow step does to them:
+No kit cell may sit on a trit net, because a kit buffer turns a mid level into a rail level and every sign-off check would still pass. The trit pins come from the catalog (A of tpti_1 and tnti_1, A and Y of tsti_1, Y of tdrv_1). What each flow step does to them:
 
 - Port buffering is switched off (DONT_BUFFER_PORTS = 1).
-- repair_design, repair_timing and the buffer removal before global placement have no switch of their own. They are kept off by dont_touch on every trit net (5 nets) and every instance with a trit pin (9 instances), set before the floorplan. The marks are stored in the database and hold in every later stage.
+- repair_design, repair_timing and the buffer removal before global placement have no switch of their own. They are kept off by dont_touch on every trit net (9 nets) and every instance with a trit pin (13 instances), set before the floorplan. The marks are stored in the database and hold in every later stage.
 - tdff2_1 has only binary pins and stays free, because clock tree synthesis must reconnect every clock sink and a dont_touch sink stops it. CTS added 3 sky130_fd_sc_hd__clkbuf_4 on the clock.
-- repair_design added 4 kit buffers (sky130_fd_sc_hd__clkdlybuf4s50_1, clkdlybuf4s25_1 and 2 clkbuf_1) on the decoder outputs p_bit[1], n_bit[1], n_bit[2] and n_bit[3], between a decoder and its flip-flop. Those nets are binary. tpti_1 may drive only 7.15 fF (its max_capacitance) and tnti_1 9.41 fF, and a tdff2_1 D pin is 5.08 fF, so a routed decoder output is close to its limit.
+- repair_design added 3 kit delay buffers (sky130_fd_sc_hd__clkdlybuf4s50_1) on the decoder outputs p_bit[0] and p_bit[2], two of them in a row on p_bit[2], between a decoder and its flip-flop. Those nets are binary. tpti_1 may drive only 7.15 fF (its max_capacitance) and tnti_1 9.41 fF, and a tdff2_1 D pin is 5.08 fF, so a routed decoder output is close to its limit.
 - Antenna repair is kept. It found no violation after global or detailed routing, so no diode was placed. A diode on a trit net would be a kit cell there and the trit-net check would fail.
 
 The global connections must come before dont_touch, because `global_connect` skips marked instances. `keep_trit.tcl` therefore joins VPWR, VPB, VGND, VNB and VMID of every cell first.
 
 ## VMID
 
-VMID is a power net joined to the VMID pin of tsti_1 by a global connection. pdngen draws it on met4 and met5 as a secondary supply beside VDD and VSS (stripes 1.6 um wide, VDD, VSS and VMID 5.6 um apart, repeated every 20 um) and makes its met5 pins. pdngen cannot draw the rail in the rows, because met2 is vertical in the technology LEF and followpins lie only on the row edges. It also cuts the VMID stripes on met4 back to their met5 crossings, since no VMID pin lies under them.
+VMID is a power net joined to the VMID pins of tsti_1 and the four tdrv_1 by a global connection. pdngen draws it on met4 and met5 as a secondary supply beside VDD and VSS (stripes 1.6 um wide, VDD, VSS and VMID 5.6 um apart, repeated every 20 um) and makes its met5 pins. pdngen cannot draw the rail in the rows, because met2 is vertical in the technology LEF and followpins lie only on the row edges. It also cuts the VMID stripes on met4 back to their met5 crossings, since no VMID pin lies under them.
 
 `vmid_rails.tcl` therefore runs after pdngen and draws:
 
-- a met2 rail 0.26 um wide at row y + 1.36 um in every row, which lies on the met2 VMID strap of tsti_1 in either row orientation,
+- a met2 rail 0.26 um wide at row y + 1.36 um in every row, which lies on the met2 VMID strap of tsti_1 and tdrv_1 in either row orientation,
 - each VMID stripe on met4 again over the full height of the rows,
 - a stack of 4 via2 and 4 via3 where a rail crosses a VMID stripe, under one met2 pad and one met3 pad of 1.6 by 0.4 um.
 
@@ -66,11 +65,11 @@ The clock period is 5 ns. It covers the slowest register input at ss from the co
 | tdff2_1 setup at a 1.23 ns D slew | 0.77 ns |
 | total | 3.50 ns |
 
-These come from OpenSTA on the netlist with the ss Liberty, before placement. Liberty times a trit edge only from rail to rail. A transition into the mid level is not timed, because the mid_timing bench does not exist yet, so the 1.5 ns left in the period is margin and not a mid-level figure. The outputs have 1 ns of output delay and 7.07 fF of load.
+These come from OpenSTA on the netlist with the ss Liberty, before placement. Liberty times a trit edge only from rail to rail. The block has no path back from a tdrv_1 into a register, so no mid-level transition ends at a flip-flop. The q ports move into the mid level more slowly than Liberty shows: at ss, tdrv_1 takes 2.5 ns to settle in the mid bin at 50 fF (mid_timing bench), which with 1.0 ns of clock-to-Q and 1 ns of output delay still fits the 5 ns period. The macro's hold path does end at a flip-flop, and the specification sets its clock period to 6 ns (section Mid-level timing). The outputs have 1 ns of output delay and 7.07 fF of load.
 
 ## Results
 
-The figures come from one `make block` with JOBS=4, not pinned and beside other runs, with tnti_1 as redrawn for the least sleep leakage (31 sites) and tsti_1 with its SLEEP and SLEEP_B pins, which the block's sleep and sleep_b ports drive. The routed check of `signoff run signoff/tritbank.toml` passed on that run's `6_final.odb` and `6_final.gds` (DRC in Magic and KLayout, LVS), and `make deck` found no error in its GDS. The router's choice of buffers on the decoder outputs differs from run to run.
+The figures come from one `make block` with JOBS=4, not pinned and beside other runs, with tnti_1 as redrawn for the least sleep leakage (31 sites), tsti_1 with its SLEEP and SLEEP_B pins, which the block's sleep and sleep_b ports drive, and a tdrv_1 in every slice. The routed check of `signoff run signoff/tritbank.toml` passed on that run's `6_final.odb` and `6_final.gds` (DRC in Magic and KLayout, LVS), and `make deck` found no error in its GDS. The router's choice of buffers on the decoder outputs differs from run to run.
 
 | cell | count | area (um2) |
 |---|---|---|
@@ -78,23 +77,24 @@ The figures come from one `make block` with JOBS=4, not pinned and beside other 
 | tnti_1 | 4 | 155.15 |
 | tsti_1 | 1 | 17.52 |
 | tdff2_1 | 4 | 145.14 |
+| tdrv_1 | 4 | 110.11 |
 | sky130_fd_sc_hd__clkbuf_4 | 3 | 22.52 |
-| sky130_fd_sc_hd__clkdlybuf4s50_1, clkdlybuf4s25_1 and 2 clkbuf_1 | 4 | 27.53 |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | 3 | 30.03 |
 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 39 | 48.80 |
-| total without fill | 59 | 511.7 |
+| total without fill | 62 | 624.3 |
 
 | figure | value |
 |---|---|
 | core area | 1398.8 um2 |
-| utilisation | 37 % |
-| worst setup slack, tt (flow) | 2.34 ns |
+| utilisation | 45 % |
+| worst setup slack, tt (flow) | 2.36 ns |
 | worst hold slack, tt (flow) | 0.74 ns |
-| worst setup slack, ss (`ss_timing.tcl`) | 1.28 ns |
-| worst hold slack, ss | 0.53 ns |
+| worst setup slack, ss (`ss_timing.tcl`) | 1.27 ns |
+| worst hold slack, ss | 0.52 ns |
 | setup and hold violations, tt | 0 |
-| detailed routing | 0 violations after 4 iterations (26 after the first) |
-| routed wire | 583 um, 194 vias |
-| flow time, JOBS=4 | 83 s |
+| detailed routing | 0 violations after 5 iterations (22 after the first) |
+| routed wire | 595 um, 215 vias |
+| flow time, JOBS=4 | 81 s |
 
 The ss figures use the ss Liberty of the kit and of our cells with the SPEF of the flow's own extraction, so the wires are not at ss. The worst setup path at ss runs from trit_neg through tsti_1, whose load is now the larger A pins of the redrawn tnti_1, to store3 through the delay buffer on n_bit[3].
 
@@ -121,6 +121,6 @@ With the D strap labelled as a met1 pin in the generator, the LEF writer makes t
 
 ## Not done
 
-- The mid_timing bench does not exist, so no path is timed for a mid-level trit.
+- No path of the block itself is timed into the mid level. The settling of the q ports is that of the mid_timing bench's lone tdrv_1 at 50 fF.
 - The block is timed at ss only after routing and with tt wires. The flow itself times at tt.
 - The flow's `make lvs` and KLayout DRC are not run. `signoff` judges the routed layout.

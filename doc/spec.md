@@ -269,7 +269,7 @@ For the inverter delay after P falls, MP1 and MP3 both conduct from VPWR to VMID
 
 The schematic-level study `python3 -m tritbank.tdrv_sizing` (report in `doc/tdrv_sizing.md`) ran 96 designs at tt and ss: the finger counts of MP2 (hvt at 1.0 um, or pfet_01v8 at 0.65 um under an hvtp window), MP3 and MN2 with MN3, the widths of MP1 and MN1, and the length of the inverters. A design must give every DC level within 0.1 VPWR of its target, the mid level within 0.1 VPWR of VMID 10 ns after the edge under 5 fF, every rail transition within 1.5 ns at 50 fF, and at ss an entry into VMID +- 0.1 VPWR within 2.5 ns from either rail at 50 fF. Of the 14 designs that pass, the hvt pull-ups come first, because a pull-up takes another flavour only where a threshold needs it, then the least power of the worst stored legal pair at ss, then the least area. The first design with MP2 as pfet_01v8 leaks 4 % less (4.95 against 5.17 pW), which does not warrant the exception. MP1 at 0.42 um misses the rise transition at 50 fF (2.57 ns at ss in the first such design), and inverters of L = 1 um leak more at ss (11.2 against 6.16 pW with the other sizes the same) and delay the mid gates.
 
-We propose 50 fF as the maximum load on Q. Behind the tmux3 switch the slice's hold path puts the A pins of tpti_1 and tnti_1 on Q (11.5 and 19.8 fF at tt, from their datasheets), and with our estimate of the switch diffusions and the wire about 35 fF are used inside the slice, which leaves about 15 fF for the macro's reader. The figures of the study at that load are below. The mid_timing bench (pending) will time the extracted cell against it.
+We propose 50 fF as the maximum load on Q. Behind the tmux3 switch the slice's hold path puts the A pins of tpti_1 and tnti_1 on Q (11.5 and 19.8 fF at tt, from their datasheets), and with our estimate of the switch diffusions and the wire about 35 fF are used inside the slice, which leaves about 15 fF for the macro's reader. The figures of the study at that load are below. The mid_timing bench times the extracted cell against it (section Mid-level timing).
 
 | figure, schematic | tt | ss |
 |---|---|---|
@@ -297,7 +297,52 @@ From the committed Liberty, at 0.1225 ns input slew and 7.07 fF on Y, with P and
 | capacitance P / N | 6.71 / 7.25 fF | 6.61 / 7.11 fF |
 | leakage at +1 (0, 0) / -1 (1, 1) | 0.148 / 19.0 pW | 13.1 / 20.7 pW |
 
-The Liberty has an arc from each bit, both timed with the pair moving together, because the router sees two nets. Transitions into and out of VMID are not in Liberty and wait for the mid_timing bench.
+The Liberty has an arc from each bit, both timed with the pair moving together, because the router sees two nets. Transitions into and out of VMID are not in Liberty. They are timed by the mid_timing bench (section Mid-level timing).
+
+Beside sky130_fd_sc_hd__buf_1 on one bench (`make doc/tdrv_buf.md`: our characteriser on the extracted tdrv_1 and on the Magic extraction of buf_1, 0.1225 ns slew and 7.07 fF), tdrv_1 is 7.3 times the area and 1.4 times slower from rail to rail, and it leaks less at +1:
+
+| figure | tdrv_1, tt | buf_1, tt | tdrv_1, ss | buf_1, ss |
+|---|---|---|---|---|
+| area | 27.53 um2 | 3.75 um2 | | |
+| rise / fall delay | 0.213 / 0.160 ns | 0.151 / 0.153 ns | 0.290 / 0.252 ns | 0.217 / 0.208 ns |
+| input capacitance (P or A) | 6.71 fF | 2.24 fF | 6.61 fF | 2.19 fF |
+| leakage, worst rail state | 19.0 pW (-1) | 2.76 pW | 20.7 pW (-1) | 6.81 pW |
+| leakage, other rail state | 0.148 pW (+1) | 2.76 pW | 13.1 pW (+1) | 6.81 pW |
+
+The cell_leakage bench holds tdrv_1 at each of the four pairs and reads its VPWR current and the size of its VMID current, whose direction changes between corners at these levels. The budgets follow the rule of section Leakage budgets and were stated from this design before the fault was planted.
+
+| pair | VPWR tt | VMID tt | VPWR ss | VMID ss | rows |
+|---|---|---|---|---|---|
+| -1, (1, 1) | 10.5 pA | 0.029 pA | 16.1 pA | 6.41 pA | tdrv_low, tdrv_low_vmid |
+| 0, (1, 0) | 2.31 pA | 0.0027 pA | 14.0 pA | 5.06 pA | tdrv_mid, tdrv_mid_vmid |
+| +1, (0, 0) | 0.080 pA | 0.0047 pA | 8.06 pA | 0.24 pA | tdrv_high, tdrv_high_vmid |
+| illegal, (0, 1) | 2.31 pA | 0.065 pA | 10.8 pA | 2.97 pA | tdrv_illegal, tdrv_illegal_vmid |
+
+The VMID figures at tt of the pairs 0 and +1 lie within a few times the bench's resolution (gmin of 1e-15 S at each junction, about 0.001 pA), so their budgets hold the design's operating point rather than a physical bound.
+
+The levels bench puts Y at 1.80000, 0.90000, 0.00000 V at tt for +1, 0 and -1 and at 0.90128 V for the illegal pair, and 1.6, 0.8, 0 and 0.80101 V at ss (`signoff sim signoff/tritbank.toml levels`), with no mismatch against the Verilog model, which reads the illegal pair as the mid level.
+
+The brief's fault, tdrv_1's pull-down cut in the layout (`tests/faults/tdrv_pull_down_cut.patch`, the li1 from MN2 to Y left out), is caught by lvs in `signoff run`.
+
+### Mid-level timing
+
+A transition into VMID ends where a 50 % delay is never crossed cleanly, so Liberty cannot hold it. The mid_timing bench (`benches/mid_timing.sp`) times it on the extracted netlists at tt and ss, with the post script `python3 benches/mid_timing_post.py` (`tritbank/mid_timing.py`).
+
+The maximum load on Q is 50 fF in all, the A pins of the slice's own decoder pair included (31 fF), which leaves 19 fF for the switch diffusions, the wire and the macro's reader. Every mid_timing and swing figure of tdrv_1 is taken at that load.
+
+- Entry and settling: (P, N) of a lone tdrv_1 moves from (0, 0) or (1, 1) to (1, 0) with a 0.1225 ns slew. Entry is the time from the input's 50 % point until Y first lies in VMID +- 0.1 VPWR, and settling the time until it stays there to the end of the run. The slower of the two steps must settle within 3.0 ns (row tdrv_mid_settle).
+- Hold path: the macro's hold mode feeds Q back to the D pins of its own tdff2 through tmux3 and the decoder pair. The bench runs it without tmux3, which does not exist yet. A tdff2_1 stores the old pair and then the new one, tdrv_1 drives Q with the maximum load, and tpti_1 and tnti_1 decode it into the D pins of a second tdff2_1. The figure is the time from the clock's 50 % point to the last 50 % crossing of a decoded bit that changes, over all six changes of the stored trit. It must fit the macro's clock period of 6 ns less 0.5 ns of setup, the largest setup in tdff2_1's ss table (0.447 ns) rounded up (row hold_path, at most 5.5 ns).
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| tdrv_1 entry from +1 / -1 | 1.357 / 1.003 ns | 2.526 / 2.127 ns | |
+| tdrv_1 settling, slower step | 1.357 ns | 2.526 ns | at most 3.0 ns |
+| hold path, slowest change | 2.55 ns (+1 to -1) | 4.61 ns (-1 to 0) | at most 5.5 ns |
+| swing bench, mid error 10 ns after the step | 0.0023 VPWR | 0.024 VPWR | at most 0.1 VPWR |
+
+The slowest hold path at ss is the step from -1 to 0. Y leaves the low rail quickly but creeps towards VMID, since both paths to VMID lose their gate drive there, and tnti_1's output falls only when Y has passed its VIH of 0.60 V. The macro's clock period of 6 ns is set by this path. With 40 fF in all on Q the same path takes 4.42 ns, so most of it is the approach to VMID and not the load.
+
+One entry time was set beside a second calculation (`tests/test_mid_timing_bench.py`). The cell's own current from Y into VMID at (P, N) = (1, 0), from operating points with Y forced between VPWR and the top of the mid bin, gives t = integral of C dV / I for 50 fF: 1.08 ns at tt, against 1.36 ns from the bench. The bench includes the inverter that makes not_p, the input ramp and the cell's own output capacitance. The test holds the two within a factor of 1.5.
 
 ### Always-on devices
 

@@ -101,10 +101,10 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 
 | figure | name | unit | tt | ss | limit |
 |---|---|---|---|---|---|
-| VPWR current awake, A at -1 | tpti_low_pa | pA | 0.049308 | 2.434 | at most 0.074 (tt), at most 3.7 (ss) |
+| VPWR current awake, A at -1 | tpti_low_pa | pA | 0.049294 | 2.434 | at most 0.074 (tt), at most 3.7 (ss) |
 | VPWR current awake, A at VMID | tpti_mid_pa | pA | 1.891e+06 | 8.9062e+05 |  |
 | VPWR current awake, A at +1 | tpti_high_pa | pA | 1.8432e+06 | 1.0112e+06 |  |
-| VPWR current asleep, A at -1 | tpti_sleep_low_pa | pA | 0.049281 | 2.434 | at most 0.075 (tt), at most 3.7 (ss) |
+| VPWR current asleep, A at -1 | tpti_sleep_low_pa | pA | 0.049287 | 2.4339 | at most 0.075 (tt), at most 3.7 (ss) |
 | VPWR current asleep, A at +1 | tpti_sleep_high_pa | pA | 6217.6 | 9973.1 | at most 9400 (tt), at most 15000 (ss) |
 | always-on device's current awake at its fighting rail | tpti_fight_ua | uA | 1.8432 | 1.0112 | at least 1.56 and at most 2.12 (tt), at least 0.859 and at most 1.17 (ss) |
 | Y awake at the fighting rail | tpti_fight_y_v | V | 0.055739 | 0.053883 |  |
@@ -119,3 +119,4 @@ These rows of `signoff/pending` name tpti_1 or one of its spec rows.
 | `skew:spec:tpti_margin_high` | 0.0417 VDD (0.067 V) at slow_nfet_fast_pfet_100C_1v60 (limit 0.1 VDD), met with 0.119 VDD at slow_nfet_fast_pfet_025C_1v80 and 0.236 and 0.288 VDD at the fast_nfet_slow_pfet corners: the faster pfet and slower nfet push VIH of tpti_1 to 1.533 V of 1.60 V; 0.201 VDD at tt and 0.200 VDD at ss |
 | `skew:spec:levels_mismatches` | 8 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
 | `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.055 V at tt and 0.039 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.019 and 0.024 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
+| `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |

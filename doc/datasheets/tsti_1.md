@@ -22,8 +22,8 @@ The table gives the function at the three trit levels. Verilog has no third leve
 | pin | direction | kind | capacitance tt (fF) | capacitance ss (fF) | max load (fF) |
 |---|---|---|---|---|---|
 | A | input | trit | 3.433 | 3.36 |  |
-| SLEEP | input | binary | 3.1 | 3.083 |  |
-| SLEEP_B | input | binary | 3.712 | 3.68 |  |
+| SLEEP | input | binary | 3.092 | 3.08 |  |
+| SLEEP_B | input | binary | 3.717 | 3.686 |  |
 | Y | output | trit |  |  | 55.76 |
 
 ## Supplies
@@ -103,7 +103,7 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 | Y with A at VMID | tsti_mid_out_v | V | 0.7606 | 0.90503 |  |
 | gain at VMID | tsti_mid_gain |  | 3.9385 | 16.226 |  |
 
-### Mid level (swing bench, 5 fF on Y)
+### Mid level (swing bench, 5 fF on tsti_1, 50 fF on tdrv_1)
 
 - `signoff sim signoff/tritbank.toml swing --corner tt`
 - `signoff sim signoff/tritbank.toml swing --corner ss`
@@ -113,7 +113,7 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 | mid error 10 ns after a step from +1 | tsti_high_to_mid_error_vdd | VDD | 0.0779 | 0.06555 |  |
 | mid error 10 ns after a step from -1 | tsti_low_to_mid_error_vdd | VDD | 0.07744 | 0.07735 |  |
 | mid error, worse step | tsti_mid_error_vdd | VDD | 0.0779 | 0.07735 | at most 0.1 |
-| time to enter VMID +- 0.1 VDD, slower step | tsti_mid_settle_ns | ns | 1.0095 | 6.7252 |  |
+| time to enter VMID +- 0.1 VDD, slower step | tsti_mid_settle_ns | ns | 1.0096 | 6.725 |  |
 
 ### Rail leakage (cell_leakage bench, operating points)
 
@@ -127,7 +127,7 @@ The benches run on the extracted netlist. Each figure is printed by the run name
 | Y awake, A at -1 | tsti_fight_low_y_v | V | 1.7546 | 1.5686 |  |
 | VMID current awake, A at +1, the gate against the pull-down | tsti_fight_high_ua | uA | 26.048 | 12.863 | at least 22.1 and at most 30 (tt), at least 10.9 and at most 14.8 (ss) |
 | Y awake, A at +1 | tsti_fight_high_y_v | V | 0.13751 | 0.11597 |  |
-| VPWR current asleep, A at -1 | tsti_sleep_low_pa | pA | 0.060417 | 4.9584 | at most 0.091 (tt), at most 7.5 (ss) |
+| VPWR current asleep, A at -1 | tsti_sleep_low_pa | pA | 0.06041 | 4.9584 | at most 0.091 (tt), at most 7.5 (ss) |
 | VPWR current asleep, A at +1 | tsti_sleep_high_pa | pA | 60.547 | 584.49 | at most 91 (tt), at most 880 (ss) |
 | VMID current asleep, A at +1 | tsti_sleep_high_vmid_pa | pA | 0.069567 | 2.1847 | at most 0.11 (tt), at most 3.3 (ss) |
 
@@ -141,4 +141,7 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `skew:spec:tsti_margin_mid` | -0.0936 VDD at fast_nfet_slow_pfet_100C_1v60, -0.0785 at fast_nfet_slow_pfet_025C_1v80, -0.0134 at slow_nfet_fast_pfet_100C_1v60 and -0.0498 at slow_nfet_fast_pfet_025C_1v80 (limit 0.1 VDD): VMID lies inside the single gain region of tsti_1 at every corner, as in tritbank:spec:tsti_margin_mid |
 | `skew:spec:tsti_mid_error` | 0.135 VDD at fast_nfet_slow_pfet_100C_1v60, 0.190 at fast_nfet_slow_pfet_025C_1v80, 0.395 at slow_nfet_fast_pfet_100C_1v60 and 0.305 at slow_nfet_fast_pfet_025C_1v80 (limit 0.1 VDD): with A at VMID, Y of tsti_1 sits at 0.585, 0.559, 1.432 and 1.448 V there, the unrestored mid input of tsti_margin_mid |
 | `skew:spec:levels_mismatches` | 8 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
-| `plan:bench:swing` | built for tsti_1; tdrv, tsw and tmux3 join it when they exist |
+| `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
+| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
+| `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |
+| `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |
