@@ -242,7 +242,7 @@ The shared clock driver gives tdff2_1 about two thirds of the clock energy of tw
 
 ### tdrv_1
 
-tdrv_1 turns the bit pair that tdff2_1 stores back into one trit wire. The pull-up and the pull-down are each a stack of two devices, so only a pair that agrees reaches a rail, and the inner node of each stack reaches VMID through a device on the inverted bit. No pair turns on both rail paths, and the illegal pair (0, 1), which a tdff2 can hold at power-up, has a path of its own to VMID.
+tdrv_1 turns the bit pair that tdff2_1 stores back into one trit wire. The pull-up and the pull-down are each a stack of two devices, so only a pair that agrees reaches a rail, and the inner node of each stack reaches VMID through a device on the inverted bit. No pair turns on both rail paths, and the illegal pair (0, 1), which a tdff2 can hold at power-up, has a path of its own to VMID. That path is the pfet half of a transmission gate only (MP6 and MP7). The nfet half that the brief's gate would add (an nfet on N in series with one on not_p) is not drawn, because the 22-site cell has no room for it and no route for not_n in the arrangements tried, and it stands in the pending list. The pfets alone hold Y within 0.005 VPWR of VMID for that pair at tt, ss and the four skew corners (levels bench).
 
 | pin | direction | function |
 |---|---|---|
@@ -342,6 +342,8 @@ The maximum load on Q is 50 fF in all, the A pins of the slice's own decoder pai
 
 The slowest hold path at ss is the step from -1 to 0. Y leaves the low rail quickly but creeps towards VMID, since both paths to VMID lose their gate drive there, and tnti_1's output falls only when Y has passed its VIH of 0.60 V. The macro's clock period of 6 ns is set by this path. With 40 fF in all on Q the same path takes 4.42 ns, so most of it is the approach to VMID and not the load.
 
+At the four skew corners (`signoff run signoff/skew.toml --only spec`) tdrv_1 settles within 1.98 ns and the hold path takes at most 4.39 ns (slow_nfet_fast_pfet_100C_1v60), inside both limits.
+
 One entry time was set beside a second calculation (`tests/test_mid_timing_bench.py`). The cell's own current from Y into VMID at (P, N) = (1, 0), from operating points with Y forced between VPWR and the top of the mid bin, gives t = integral of C dV / I for 50 fF: 1.08 ns at tt, against 1.36 ns from the bench. The bench includes the inverter that makes not_p, the input ramp and the cell's own output capacitance. The test holds the two within a factor of 1.5.
 
 ### Always-on devices
@@ -428,12 +430,12 @@ The skew configuration (`signoff/skew.toml`) includes the library's. `signoff ru
 | tnti_margin_high | at least 0.1 | 0.150 | 0.156 | 0.091 | 0.103 |
 | tsti_margin_mid | at least 0.1 | -0.094 | -0.079 | -0.013 | -0.050 |
 | tsti_mid_error | at most 0.1 | 0.135 | 0.190 | 0.395 | 0.305 |
-| levels_mismatches | 0 | 1 | 1 | 8 | 3 |
+| levels_mismatches | 0 | 1 | 1 | 9 | 3 |
 
 - The faster nfet pulls VIL of tpti_1 down towards VMID, most at 1.80 V and 25 C, where it is 0.091 V above VMID.
 - The faster pfet and slower nfet push VIH of tpti_1 up to 1.533 V at 1.60 V and 100 C, 0.067 V under VPWR. The two-point study did not run this pairing.
 - The slower nfet lets VIH of tnti_1 rise to 0.655 V at 1.60 V and 100 C, 0.145 V under VMID.
-- At slow_nfet_fast_pfet_100C_1v60 the +1 bin of the levels bench starts at 1.693 V, above VPWR, because it is set from the VIH of tpti_1. No +1 output can be read there, and 7 of the 8 mismatches are +1 outputs at or near VPWR. The bin rule itself fails at this corner, not only the cells.
+- At slow_nfet_fast_pfet_100C_1v60 the +1 bin of the levels bench starts at 1.693 V, above VPWR, because it is set from the VIH of tpti_1. No +1 output can be read there, and 8 of the 9 mismatches are +1 outputs at or near VPWR. The bin rule itself fails at this corner, not only the cells.
 - The mid output of tsti_1 lies between bins at every skew corner, from 0.559 to 1.448 V.
 
 No ranked tpti design of the sizing study meets every margin at all four skew corners. The one tnti design that does, the study's second, fails the levels row at tt (section Choice of the sizes).

@@ -140,7 +140,7 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `tritbank:spec:tsti_margin_mid` | -0.093 VDD at tt and -0.067 VDD at ss (limit 0.1 VDD): the inverter and always-on gate of tsti_1 have a gain of 3.9 (tt) and 16 (ss) at VMID, so a mid input is not restored; the remedy is a tsti with a decoded mid (design review, finding 5), not built yet |
 | `skew:spec:tsti_margin_mid` | -0.0936 VDD at fast_nfet_slow_pfet_100C_1v60, -0.0785 at fast_nfet_slow_pfet_025C_1v80, -0.0134 at slow_nfet_fast_pfet_100C_1v60 and -0.0498 at slow_nfet_fast_pfet_025C_1v80 (limit 0.1 VDD): VMID lies inside the single gain region of tsti_1 at every corner, as in tritbank:spec:tsti_margin_mid |
 | `skew:spec:tsti_mid_error` | 0.135 VDD at fast_nfet_slow_pfet_100C_1v60, 0.190 at fast_nfet_slow_pfet_025C_1v80, 0.395 at slow_nfet_fast_pfet_100C_1v60 and 0.305 at slow_nfet_fast_pfet_025C_1v80 (limit 0.1 VDD): with A at VMID, Y of tsti_1 sits at 0.585, 0.559, 1.432 and 1.448 V there, the unrestored mid input of tsti_margin_mid |
-| `skew:spec:levels_mismatches` | 8 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
+| `skew:spec:levels_mismatches` | 9 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep, tdrv_1 at (P, N) = (0, 0)) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
 | `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
 | `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |
