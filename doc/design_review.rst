@@ -43,13 +43,13 @@ Findings of the design review
    * - 6
      - medium
      - A tdff2 that powers up holding (P, N) = (0, 1) turns on both rail devices of a plain tdrv.
-     - Not built yet. tdrv turns its pfet on only for (0, 0) and its nfet only for (1, 1).
-     - ``plan:cell:tdrv_1``, ``plan:bench:sleep_leakage``.
+     - tdrv_1 turns its pull-up on only for (0, 0) and its pull-down only for (1, 1), and sends (0, 1) to VMID through a path of its own, which holds Y within 0.003 VPWR of VMID at every corner run (levels bench). That path lacks the nfet half of a transmission gate. The slice's sleep figure for that pair waits for the sleep_leakage bench.
+     - levels and cell_leakage benches; ``plan:tdrv_1:illegal_pair_gate``, ``plan:bench:sleep_leakage``.
    * - 7
      - medium
      - Transitions into and out of the mid level are not in Liberty and are about ten times slower than rail edges.
-     - Trit pins are characterised rail to rail. The mid_timing bench will time the rest.
-     - ``plan:bench:mid_timing``.
+     - Trit pins are characterised rail to rail. The mid_timing bench times tdrv_1's entry into the mid bin and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair, which sets the macro's clock period at 6 ns. tsti_1, tsw_1 and tmux3_1 are not in it yet.
+     - ``tdrv_mid_settle`` and ``hold_path`` rows; ``plan:bench:mid_timing``.
    * - 8
      - high
      - Characterisation as first planned (a process per point, 7 by 7 constraint tables) does not fit the CI budget.
@@ -99,7 +99,7 @@ Cases of the second review
      - ``review:5:op_path``.
    * - 6
      - A heavy load on Q slows the mid level inside the hold loop, and nothing limits it.
-     - Not built yet. Each trit output gets a stated maximum load, mid_timing runs with it, and the block's extracted loads are checked against it.
+     - tdrv_1 states 50 fF on Q, the decoder pair included, and mid_timing and swing run with it. tsti_1, tsw_1 and tmux3_1 state none yet, and the block's extracted loads are not checked against it.
      - ``review:6:q_load``.
 
 Findings of the second review
