@@ -242,7 +242,7 @@ The shared clock driver gives tdff2_1 about two thirds of the clock energy of tw
 
 ### tdrv_1
 
-tdrv_1 turns the bit pair that tdff2_1 stores back into one trit wire. The pull-up and the pull-down are each a stack of two devices, so only a pair that agrees reaches a rail, and the inner node of each stack reaches VMID through a device on the inverted bit. No pair turns on both rail paths, and the illegal pair (0, 1), which a tdff2 can hold at power-up, has a path of its own to VMID. That path is the pfet half of a transmission gate only (MP6 and MP7). The nfet half that the brief's gate would add (an nfet on N in series with one on not_p) is not drawn, because the 22-site cell has no room for it and no route for not_n in the arrangements tried, and it stands in the pending list. The pfets alone hold Y within 0.005 VPWR of VMID for that pair at tt, ss and the four skew corners (levels bench).
+tdrv_1 turns the bit pair that tdff2_1 stores back into one trit wire. The pull-up and the pull-down are each a stack of two devices, so only a pair that agrees reaches a rail, and the inner node of each stack reaches VMID through a device on the inverted bit. No pair turns on both rail paths, and the illegal pair (0, 1), which a tdff2 can hold at power-up, has a path of its own to VMID. That path is the pfet half of a transmission gate only (MP6 and MP7). The nfet half that the brief's gate would add (an nfet on N in series with one on not_p) is not in the cell. It does not fit in 22 sites, and a 24-site version that held it (nfet_01v8 0.65/1.0, drc and lvs clean) left the routed block with 9 violations after 10 iterations, met2 shorts of q and n_stored to the VMID rails, because its not_n wire took the met1 track on which the router reaches Y and N. It stands in the pending list. The pfets alone hold Y within 0.005 VPWR of VMID for that pair at tt, ss and the four skew corners (levels bench).
 
 | pin | direction | function |
 |---|---|---|
@@ -456,10 +456,10 @@ Every clocked run first stores the old state with a 1 ns clock pulse, then waits
 
 | cells | corner | ngspice runs | time, 2 workers on 2 cores |
 |---|---|---|---|
-| tpti_1, tnti_1, tsti_1, tdff2_1 | ss | 236 + 240 + 225 + 766 | 481 s |
-| tpti_1, tnti_1, tsti_1, tdff2_1 | tt | 224 + 240 + 222 + 718 | 428 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 766 + 210 | 542 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 718 + 202 | 588 s |
 
-These come from `make lib` in the CI run of the commit that gave tsti_1 its sleep pins (`.ci/run` on a clean clone, `taskset -c 6,7`). An earlier run of tdff2_1 alone, pinned the same way, took 221 s at tt and 247 s at ss, so the flip-flop takes about half of the time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
+These come from `make lib` in the CI run of the commit that added tdrv_1's pending row for its illegal-pair gate (`.ci/run` on a clean clone, `taskset -c 6,7`, with other runs on the remaining cores). An earlier run of tdff2_1 alone, pinned the same way, took 221 s at tt and 247 s at ss, so the flip-flop takes about half of the time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 
@@ -469,20 +469,20 @@ Trit pins are characterised rail to rail. A transition from or to the mid level 
 
 ## CI and budgets
 
-`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`), took 1556 s at the commit that gave tsti_1 its sleep pins, with four cells, the routed block and the own deck. The 60 minutes are split as follows:
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`), took 2479 s with five cells, the routed block, the mid_timing bench and the own deck, at the commit that added tdrv_1's pending row for its illegal-pair gate. Other runs used the remaining six cores at the time, so the figures are upper bounds. The 60 minutes are split as follows:
 
-| step | measured, 4 cells and the block | budget on 2 cores |
+| step | measured, 5 cells and the block | budget on 2 cores |
 |---|---|---|
-| characterisation at tt and ss (`make lib`) | 428 + 481 s | 25 min |
-| pytest, including the rule test and the device-size test | 354 s | 10 min |
-| block place and route (`make block`, of which the flow 65 s) | about 80 s | 6 min |
-| apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, both `signoff run`, `make deck` | about 210 s together | 15 min |
-| margin | | 4 min |
-| total | 1556 s | 60 min |
+| characterisation at tt and ss (`make lib`) | 588 + 542 s | 25 min |
+| pytest, including the rule test, the device-size test and the bench comparisons | 635 s | 12 min |
+| block place and route (`make block`, of which the flow 94 s) | about 110 s | 5 min |
+| `signoff run signoff/tritbank.toml` (its slowest check, arcs, ends after 204 s) | about 210 s | 5 min |
+| the skew run (`signoff run signoff/skew.toml --only spec`) | about 290 s | 6 min |
+| apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, `make deck` | about 100 s | 4 min |
+| margin | | 3 min |
+| total | 2479 s | 60 min |
 
-The characteriser, pytest and the block flow print their own times in the CI log, and the last row of steps is what is left of the total. `signoff run signoff/tritbank.toml` took about 100 s of it (its slowest check, arcs, ends after 100 s), the skew run 21 s and the deck about 30 s.
-
-At today's cost per cell, tdff2_2 (about 8 minutes for both corners, as tdff2_1) and the five combinational cells still to come (about 2.5 minutes each, as a decoder) would bring characterisation to about 35 minutes, past its 25, so the budget will be split again as they come.
+The characteriser, pytest and the block flow print their own times in the CI log. The skew run grew most with tdrv_1, because it runs the mid_timing bench at six corners. At today's cost per cell, tdff2_2 (about 8 minutes for both corners, as tdff2_1) and the four combinational cells still to come (about 2.5 minutes each, as a decoder) would bring characterisation to about 37 minutes, past its 25, so the budget will be split again as they come, and the skew run can drop mid_timing where the signed-off corners already bound it.
 
 ## Limits so far
 
