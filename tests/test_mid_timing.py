@@ -150,6 +150,12 @@ def test_hold_path_ignores_a_bit_that_stays():
     assert hold_path("high_to_mid", TIME, p_bit, n_bit, EDGE_AT, VDD) == pytest.approx(1.0 * NS)
 
 
+def test_hold_path_counts_a_glitch_of_a_bit_that_stays():
+    p_bit = ramp(TIME, 0.0, VDD, 7 * NS)  # +1 to 0: P rises, N stays low but glitches up until 8.6 ns
+    n_bit = ramp(TIME, 0.0, VDD, 7.5 * NS) - ramp(TIME, 0.0, VDD, 8.5 * NS)
+    assert hold_path("high_to_mid", TIME, p_bit, n_bit, EDGE_AT, VDD) == pytest.approx(2.5 * NS)
+
+
 def test_hold_path_counts_the_last_crossing_of_a_glitch():
     p_bit = ramp(TIME, 0.0, VDD, 7 * NS) - ramp(TIME, 0.0, VDD, 8 * NS) + ramp(TIME, 0.0, VDD, 9 * NS)
     assert hold_path("high_to_mid", TIME, p_bit, np.zeros_like(TIME), EDGE_AT, VDD) == pytest.approx(3.0 * NS)

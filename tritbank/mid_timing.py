@@ -115,7 +115,7 @@ def clock_edge(time, clock, after, vdd):
 
 
 def hold_path(name, time, p_bit, n_bit, edge, vdd):
-    """Time from the clock edge until the last decoder output that must switch has crossed VDD/2 for good."""
+    """Time from the clock edge until every decoder output has crossed VDD/2 for the last time."""
     before, _, after = name.partition("_to_")
     if before not in TRITS or after not in TRITS or before == after:
         raise MidTimingError(f"{name} is no change of a stored trit")
@@ -126,12 +126,12 @@ def hold_path(name, time, p_bit, n_bit, edge, vdd):
         end = float(wave[-1])
         if abs(end - now * vdd) > LEVEL_FRACTION * vdd:
             raise MidTimingError(f"{name}: the decoded {bit} ends at {end:.4f} V, not at {now * vdd:g} V")
-        if was == now:
-            continue
+        # A bit that should stay but glitches across VDD/2 counts until it is back.
         found = crossings(time, wave, vdd / 2, edge)
-        if not found:
+        if was != now and not found:
             raise MidTimingError(f"{name}: the decoded {bit} never crosses {vdd / 2:.4g} V after the edge")
-        last = max(last, found[-1])
+        if found:
+            last = max(last, found[-1])
     return last - edge
 
 

@@ -331,7 +331,7 @@ A transition into VMID ends where a 50 % delay is never crossed cleanly, so Libe
 The maximum load on Q is 50 fF in all, the A pins of the slice's own decoder pair included (31 fF), which leaves 19 fF for the switch diffusions, the wire and the macro's reader. Every mid_timing and swing figure of tdrv_1 is taken at that load.
 
 - Entry and settling: (P, N) of a lone tdrv_1 moves from (0, 0) or (1, 1) to (1, 0) with a 0.1225 ns slew. Entry is the time from the input's 50 % point until Y first lies in VMID +- 0.1 VPWR, and settling the time until it stays there to the end of the run. The slower of the two steps must settle within 3.0 ns (row tdrv_mid_settle).
-- Hold path: the macro's hold mode feeds Q back to the D pins of its own tdff2 through tmux3 and the decoder pair. The bench runs it without tmux3, which does not exist yet. A tdff2_1 stores the old pair and then the new one, tdrv_1 drives Q with the maximum load, and tpti_1 and tnti_1 decode it into the D pins of a second tdff2_1. The figure is the time from the clock's 50 % point to the last 50 % crossing of a decoded bit that changes, over all six changes of the stored trit. It must fit the macro's clock period of 6 ns less 0.5 ns of setup, the largest setup in tdff2_1's ss table (0.447 ns) rounded up (row hold_path, at most 5.5 ns).
+- Hold path: the macro's hold mode feeds Q back to the D pins of its own tdff2 through tmux3 and the decoder pair. The bench runs it without tmux3, which does not exist yet. A tdff2_1 stores the old pair and then the new one, tdrv_1 drives Q with the maximum load, and tpti_1 and tnti_1 decode it into the D pins of a second tdff2_1. The figure is the time from the clock's 50 % point to the last 50 % crossing of either decoded bit, a glitch of a bit that stays included, over all six changes of the stored trit. It must fit the macro's clock period of 6 ns less 0.5 ns of setup, the largest setup in tdff2_1's ss table (0.447 ns) rounded up (row hold_path, at most 5.5 ns).
 
 | figure | tt | ss | limit |
 |---|---|---|---|
