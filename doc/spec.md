@@ -309,7 +309,7 @@ Beside sky130_fd_sc_hd__buf_1 on one bench (`make doc/tdrv_buf.md`: our characte
 | leakage, worst rail state | 19.0 pW (-1) | 2.76 pW | 20.7 pW (-1) | 6.81 pW |
 | leakage, other rail state | 0.148 pW (+1) | 2.76 pW | 13.1 pW (+1) | 6.81 pW |
 
-The cell_leakage bench holds tdrv_1 at each of the four pairs and reads its VPWR current and the size of its VMID current, whose direction changes between corners at these levels. The budgets follow the rule of section Leakage budgets and were stated from this design before the fault was planted.
+The cell_leakage bench holds tdrv_1 at each of the four pairs and reads its VPWR current and the size of its VMID current, whose direction changes between corners at these levels. The budgets follow the rule of section Leakage budgets and were stated from the unfaulted design. The fault patch was committed before them; it cuts the layout, which lvs catches, and the rows are not meant to catch it.
 
 | pair | VPWR tt | VMID tt | VPWR ss | VMID ss | rows |
 |---|---|---|---|---|---|
@@ -456,10 +456,10 @@ Every clocked run first stores the old state with a 1 ns clock pulse, then waits
 
 | cells | corner | ngspice runs | time, 2 workers on 2 cores |
 |---|---|---|---|
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 766 + 210 | 542 s |
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 718 + 202 | 588 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 766 + 210 | 766 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 718 + 202 | 791 s |
 
-These come from `make lib` in the CI run of the commit that added tdrv_1's pending row for its illegal-pair gate (`.ci/run` on a clean clone, `taskset -c 6,7`, with other runs on the remaining cores). An earlier run of tdff2_1 alone, pinned the same way, took 221 s at tt and 247 s at ss, so the flip-flop takes about half of the time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
+These come from `make lib` in the CI run of commit d1de484 (`.ci/run` on a clean clone, `taskset -c 6,7`, the rest of the machine idle). An earlier CI run of the same cells, with other runs on the remaining cores, took 542 and 588 s, so the figures vary by a third between runs. An earlier run of tdff2_1 alone took 221 s at tt and 247 s at ss, about half of the time. A run of tdff2_1 costs about 0.6 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 
@@ -469,20 +469,20 @@ Trit pins are characterised rail to rail. A transition from or to the mid level 
 
 ## CI and budgets
 
-`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`), took 2479 s with five cells, the routed block, the mid_timing bench and the own deck, at the commit that added tdrv_1's pending row for its illegal-pair gate. Other runs used the remaining six cores at the time, so the figures are upper bounds. The 60 minutes are split as follows:
+`.ci/run` on a clean clone with an empty HOME, pinned to two cores (`taskset -c 6,7`), took 2697 s at commit d1de484, with five cells, the routed block, the mid_timing bench and the own deck. An earlier run of the same cells took 2479 s. The 60 minutes are split as follows:
 
 | step | measured, 5 cells and the block | budget on 2 cores |
 |---|---|---|
-| characterisation at tt and ss (`make lib`) | 588 + 542 s | 25 min |
-| pytest, including the rule test, the device-size test and the bench comparisons | 635 s | 12 min |
-| block place and route (`make block`, of which the flow 94 s) | about 110 s | 5 min |
-| `signoff run signoff/tritbank.toml` (its slowest check, arcs, ends after 204 s) | about 210 s | 5 min |
-| the skew run (`signoff run signoff/skew.toml --only spec`) | about 290 s | 6 min |
+| characterisation at tt and ss (`make lib`) | 791 + 766 s | 28 min |
+| pytest, including the rule test, the device-size test and the bench comparisons | 500 s | 10 min |
+| block place and route (`make block`, of which the flow 99 s) | about 115 s | 4 min |
+| `signoff run signoff/tritbank.toml` (its slowest check, arcs, ends after 162 s) | about 165 s | 4 min |
+| the skew run (`signoff run signoff/skew.toml --only spec`) | about 260 s | 6 min |
 | apt and pip installs, GDS, LEF, extraction, Verilog, vtc report, `make deck` | about 100 s | 4 min |
-| margin | | 3 min |
-| total | 2479 s | 60 min |
+| margin | | 4 min |
+| total | 2697 s | 60 min |
 
-The characteriser, pytest and the block flow print their own times in the CI log. The skew run grew most with tdrv_1, because it runs the mid_timing bench at six corners. At today's cost per cell, tdff2_2 (about 8 minutes for both corners, as tdff2_1) and the four combinational cells still to come (about 2.5 minutes each, as a decoder) would bring characterisation to about 37 minutes, past its 25, so the budget will be split again as they come, and the skew run can drop mid_timing where the signed-off corners already bound it.
+The characteriser, pytest and the block flow print their own times in the CI log. The skew run grew most with tdrv_1, because it runs the mid_timing bench at six corners. At today's cost per cell, tdff2_2 (about 13 minutes for both corners, as tdff2_1) and the four combinational cells still to come (about 3 minutes each, as a decoder) would bring characterisation to about 52 minutes, so the budget cannot take them as they are: the tables of the combinational cells or the skew run's use of mid_timing will have to shrink first.
 
 ## Limits so far
 
