@@ -1,5 +1,6 @@
 """The simulations behind the tables of a rising-edge flip-flop cell."""
 
+import itertools
 from dataclasses import dataclass
 
 from . import logic
@@ -184,17 +185,19 @@ def settling(attempt, quiet=QUIET):
     raise MeasurementError(f"an output did not settle after the load pulse within {MAX_TRIES} runs")
 
 
-def capture_each(session, limit, bench, vdd, trials, captured, clock_slew, data_slew, load, quiet=QUIET, after=None):
+def capture_each(session, limit, bench, vdd, trials, captured, clock_slew, data_slew, load, quiet=QUIET, after=None,
+                 held=None):
     """({output: clock-to-Q, or None where Q did not take the data}, how long the run went on after the last edge).
 
     trials gives each flop under test its (setup, hold): the data moves setup before the clock's 50 % and, unless
-    hold is None, back again hold after it. The other flops keep their data still.
+    hold is None, back again hold after it. The other flops store and keep the level that held gives their data
+    pin, else 0.
     """
     clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
     old = 1 - captured
     lead = max(setup for setup, _ in trials.values())
     clock_middle = quiet + max(clock_ramp / 2, lead + data_ramp / 2) + FAST_RAMP
-    waves = stored_first(bench.cell, {flop.data: old for flop in trials})
+    waves = stored_first(bench.cell, {**(held or {}), **{flop.data: old for flop in trials}})
     waves[bench.cell.clock][1].append((clock_middle, 1, clock_ramp))
     last_edge = clock_ramp / 2
     for flop, (setup, hold) in trials.items():
@@ -319,6 +322,40 @@ class ClockRow:
     @property
     def runs(self):
         return len(self.loads)
+
+
+def held_levels(flops, flop):
+    """Each set of levels that the other data pins can hold while flop moves alone."""
+    others = [other.data for other in flops if other is not flop]
+    if not others:
+        return []
+    return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+
+
+def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data, load, quiet=QUIET):
+    """works(value) of a setup or hold of flop with its data moving alone and the other data pins holding the levels
+    of held, judged against a run with ample setup and hold. Each value is simulated once."""
+    captured = edge if kind == "setup" else 1 - edge
+    ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
+
+    def trial(value):
+        return {flop: (value, None) if kind == "setup" else (ample, value)}
+
+    (references, lasted), quiet = settling(
+        lambda quiet: capture_each(session, limit, bench, vdd, trial(ample), captured, clock, data, load, quiet,
+                                   held=held), quiet)
+    reference = references[flop.output]
+    after = tail(reference, lasted)
+    known = {}
+
+    def works(value):
+        if value not in known:
+            seen, _ = capture_each(session, limit, bench, vdd, trial(value), captured, clock, data, load, quiet, after,
+                                   held=held)
+            known[value] = met((seen[flop.output],) if seen[flop.output] is not None else None, reference)
+        return known[value]
+
+    return works
 
 
 @dataclass
