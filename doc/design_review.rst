@@ -53,7 +53,7 @@ Findings of the design review
    * - 8
      - high
      - Characterisation as first planned (a process per point, 7 by 7 constraint tables) does not fit the CI budget.
-     - One ngspice process per worker that loops over its points, one thread, one run folder per worker, and a run cap per cell of twice the planned runs. Constraint tables are 3 by 3, each search warm-started from its neighbour with 6 halvings, and the two flops of tdff2_1 are searched side by side in the same runs. tdff2_1 took 718 runs and 221 s at tt and 766 runs and 247 s at ss on 2 workers, and the whole CI 1113 s on 2 cores. The CI budget is split again in the specification, section CI and budgets.
+     - One ngspice process per worker that loops over its points, one thread, one run folder per worker, and a run cap per cell of twice the planned runs. Constraint tables are 3 by 3, each search warm-started from its neighbour with 6 halvings, and the two flops of tdff2_1 are searched side by side in the same runs, then each bit alone. With the side-by-side search only, tdff2_1 took 718 runs and 221 s at tt and 766 runs and 247 s at ss on 2 workers, and the whole CI 1113 s on 2 cores. The CI budget is split again in the specification, section CI and budgets.
      - ``tests/test_characterize.py`` and ``tests/test_constraints.py`` (run cap just past its limit, a search that never flips, a bound past the range, searches side by side in both orders, garbled and missing netlists, one setup figure of tdff2_1 against a 1 ps search).
    * - 9
      - medium
@@ -151,3 +151,6 @@ Decisions
    * - tnti_1 keeps an always-on nfet_01v8 (MN2, 0.42/12) from Y to VGND, with its gate on SLEEP_B.
      - Awake the cell is the reference circuit. SLEEP_B at 0 V turns MN2 off, so the 4.78 uA fight at A = -1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
      - ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt``, ``tnti_sleep_low_ss`` and the asleep cases of the levels bench.
+   * - tdff2_1's setup and hold entries cover both bits moving together and each bit moving alone, the other D at 0 or 1.
+     - One bit alone needs up to 53 ps more hold at ss.
+     - Bench ``flop_alone``, row ``tdff2_alone``.

@@ -72,26 +72,101 @@ def test_a_trial_without_every_result_fails():
         search_together(lambda values: {"D0": True}, {"D0": 0.0, "D1": 0.0}, -1e-9, 3e-9, 20 * PS, 6)
 
 
+class FakeFlops:
+    """capture_each of two flops whose setup flips at one value with both bits moving and at another with one bit
+    moving alone, which may depend on the level that the other bit holds."""
+
+    def __init__(self, together, alone, references=(300 * PS, 300 * PS)):
+        self.together, self.alone = together, alone
+        self.reference = dict(zip(("Q0", "Q1"), references))
+        self.afters, self.helds = [], []
+
+    def edge(self, output, held):
+        if not held:
+            return self.together[output]
+        level = next(iter(held.values()))
+        found = self.alone[output]
+        return found[level] if isinstance(found, tuple) else found
+
+    def __call__(self, session, limit, bench, vdd, trials, captured, clock, data, load, quiet=None, after=None,
+                 held=None):
+        if held:
+            self.helds.append((next(iter(trials)).data, dict(held)))
+        if after is None:
+            return {flop.output: self.reference[flop.output] for flop in trials}, 0.0
+        if not held:
+            self.afters.append(after)
+        return {flop.output: self.reference[flop.output] if setup >= self.edge(flop.output, held) else None
+                for flop, (setup, hold) in trials.items()}, after
+
+
+def setup_tables(monkeypatch, fake, slews=(1e-11, 1e-10)):
+    monkeypatch.setattr(sequential, "capture_each", fake)
+    task = sequential.Constraint("tdff2_test", "setup", TWO.flops, 1, list(slews), 7e-15)
+    return task.run(None, None, runs.Bench(0, TWO, Path("two.spice")), 1.8)
+
+
 @pytest.mark.parametrize("references", [(300 * PS, 500 * PS), (500 * PS, 300 * PS)])
 def test_constraint_tables_of_two_flops_side_by_side(monkeypatch, references):
     """Each flop gets its own table from shared runs, and every trial runs long enough for the slower flop."""
     edges = {"Q0": 37 * PS, "Q1": 123 * PS}
-    reference = dict(zip(("Q0", "Q1"), references))
-    afters = []
-
-    def capture_each(session, limit, bench, vdd, trials, captured, clock, data, load, quiet=None, after=None):
-        if after is None:
-            return {flop.output: reference[flop.output] for flop in trials}, 0.0
-        afters.append(after)
-        return {flop.output: reference[flop.output] if setup >= edges[flop.output] else None
-                for flop, (setup, hold) in trials.items()}, after
-
-    monkeypatch.setattr(sequential, "capture_each", capture_each)
-    task = sequential.Constraint("tdff2_test", "setup", TWO.flops, 1, [1e-11, 1e-10], 7e-15)
-    tables = task.run(None, None, runs.Bench(0, TWO, Path("two.spice")), 1.8)
+    fake = FakeFlops(edges, {"Q0": 0.0, "Q1": 0.0}, references)
+    tables = setup_tables(monkeypatch, fake)
     for data, output in (("D0", "Q0"), ("D1", "Q1")):
         assert all(edges[output] <= value < edges[output] + 1 * PS for row in tables[data] for value in row)
-    assert min(afters) == pytest.approx(2 * (1 + sequential.DEGRADE) * 500 * PS)
+    assert min(fake.afters) == pytest.approx(2 * (1 + sequential.DEGRADE) * 500 * PS)
+
+
+@pytest.mark.parametrize("together, alone", [
+    ({"Q0": 37 * PS, "Q1": 123 * PS}, {"Q0": 80 * PS, "Q1": 100 * PS}),
+    ({"Q0": 123 * PS, "Q1": 37 * PS}, {"Q0": 100 * PS, "Q1": 80 * PS}),
+])
+def test_each_entry_is_the_greater_of_together_and_alone(monkeypatch, together, alone):
+    tables = setup_tables(monkeypatch, FakeFlops(together, alone))
+    for data, output in (("D0", "Q0"), ("D1", "Q1")):
+        need = max(together[output], alone[output])
+        assert all(need <= value < need + 1 * PS for row in tables[data] for value in row), (data, tables[data])
+
+
+@pytest.mark.parametrize("levels", [(60 * PS, 90 * PS), (90 * PS, 60 * PS)])
+def test_alone_takes_the_worse_level_of_the_other_bit(monkeypatch, levels):
+    fake = FakeFlops({"Q0": 37 * PS, "Q1": 37 * PS}, {"Q0": levels, "Q1": 0.0})
+    tables = setup_tables(monkeypatch, fake, slews=(1e-11,))
+    assert 90 * PS <= tables["D0"][0][0] < 91 * PS
+    assert 37 * PS <= tables["D1"][0][0] < 38 * PS
+    assert {(pin, tuple(held.items())) for pin, held in fake.helds} == {
+        ("D0", (("D1", 0),)), ("D0", (("D1", 1),)), ("D1", (("D0", 0),)), ("D1", (("D0", 1),))}
+
+
+def test_alone_just_above_together_is_found(monkeypatch):
+    together = {"Q0": 50 * PS, "Q1": 50 * PS}
+    fake = FakeFlops(together, {"Q0": 50 * PS + 1 * PS, "Q1": 0.0})
+    tables = setup_tables(monkeypatch, fake, slews=(1e-11,))
+    assert 51 * PS <= tables["D0"][0][0] < 52 * PS
+    assert 50 * PS <= tables["D1"][0][0] < 51 * PS
+
+
+def test_held_levels_of_one_flop_and_of_two():
+    assert sequential.held_levels(KIT_FLOP.flops, KIT_FLOP.flops[0]) == []
+    assert sequential.held_levels(TWO.flops, TWO.flops[1]) == [{"D0": 0}, {"D0": 1}]
+
+
+def test_one_flop_has_no_alone_runs(monkeypatch):
+    flop = KIT_FLOP.flops[0]
+    helds = []
+
+    def capture_each(session, limit, bench, vdd, trials, captured, clock, data, load, quiet=None, after=None,
+                     held=None):
+        helds.append(held)
+        if after is None:
+            return {"Q": 300 * PS}, 0.0
+        return {"Q": 300 * PS if trials[flop][0] >= 37 * PS else None}, after
+
+    monkeypatch.setattr(sequential, "capture_each", capture_each)
+    task = sequential.Constraint("flop_test", "setup", KIT_FLOP.flops, 1, [1e-11], 7e-15)
+    tables = task.run(None, None, runs.Bench(0, KIT_FLOP, Path("flop.spice")), 1.8)
+    assert 37 * PS <= tables["D"][0][0] < 38 * PS
+    assert helds and all(held is None for held in helds)
 
 
 def test_search_never_flipping_fails():

@@ -512,7 +512,8 @@ def worst_bit(values):
 
 BENCHES = {
     "clock": "clock-to-Q (`sequential.ClockRow`), D moved long before the edge",
-    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side",
+    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side, then each bit alone with "
+                  "the other D held at 0 and at 1",
     "energy": f"CLK toggled every {PERIOD * 1e9:g} ns with D held",
     "leakage": "1 ms transient per stored pair, then operating points with CLK low",
 }
@@ -532,7 +533,8 @@ def markdown(corner_runs, netlists, areas, jobs, seconds):
              "middle point of the Liberty grid.", "",
              "- Clock-to-Q is taken at 50 % of VPWR for each bit and edge.",
              "- Setup and hold are the least values at which Q takes the new level and clock-to-Q stays within 1.1 "
-             "times its value with ample setup and hold, the definition of the characteriser. The worse bit is given.",
+             "times its value with ample setup and hold, the definition of the characteriser. Each is the greater of "
+             "the value with both bits moving and that of the bit moving alone. The worse bit is given.",
              f"- The clock energy is drawn from VPWR and VPB over {CYCLES} cycles that follow one settling cycle, "
              f"divided by {CYCLES}, with D held at the stored pair.",
              "- Leakage is an operating point with CLK low (gmin 1e-15 S, abstol 1e-15 A, reltol 1e-6), seeded with "

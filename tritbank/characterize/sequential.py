@@ -360,8 +360,10 @@ def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data
 
 @dataclass
 class Constraint:
-    """Setup or hold tables of every data pin for one data edge: clock slew by data slew. The flops are searched
-    side by side, each with its own data edge in the same runs."""
+    """Setup or hold tables of every data pin for one data edge: clock slew by data slew. Each entry is the greater
+    of two values: with every bit moving, each on its own edge in the same runs, and with its bit moving alone while
+    the other data pins hold either level. A flip-flop pair needs more hold with one bit moving alone (a trit change
+    into or out of 0), because both bits share one clock driver."""
 
     cell: str
     kind: str  # setup, hold
@@ -370,36 +372,29 @@ class Constraint:
     slews: list
     load: float
 
+    @property
+    def captured(self):
+        return self.edge if self.kind == "setup" else 1 - self.edge
+
+    def trial(self, value, ample):
+        return (value, None) if self.kind == "setup" else (ample, value)
+
     def run(self, session, limit, bench, vdd):
         """{data pin: table}."""
-        captured = self.edge if self.kind == "setup" else 1 - self.edge
-        low, high = CONSTRAINT_RANGE
         tables = {flop.data: [] for flop in self.flops}
         quiet = QUIET
         for i, clock in enumerate(self.slews):
             for table in tables.values():
                 table.append([])
             for j, data in enumerate(self.slews):
-                ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
-                trials = {flop: (ample, ample if self.kind == "hold" else None) for flop in self.flops}
-                (references, lasted), quiet = settling(
-                    lambda quiet: capture_each(session, limit, bench, vdd, trials, captured, clock, data, self.load,
-                                               quiet), quiet)
-                after = tail(max(references.values()), lasted)
-
-                def works(values, clock=clock, data=data, ample=ample, references=references, after=after,
-                          quiet=quiet):
-                    tried = {flop: (value, None) if self.kind == "setup" else (ample, value)
-                             for flop, value in values.items()}
-                    seen, _ = capture_each(session, limit, bench, vdd, tried, captured, clock, data, self.load, quiet,
-                                           after)
-                    return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
-                                      references[flop.output]) for flop in values}
-
                 begins = {flop: start([tables[flop.data][i][j - 1] if j else None,
                                        tables[flop.data][i - 1][j] if i else None], 0.0) for flop in self.flops}
                 try:
-                    found = search_together(works, begins, low, high, SPAN, STEPS)
+                    found, quiet = self.together(session, limit, bench, vdd, clock, data, begins, quiet)
+                    for flop in self.flops:
+                        for held in held_levels(self.flops, flop):
+                            found[flop] = self.alone(session, limit, bench, vdd, flop, held, clock, data, found[flop],
+                                                     quiet)
                 except CharacterizeError as error:
                     raise CharacterizeError(f"{self.cell}: {self.kind} of {', '.join(tables)} "
                                             f"{'rising' if self.edge else 'falling'} at clock slew {clock * 1e9:g} ns "
@@ -408,9 +403,38 @@ class Constraint:
                     tables[flop.data][i].append(found[flop])
         return tables
 
+    def together(self, session, limit, bench, vdd, clock, data, begins, quiet):
+        """({flop: least value} with every bit moving, the quiet time that its runs needed)."""
+        ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
+        trials = {flop: self.trial(ample, ample) for flop in self.flops}
+        (references, lasted), quiet = settling(
+            lambda quiet: capture_each(session, limit, bench, vdd, trials, self.captured, clock, data, self.load,
+                                       quiet), quiet)
+        after = tail(max(references.values()), lasted)
+
+        def works(values):
+            tried = {flop: self.trial(value, ample) for flop, value in values.items()}
+            seen, _ = capture_each(session, limit, bench, vdd, tried, self.captured, clock, data, self.load, quiet,
+                                   after)
+            return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
+                              references[flop.output]) for flop in values}
+
+        return search_together(works, begins, *CONSTRAINT_RANGE, SPAN, STEPS), quiet
+
+    def alone(self, session, limit, bench, vdd, flop, held, clock, data, least, quiet):
+        """The least value, not below least, at which flop works when its data moves alone and the other data pins
+        hold the levels of held."""
+        works = alone_trials(session, limit, bench, vdd, self.kind, self.edge, flop, held, clock, data, self.load, quiet)
+        if works(least):
+            return least
+        return search(works, least + SPAN, least, CONSTRAINT_RANGE[1], SPAN, STEPS)
+
     @property
     def runs(self):
-        return len(self.slews) ** 2 * (STEPS + 4)
+        """Planned runs: the search with every bit moving, and for each bit alone a reference and a trial at that
+        value, with a search of its own for half of them."""
+        alone = sum(len(held_levels(self.flops, flop)) for flop in self.flops) * (2 + (STEPS + 4) / 2)
+        return round(len(self.slews) ** 2 * (STEPS + 4 + alone))
 
 
 @dataclass

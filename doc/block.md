@@ -89,8 +89,8 @@ The figures come from one `make block` with JOBS=4, not pinned and beside other 
 | utilisation | 45 % |
 | worst setup slack, tt (flow) | 2.36 ns |
 | worst hold slack, tt (flow) | 0.74 ns |
-| worst setup slack, ss (`ss_timing.tcl`) | 1.27 ns |
-| worst hold slack, ss | 0.52 ns |
+| worst setup slack, ss (`ss_timing.tcl`) | 1.26 ns |
+| worst hold slack, ss | 0.51 ns |
 | setup and hold violations, tt | 0 |
 | detailed routing | 0 violations after 5 iterations (22 after the first) |
 | routed wire | 595 um, 215 vias |

@@ -136,7 +136,7 @@ These rows of `signoff/pending` name tdrv_1 or one of its spec rows.
 | key | reason |
 |---|---|
 | `skew:spec:levels_mismatches` | 9 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep, tdrv_1 at (P, N) = (0, 0)) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
-| `plan:tdrv_1:illegal_pair_gate` | for the illegal pair (P, N) = (0, 1) tdrv_1 reaches VMID through the pfet half of a gate only (MP6, MP7, pfet_01v8_hvt 0.42/1.0); the nfet half (MN6 on N, MN7 on not_p) is not drawn: the 22-site cell has 1.9 um of free nfet row against the 2.6 to 2.8 um the pair needs, and a layout study found a 24-site arrangement with no route left for not_n; Y sits at 0.901 V at tt and 0.801 V at ss for that pair (levels bench) |
+| `plan:tdrv_1:illegal_pair_gate` | for the illegal pair (P, N) = (0, 1) tdrv_1 reaches VMID through the pfet half of a gate only (MP6, MP7, pfet_01v8_hvt 0.42/1.0); the nfet half (MN6 on N, MN7 on not_p, nfet_01v8 0.65/1.0) does not fit the 22-site cell; a 24-site cell with it passed drc, lvs, pex, lef, original and abutment, but its not_n wire takes the met1 track on which the router reaches Y and N, and the block left 9 violations after 10 iterations (met2 shorts of q and n_stored to the VMID rails), so the routed check failed and it was not merged; Y sits at 0.901 V at tt and 0.801 V at ss for that pair (levels bench) |
 | `plan:block` | the first routed block (block/) holds the row cells drawn so far, tdrv_1 included; the block of the plan, which uses every cell of the library, waits for tsw, tmux3, tbuf, tdff2_2 and tdrv_2 |
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
 | `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
