@@ -151,6 +151,6 @@ Decisions
    * - tnti_1 keeps an always-on nfet_01v8 (MN2, 0.42/12) from Y to VGND, with its gate on SLEEP_B.
      - Awake the cell is the reference circuit. SLEEP_B at 0 V turns MN2 off, so the 4.78 uA fight at A = -1 (tt) stops in sleep, and the skewed inverter alone holds Y within 10 % of a rail with A at a rail.
      - ``tnti_fight_tt``, ``tnti_fight_ss``, ``tnti_sleep_low_tt``, ``tnti_sleep_low_ss`` and the asleep cases of the levels bench.
-   * - tdff2_1's setup and hold entries cover both bits moving together and each bit moving alone, the other D at 0 or 1.
-     - One bit alone needs up to 53 ps more hold at ss.
+   * - tdff2_1's setup and hold entries cover both bits moving together and each bit moving alone as in a trit change.
+     - One bit alone needs up to 54 ps more hold at ss.
      - Bench ``flop_alone``, row ``tdff2_alone``.

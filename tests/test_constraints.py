@@ -79,7 +79,7 @@ class FakeFlops:
     def __init__(self, together, alone, references=(300 * PS, 300 * PS)):
         self.together, self.alone = together, alone
         self.reference = dict(zip(("Q0", "Q1"), references))
-        self.afters, self.helds = [], []
+        self.afters, self.helds, self.runs = [], [], []
 
     def edge(self, output, held):
         if not held:
@@ -96,13 +96,16 @@ class FakeFlops:
             return {flop.output: self.reference[flop.output] for flop in trials}, 0.0
         if not held:
             self.afters.append(after)
-        return {flop.output: self.reference[flop.output] if setup >= self.edge(flop.output, held) else None
+        self.runs.append(bool(held))
+        return {flop.output: self.reference[flop.output]
+                if (setup if hold is None else hold) >= self.edge(flop.output, held) else None
                 for flop, (setup, hold) in trials.items()}, after
 
 
-def setup_tables(monkeypatch, fake, slews=(1e-11, 1e-10)):
+def setup_tables(monkeypatch, fake, slews=(1e-11, 1e-10), kind="setup"):
     monkeypatch.setattr(sequential, "capture_each", fake)
-    task = sequential.Constraint("tdff2_test", "setup", TWO.flops, 1, list(slews), 7e-15)
+    held = {flop.data: sequential.held_levels(TWO, flop) for flop in TWO.flops}
+    task = sequential.Constraint("tdff2_test", kind, TWO.flops, 1, list(slews), 7e-15, held)
     return task.run(None, None, runs.Bench(0, TWO, Path("two.spice")), 1.8)
 
 
@@ -117,38 +120,59 @@ def test_constraint_tables_of_two_flops_side_by_side(monkeypatch, references):
     assert min(fake.afters) == pytest.approx(2 * (1 + sequential.DEGRADE) * 500 * PS)
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("together, alone", [
     ({"Q0": 37 * PS, "Q1": 123 * PS}, {"Q0": 80 * PS, "Q1": 100 * PS}),
     ({"Q0": 123 * PS, "Q1": 37 * PS}, {"Q0": 100 * PS, "Q1": 80 * PS}),
 ])
-def test_each_entry_is_the_greater_of_together_and_alone(monkeypatch, together, alone):
-    tables = setup_tables(monkeypatch, FakeFlops(together, alone))
+def test_each_entry_is_the_greater_of_together_and_alone(monkeypatch, together, alone, kind):
+    tables = setup_tables(monkeypatch, FakeFlops(together, alone), kind=kind)
     for data, output in (("D0", "Q0"), ("D1", "Q1")):
         need = max(together[output], alone[output])
         assert all(need <= value < need + 1 * PS for row in tables[data] for value in row), (data, tables[data])
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("levels", [(60 * PS, 90 * PS), (90 * PS, 60 * PS)])
-def test_alone_takes_the_worse_level_of_the_other_bit(monkeypatch, levels):
+def test_alone_takes_the_worse_level_of_the_other_bit(monkeypatch, levels, kind):
     fake = FakeFlops({"Q0": 37 * PS, "Q1": 37 * PS}, {"Q0": levels, "Q1": 0.0})
-    tables = setup_tables(monkeypatch, fake, slews=(1e-11,))
+    tables = setup_tables(monkeypatch, fake, slews=(1e-11,), kind=kind)
     assert 90 * PS <= tables["D0"][0][0] < 91 * PS
     assert 37 * PS <= tables["D1"][0][0] < 38 * PS
     assert {(pin, tuple(held.items())) for pin, held in fake.helds} == {
         ("D0", (("D1", 0),)), ("D0", (("D1", 1),)), ("D1", (("D0", 0),)), ("D1", (("D0", 1),))}
 
 
-def test_alone_just_above_together_is_found(monkeypatch):
-    together = {"Q0": 50 * PS, "Q1": 50 * PS}
-    fake = FakeFlops(together, {"Q0": 50 * PS + 1 * PS, "Q1": 0.0})
-    tables = setup_tables(monkeypatch, fake, slews=(1e-11,))
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_one_need_just_above_the_other_is_found(monkeypatch, kind):
+    fake = FakeFlops({"Q0": 50 * PS, "Q1": 50 * PS + 1 * PS}, {"Q0": 50 * PS + 1 * PS, "Q1": 50 * PS})
+    tables = setup_tables(monkeypatch, fake, slews=(1e-11,), kind=kind)
     assert 51 * PS <= tables["D0"][0][0] < 52 * PS
-    assert 50 * PS <= tables["D1"][0][0] < 51 * PS
+    assert 51 * PS <= tables["D1"][0][0] < 52 * PS
+
+
+def test_hold_tries_both_bits_once_where_alone_needs_more(monkeypatch):
+    fake = FakeFlops({"Q0": 10 * PS, "Q1": 10 * PS}, {"Q0": 60 * PS, "Q1": 70 * PS})
+    tables = setup_tables(monkeypatch, fake, slews=(1e-11,), kind="hold")
+    assert 60 * PS <= tables["D0"][0][0] < 62 * PS and 70 * PS <= tables["D1"][0][0] < 72 * PS
+    assert fake.runs.count(False) == 1
 
 
 def test_held_levels_of_one_flop_and_of_two():
-    assert sequential.held_levels(KIT_FLOP.flops, KIT_FLOP.flops[0]) == []
-    assert sequential.held_levels(TWO.flops, TWO.flops[1]) == [{"D0": 0}, {"D0": 1}]
+    assert sequential.held_levels(KIT_FLOP, KIT_FLOP.flops[0]) == []
+    assert sequential.held_levels(TWO, TWO.flops[1]) == [{"D0": 0}, {"D0": 1}]
+
+
+def test_trit_pair_holds_the_levels_of_a_trit_change():
+    flop = catalog.cell("tdff2_1")
+    assert [sequential.held_levels(flop, bit) for bit in flop.flops] == [[{"D1": 0}], [{"D0": 1}]]
+    tasks = [task for task in sequential.plan(flop, [1e-11], [1e-15])[0] if isinstance(task, sequential.Constraint)]
+    assert all(task.held == {"D0": [{"D1": 0}], "D1": [{"D0": 1}]} for task in tasks)
+
+
+def test_two_flops_without_held_levels_fail():
+    with pytest.raises(CharacterizeError, match="no levels"):
+        sequential.Constraint("tdff2_test", "setup", TWO.flops, 1, [1e-11], 7e-15)
 
 
 def test_one_flop_has_no_alone_runs(monkeypatch):

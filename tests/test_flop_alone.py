@@ -31,7 +31,8 @@ def test_tolerance_is_five_percent_or_two_ps(liberty, allowed):
 # ONE CASE
 
 def flipping_at(edge, calls):
-    def alone_trials(session, limit, bench, vdd, kind, edge_, flop, held, clock, data, load, quiet=None):
+    def alone_trials(session, limit, bench, vdd, kind, edge_, flop, held, clock, data, load, quiet=None,
+                     reference=None):
         def works(value):
             calls.append(value)
             return value >= edge
@@ -59,6 +60,43 @@ def test_case_just_past_its_tolerance_misses(monkeypatch, liberty):
     assert "MISS" in result.line()
 
 
+# POINTS
+
+def test_setup_and_hold_storing_one_level_share_a_point():
+    found = flop_alone.groups(flop_alone.cases(read_liberty(TT_LIB), CELL))
+    assert len(found) == 12 and all(len(point) == 2 for point in found)
+    for first, second in found:
+        assert {first.kind, second.kind} == {"setup", "hold"} and first.captured == second.captured
+        assert (first.flop, first.held, first.clock, first.data) == (second.flop, second.held, second.clock, second.data)
+
+
+def test_one_reference_judges_every_case_of_a_point(monkeypatch):
+    references, judged = [], []
+
+    def alone_reference(session, limit, bench, vdd, captured, flop, held, clock, data, load, hold=True, quiet=None):
+        references.append(captured)
+        return sequential.Reference(captured, 300 * PS, 1e-9, 2e-9)
+
+    def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data, load, quiet=None,
+                     reference=None):
+        judged.append(reference)
+        return lambda value: True
+
+    monkeypatch.setattr(sequential, "alone_reference", alone_reference)
+    monkeypatch.setattr(sequential, "alone_trials", alone_trials)
+    point = [case(-24.7 * PS), flop_alone.Case("setup", 1, CELL.flops[1], (("D0", 0),), 0.1225e-9, 0.1225e-9, 70 * PS)]
+    results = flop_alone.check_point(None, None, None, 1.8, point)
+    assert references == [1] and len(judged) == 2 and judged[0] is judged[1]
+    assert [result.needed for result in results] == [None, None]
+
+
+def test_reference_of_the_other_level_fails():
+    reference = sequential.Reference(0, 300 * PS, 1e-9, 2e-9)
+    with pytest.raises(flop_alone.CharacterizeError, match="storing 0"):
+        sequential.alone_trials(None, None, None, 1.8, "setup", 1, CELL.flops[0], {"D1": 0}, 1e-10, 1e-10, 7e-15,
+                                reference=reference)
+
+
 # WORST
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -75,9 +113,11 @@ def test_worst_of_nothing_fails():
 
 # LIBERTY
 
-def test_cases_cover_every_entry_of_each_bit():
+def test_cases_cover_every_clock_slew_of_each_bit():
     found = flop_alone.cases(read_liberty(TT_LIB), CELL)
-    assert len(found) == 2 * 2 * 2 * 9
+    assert len(found) == 2 * 2 * 2 * 3
+    assert sorted({round(item.clock * 1e9, 6) for item in found}) == [0.01, 0.1225, 1.5]
+    assert {round(item.data * 1e9, 6) for item in found} == {0.1225}
     assert all(dict(item.held) == {other.data: 0 for other in CELL.flops if other is not item.flop} for item in found)
     text = TT_LIB.read_text()
     cell = text[text.index("cell (\"tdff2_1\")"):]
@@ -99,6 +139,14 @@ def test_liberty_without_a_hold_table_fails(tmp_path):
     path = tmp_path / "broken.lib"
     path.write_text(broken)
     with pytest.raises(LibertyError, match="hold_rising"):
+        flop_alone.cases(read_liberty(path), CELL)
+
+
+def test_liberty_without_the_checked_data_slew_fails(tmp_path):
+    text = TT_LIB.read_text().replace('index_2 ("0.01, 0.1225, 1.5");', 'index_2 ("0.01, 0.125, 1.5");')
+    path = tmp_path / "moved.lib"
+    path.write_text(text)
+    with pytest.raises(flop_alone.AloneError, match="no data slew of 0.1225 ns"):
         flop_alone.cases(read_liberty(path), CELL)
 
 
@@ -134,7 +182,7 @@ def test_figures_are_printed(monkeypatch, capsys, signoff_env):
     monkeypatch.setattr(flop_alone, "run_cases", run_cases)
     assert flop_alone.main([]) == 0
     printed = capsys.readouterr().out
-    assert "alone_cases = 72\n" in printed and "alone_misses = 4\n" in printed
+    assert "alone_cases = 24\n" in printed and "alone_misses = 4\n" in printed
 
 
 @pytest.mark.parametrize("variable", ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
@@ -161,7 +209,8 @@ def test_bad_input_fails(capsys, signoff_env, option, value, said):
 @pytest.mark.slow
 def test_alone_hold_against_a_finer_search(tmp_path, monkeypatch):
     """Hold of D1 falling with D0 held at 0, at 0.1225 ns clock and data slews at tt, as the bench searches it and
-    again with a 1 ps time step and 4 more halvings. The two must agree within 1 ps."""
+    again with a 1 ps time step and 4 more halvings, which starts its walk at the first answer. The two must agree
+    within 1 ps."""
     from tritbank.characterize import runs
     from tritbank.characterize.netlist import read_subckt
     from tritbank.characterize.ngspice import RunLimit, Session
@@ -174,15 +223,15 @@ def test_alone_hold_against_a_finer_search(tmp_path, monkeypatch):
     try:
         limit = RunLimit({CELL.name: 200})
 
-        def least():
+        def least(begin):
             works = sequential.alone_trials(session, limit, bench, 1.8, "hold", 0, flop, {"D0": 0}, slew, slew,
                                             sequential.CONSTRAINT_LOAD)
-            return search(works, 0.0, *sequential.CONSTRAINT_RANGE, sequential.SPAN, sequential.STEPS)
+            return search(works, begin, *sequential.CONSTRAINT_RANGE, sequential.SPAN, sequential.STEPS)
 
-        coarse = least()
+        coarse = least(0.0)
         monkeypatch.setattr(sequential, "MAX_STEP", 1e-12)
         monkeypatch.setattr(sequential, "STEPS", sequential.STEPS + 4)
-        fine = least()
+        fine = least(coarse)
     finally:
         session.close()
     assert abs(coarse - fine) <= 1 * PS, (coarse, fine)

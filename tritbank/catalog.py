@@ -38,6 +38,7 @@ class Cell:
     flops: tuple = ()  # Flop of each bit on the clock
     order: tuple = ()  # port order where it is not the sorted one (kit cells)
     legal: str = None  # Liberty expression of the allowed input states, where some are not
+    alone: dict = field(default_factory=dict)  # data pin -> levels of the other data pins while it moves alone
 
     @property
     def inputs(self):
@@ -66,6 +67,10 @@ class Cell:
     def folder(self):
         return f"cells/{self.family}"
 
+
+# A trit change that moves one bit of the pair moves P with N at 0 (between 0 and +1) or N with P at 1 (between -1
+# and 0), so a flop pair is characterised with each bit alone at those levels.
+TRIT_PAIR_ALONE = {"D0": {"D1": 0}, "D1": {"D0": 1}}
 
 CELLS = {
     "tpti_1": Cell(
@@ -112,6 +117,7 @@ CELLS = {
         description="two rising-edge D flip-flops on one clock driver, storing a trit as its bit pair",
         clock="CLK",
         flops=(Flop("IQ0", "D0", "Q0"), Flop("IQ1", "D1", "Q1")),
+        alone=TRIT_PAIR_ALONE,
     ),
 }
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .catalog import Cell, Flop, Pin
+from .catalog import TRIT_PAIR_ALONE, Cell, Flop, Pin
 from .compare import CompareError, lef_area
 from .characterize import logic, runs, sequential
 from .characterize.corners import CORNERS, LOADS_PF, SLEWS_NS
@@ -64,6 +64,7 @@ def pair_cell(name, description):
         clock="CLK",
         flops=(Flop("IQ0", "D0", "Q0"), Flop("IQ1", "D1", "Q1")),
         order=PORTS,
+        alone=TRIT_PAIR_ALONE,
     )
 
 
@@ -409,7 +410,9 @@ class Figures:
 def plan(cell, counts, lock):
     tasks = []
     for kind in ("setup", "hold"):
-        tasks += [Counted(sequential.Constraint(cell.name, kind, cell.flops, edge, [SLEW], LOAD), "constraint", counts, lock)
+        held = {flop.data: sequential.held_levels(cell, flop) for flop in cell.flops}
+        tasks += [Counted(sequential.Constraint(cell.name, kind, cell.flops, edge, [SLEW], LOAD, held), "constraint",
+                          counts, lock)
                   for edge in (1, 0)]
     tasks.append(Counted(StoredStates(cell.name, data_levels(cell)), "leakage", counts, lock))
     tasks += [Counted(ClockEnergy(cell.name, stored), "energy", counts, lock) for stored in data_levels(cell)]
@@ -512,8 +515,8 @@ def worst_bit(values):
 
 BENCHES = {
     "clock": "clock-to-Q (`sequential.ClockRow`), D moved long before the edge",
-    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side, then each bit alone with "
-                  "the other D held at 0 and at 1",
+    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 "
+                  "at 0 and D1 alone with D0 at 1",
     "energy": f"CLK toggled every {PERIOD * 1e9:g} ns with D held",
     "leakage": "1 ms transient per stored pair, then operating points with CLK low",
 }
@@ -534,7 +537,8 @@ def markdown(corner_runs, netlists, areas, jobs, seconds):
              "- Clock-to-Q is taken at 50 % of VPWR for each bit and edge.",
              "- Setup and hold are the least values at which Q takes the new level and clock-to-Q stays within 1.1 "
              "times its value with ample setup and hold, the definition of the characteriser. Each is the greater of "
-             "the value with both bits moving and that of the bit moving alone. The worse bit is given.",
+             "the value with both bits moving and that of the bit moving alone, D0 with D1 at 0 and D1 with D0 at 1. The "
+             "worse bit is given.",
              f"- The clock energy is drawn from VPWR and VPB over {CYCLES} cycles that follow one settling cycle, "
              f"divided by {CYCLES}, with D held at the stored pair.",
              "- Leakage is an operating point with CLK low (gmin 1e-15 S, abstol 1e-15 A, reltol 1e-6), seeded with "

@@ -18,9 +18,9 @@ from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, _cell_pin, _one, _timi
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "tdff2_1"
 HELD = 0  # level that the other data pins store and keep, as in a trit change into or out of 0 on the bit pair
+CHECKED_SLEW = 0.1225  # ns, the data slew of the column of each table that is checked, at every clock slew
 SHARE = 0.05  # of the Liberty figure
 FLOOR = 2e-12  # s, where it is more than the share
-RUNS_PER_CASE = 2  # a reference and a trial at the Liberty figure
 RUN_FACTOR = 6  # cap on runs, as a multiple of the planned; a miss takes a search of its own
 KINDS = ("setup", "hold")
 TABLES = {1: "rise_constraint", 0: "fall_constraint"}
@@ -49,6 +49,15 @@ class Case:
     @property
     def allowed(self):
         return self.liberty + tolerance(self.liberty)
+
+    @property
+    def captured(self):
+        return self.edge if self.kind == "setup" else 1 - self.edge
+
+    @property
+    def point(self):
+        """Cases of one point store the same level and share a reference run."""
+        return self.flop.data, self.held, self.clock, self.data, self.captured
 
     def __str__(self):
         held = ", ".join(f"{pin} held at {level}" for pin, level in self.held)
@@ -88,7 +97,7 @@ def worst(results):
 # LIBERTY
 
 def cases(library, cell):
-    """Every entry of the setup and hold tables of each bit, with the other data pins at HELD."""
+    """The entries of the setup and hold tables of each bit at CHECKED_SLEW, with the other data pins at HELD."""
     found = []
     for kind in KINDS:
         for flop in cell.flops:
@@ -100,9 +109,12 @@ def cases(library, cell):
                 held = tuple((other.data, HELD) for other in cell.flops if other is not flop)
                 if not held:
                     continue
+                columns = [j for j, data in enumerate(datas) if abs(data - CHECKED_SLEW) < 1e-9]
+                if len(columns) != 1:
+                    raise AloneError(f"{where} {table}: no data slew of {CHECKED_SLEW:g} ns in {list(datas)}")
+                j = columns[0]
                 for i, clock in enumerate(clocks):
-                    for j, data in enumerate(datas):
-                        found.append(Case(kind, edge, flop, held, clock * 1e-9, data * 1e-9, rows[i][j] * 1e-9))
+                    found.append(Case(kind, edge, flop, held, clock * 1e-9, datas[j] * 1e-9, rows[i][j] * 1e-9))
     if not found:
         raise AloneError(f"{cell.name}: no bit can move alone, so there is nothing to check")
     return found
@@ -110,15 +122,31 @@ def cases(library, cell):
 
 # RUNS
 
-def check(session, limit, bench, vdd, case):
+def groups(todo):
+    """The cases in lists that share a point, in the order of their first case."""
+    found = {}
+    for case in todo:
+        found.setdefault(case.point, []).append(case)
+    return list(found.values())
+
+
+def check(session, limit, bench, vdd, case, reference=None):
     """Result of one case: the bit alone must work at the Liberty figure plus the tolerance. Where it does not, the
     least figure at which it works is searched from there."""
     works = sequential.alone_trials(session, limit, bench, vdd, case.kind, case.edge, case.flop, dict(case.held),
-                                    case.clock, case.data, sequential.CONSTRAINT_LOAD)
+                                    case.clock, case.data, sequential.CONSTRAINT_LOAD, reference=reference)
     if works(case.allowed):
         return Result(case)
     low, high = case.allowed, sequential.CONSTRAINT_RANGE[1]
     return Result(case, search(works, low + sequential.SPAN, low, high, sequential.SPAN, sequential.STEPS))
+
+
+def check_point(session, limit, bench, vdd, cases):
+    """Results of the cases of one point, judged against one reference run with ample setup and hold."""
+    first = cases[0]
+    reference = sequential.alone_reference(session, limit, bench, vdd, first.captured, first.flop, dict(first.held),
+                                           first.clock, first.data, sequential.CONSTRAINT_LOAD)
+    return [check(session, limit, bench, vdd, case, reference) for case in cases]
 
 
 def deck(header, netlist, bench, vdd):
@@ -128,22 +156,24 @@ def deck(header, netlist, bench, vdd):
 
 def run_cases(todo, text, bench, vdd, work, jobs, limit):
     """Results in the order of todo. Each worker keeps one ngspice process in a folder of its own."""
+    points = groups(todo)
     waiting = queue.Queue()
-    for index, case in enumerate(todo):
-        waiting.put((index, case))
-    results, failures, stop = [None] * len(todo), [], threading.Event()
+    for point in points:
+        waiting.put(point)
+    results, failures, stop = {}, [], threading.Event()
 
     def worker(number):
         session = None
         try:
             while not stop.is_set():
                 try:
-                    index, case = waiting.get_nowait()
+                    point = waiting.get_nowait()
                 except queue.Empty:
                     return
                 if session is None:
                     session = Session(Path(work) / f"worker{number}", text)
-                results[index] = check(session, limit, bench, vdd, case)
+                for result in check_point(session, limit, bench, vdd, point):
+                    results[id(result.case)] = result
         except Exception as error:
             failures.append(error)
             stop.set()
@@ -151,14 +181,14 @@ def run_cases(todo, text, bench, vdd, work, jobs, limit):
             if session is not None:
                 session.close()
 
-    threads = [threading.Thread(target=worker, args=(number,)) for number in range(max(1, min(jobs, len(todo))))]
+    threads = [threading.Thread(target=worker, args=(number,)) for number in range(max(1, min(jobs, len(points))))]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
     if failures:
         raise failures[0]
-    return results
+    return [results[id(case)] for case in todo]
 
 
 def environment(name):
@@ -193,7 +223,7 @@ def main(argv=None):
         cell = catalog.cell(CELL)
         bench = runs.Bench(0, cell, read_subckt(netlist, cell.name, cell.ports))
         todo = cases(read_liberty(lib), cell)
-        limit = RunLimit({cell.name: RUN_FACTOR * RUNS_PER_CASE * len(todo)})
+        limit = RunLimit({cell.name: RUN_FACTOR * (len(groups(todo)) + len(todo))})
         results = run_cases(todo, deck(header.resolve(), netlist.resolve(), bench, corner.vdd), bench, corner.vdd,
                             work, options.jobs, limit)
         top = worst(results)

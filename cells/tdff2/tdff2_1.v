@@ -65,7 +65,7 @@ module tdff2_1 (
         $setup(D0, posedge CLK, 0.06875, notifier_D0);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
         $hold(posedge CLK, D0, 0.136875, notifier_D0);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
         $setup(D1, posedge CLK, 0.0690625, notifier_D1);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
-        $hold(posedge CLK, D1, 0.134375, notifier_D1);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
+        $hold(posedge CLK, D1, 0.1340625, notifier_D1);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
     endspecify
 
 endmodule

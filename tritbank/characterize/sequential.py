@@ -324,35 +324,59 @@ class ClockRow:
         return len(self.loads)
 
 
-def held_levels(flops, flop):
-    """Each set of levels that the other data pins can hold while flop moves alone."""
-    others = [other.data for other in flops if other is not flop]
+def held_levels(cell, flop):
+    """Each set of levels that the other data pins hold while flop moves alone: the cell's own where it names them,
+    else every set."""
+    if flop.data in cell.alone:
+        return [dict(cell.alone[flop.data])]
+    others = [other.data for other in cell.flops if other is not flop]
     if not others:
         return []
     return [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
 
 
-def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data, load, quiet=QUIET):
+@dataclass(frozen=True)
+class Reference:
+    """Clock-to-Q of one flop with ample setup and hold, and the run times that its trials take from it."""
+
+    captured: int
+    clock_to_q: float
+    after: float
+    quiet: float
+
+
+def alone_reference(session, limit, bench, vdd, captured, flop, held, clock, data, load, hold=True, quiet=QUIET):
+    """Reference of flop storing captured with its data moving alone, ample setup before the clock and, with hold,
+    ample hold after it."""
+    ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
+    trial = {flop: (ample, ample if hold else None)}
+    (references, lasted), quiet = settling(
+        lambda quiet: capture_each(session, limit, bench, vdd, trial, captured, clock, data, load, quiet, held=held),
+        quiet)
+    clock_to_q = references[flop.output]
+    return Reference(captured, clock_to_q, tail(clock_to_q, lasted), quiet)
+
+
+def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data, load, quiet=QUIET, reference=None):
     """works(value) of a setup or hold of flop with its data moving alone and the other data pins holding the levels
-    of held, judged against a run with ample setup and hold. Each value is simulated once."""
+    of held, judged against a reference run (its own, unless one storing the same level is given). Each value is
+    simulated once."""
     captured = edge if kind == "setup" else 1 - edge
     ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
-
-    def trial(value):
-        return {flop: (value, None) if kind == "setup" else (ample, value)}
-
-    (references, lasted), quiet = settling(
-        lambda quiet: capture_each(session, limit, bench, vdd, trial(ample), captured, clock, data, load, quiet,
-                                   held=held), quiet)
-    reference = references[flop.output]
-    after = tail(reference, lasted)
+    if reference is None:
+        reference = alone_reference(session, limit, bench, vdd, captured, flop, held, clock, data, load,
+                                    hold=kind == "hold", quiet=quiet)
+    elif reference.captured != captured:
+        raise CharacterizeError(f"a reference storing {reference.captured} can't judge a {kind} storing {captured}")
     known = {}
 
     def works(value):
         if value not in known:
-            seen, _ = capture_each(session, limit, bench, vdd, trial(value), captured, clock, data, load, quiet, after,
-                                   held=held)
-            known[value] = met((seen[flop.output],) if seen[flop.output] is not None else None, reference)
+            trial = {flop: (value, None) if kind == "setup" else (ample, value)}
+            seen, _ = capture_each(session, limit, bench, vdd, trial, captured, clock, data, load, reference.quiet,
+                                   reference.after, held=held)
+            known[value] = met((seen[flop.output],) if seen[flop.output] is not None else None,
+                               reference.clock_to_q)
         return known[value]
 
     return works
@@ -362,8 +386,7 @@ def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data
 class Constraint:
     """Setup or hold tables of every data pin for one data edge: clock slew by data slew. Each entry is the greater
     of two values: with every bit moving, each on its own edge in the same runs, and with its bit moving alone while
-    the other data pins hold either level. A flip-flop pair needs more hold with one bit moving alone (a trit change
-    into or out of 0), because both bits share one clock driver."""
+    the other data pins hold the levels of held. A flip-flop pair needs more hold with one bit moving alone."""
 
     cell: str
     kind: str  # setup, hold
@@ -371,6 +394,7 @@ class Constraint:
     edge: int  # 1 for the rise_constraint, where the constrained data edge rises
     slews: list
     load: float
+    held: dict = None  # data pin -> level sets of the other data pins while it moves alone, from held_levels()
 
     @property
     def captured(self):
@@ -390,11 +414,14 @@ class Constraint:
                 begins = {flop: start([tables[flop.data][i][j - 1] if j else None,
                                        tables[flop.data][i - 1][j] if i else None], 0.0) for flop in self.flops}
                 try:
-                    found, quiet = self.together(session, limit, bench, vdd, clock, data, begins, quiet)
-                    for flop in self.flops:
-                        for held in held_levels(self.flops, flop):
-                            found[flop] = self.alone(session, limit, bench, vdd, flop, held, clock, data, found[flop],
-                                                     quiet)
+                    if self.alone_first:
+                        found, quiet = self.alone_then_together(session, limit, bench, vdd, clock, data, begins, quiet)
+                    else:
+                        found, quiet = self.together(session, limit, bench, vdd, clock, data, begins, quiet)
+                        for flop in self.flops:
+                            for held in self.held_sets(flop):
+                                found[flop] = self.alone(session, limit, bench, vdd, flop, held, clock, data,
+                                                         found[flop], quiet)
                 except CharacterizeError as error:
                     raise CharacterizeError(f"{self.cell}: {self.kind} of {', '.join(tables)} "
                                             f"{'rising' if self.edge else 'falling'} at clock slew {clock * 1e9:g} ns "
@@ -402,6 +429,20 @@ class Constraint:
                 for flop in self.flops:
                     tables[flop.data][i].append(found[flop])
         return tables
+
+    def __post_init__(self):
+        if self.held is None and len(self.flops) > 1:
+            raise CharacterizeError(f"{self.cell}: no levels are given for the other data pins")
+
+    def held_sets(self, flop):
+        return (self.held or {}).get(flop.data, [])
+
+    @property
+    def alone_first(self):
+        """Hold is searched with each bit alone first, because that is where a flop pair needs more of it, so the
+        tries with both bits moving then mostly pass at once. Setup goes the other way. Both orders give the same
+        entry, the greater of the two."""
+        return self.kind == "hold" and len(self.flops) > 1 and all(self.held_sets(flop) for flop in self.flops)
 
     def together(self, session, limit, bench, vdd, clock, data, begins, quiet):
         """({flop: least value} with every bit moving, the quiet time that its runs needed)."""
@@ -421,6 +462,47 @@ class Constraint:
 
         return search_together(works, begins, *CONSTRAINT_RANGE, SPAN, STEPS), quiet
 
+    def alone_then_together(self, session, limit, bench, vdd, clock, data, begins, quiet):
+        """({flop: least value}, quiet): each bit searched alone, then both bits tried together at those values, and
+        searched upwards from there where they fail."""
+        found = {}
+        for flop in self.flops:
+            first, *others = self.held_sets(flop)
+            works = alone_trials(session, limit, bench, vdd, self.kind, self.edge, flop, first, clock, data, self.load,
+                                 quiet)
+            found[flop] = search(works, begins[flop], *CONSTRAINT_RANGE, SPAN, STEPS)
+            for held in others:
+                found[flop] = self.alone(session, limit, bench, vdd, flop, held, clock, data, found[flop], quiet)
+
+        # BOTH BITS
+        ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
+        trials = {flop: self.trial(ample, ample) for flop in self.flops}
+        (references, lasted), quiet = settling(
+            lambda quiet: capture_each(session, limit, bench, vdd, trials, self.captured, clock, data, self.load,
+                                       quiet), quiet)
+        after = tail(max(references.values()), lasted)
+
+        def works(values):
+            tried = {flop: self.trial(values[flop], ample) for flop in self.flops}
+            seen, _ = capture_each(session, limit, bench, vdd, tried, self.captured, clock, data, self.load, quiet,
+                                   after)
+            return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
+                              references[flop.output]) for flop in self.flops}
+
+        passed = works(found)
+        for flop in self.flops:
+            if passed[flop]:
+                continue
+            known = {found[flop]: False}
+
+            def moved(value, flop=flop, known=known):
+                if value not in known:
+                    known[value] = works({**found, flop: value})[flop]
+                return known[value]
+
+            found[flop] = search(moved, found[flop] + SPAN, found[flop], CONSTRAINT_RANGE[1], SPAN, STEPS)
+        return found, quiet
+
     def alone(self, session, limit, bench, vdd, flop, held, clock, data, least, quiet):
         """The least value, not below least, at which flop works when its data moves alone and the other data pins
         hold the levels of held."""
@@ -431,10 +513,16 @@ class Constraint:
 
     @property
     def runs(self):
-        """Planned runs: the search with every bit moving, and for each bit alone a reference and a trial at that
-        value, with a search of its own for half of them."""
-        alone = sum(len(held_levels(self.flops, flop)) for flop in self.flops) * (2 + (STEPS + 4) / 2)
-        return round(len(self.slews) ** 2 * (STEPS + 4 + alone))
+        """Planned runs of each entry. Setup: the search with every bit moving, and for each bit alone a reference
+        and a trial at that value, with a search of its own for half of them. Hold: a search for each bit alone,
+        the other held sets as for setup, and a reference and a trial with every bit moving."""
+        sets = sum(len(self.held_sets(flop)) for flop in self.flops)
+        checked = 2 + (STEPS + 4) / 2
+        if self.alone_first:
+            entry = len(self.flops) * (STEPS + 4) + (sets - len(self.flops)) * checked + 2
+        else:
+            entry = STEPS + 4 + sets * checked
+        return round(len(self.slews) ** 2 * entry)
 
 
 @dataclass
@@ -561,7 +649,9 @@ def plan(cell, slews, loads):
     constraint_slews = [slew * 1e-9 for slew in CONSTRAINT_SLEWS_NS]
     tasks = []
     for kind in ("setup", "hold"):
-        tasks += [Constraint(cell.name, kind, cell.flops, edge, constraint_slews, CONSTRAINT_LOAD) for edge in (1, 0)]
+        held = {flop.data: held_levels(cell, flop) for flop in cell.flops}
+        tasks += [Constraint(cell.name, kind, cell.flops, edge, constraint_slews, CONSTRAINT_LOAD, held)
+                  for edge in (1, 0)]
     for level in (1, 0):
         tasks += [PulseWidth(cell.name, level, captured, cell.flops, constraint_slews, CONSTRAINT_LOAD) for captured in (1, 0)]
     for flop in cell.flops:

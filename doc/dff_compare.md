@@ -6,7 +6,7 @@ tdff2_1 stores a trit as its bit pair (P on Q0, N on Q1) in two rising-edge flip
 Every edge has a slew of 0.1225 ns (20 to 80 %) and each Q carries 7.07 fF, the middle point of the Liberty grid.
 
 - Clock-to-Q is taken at 50 % of VPWR for each bit and edge.
-- Setup and hold are the least values at which Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold, the definition of the characteriser. Each is the greater of the value with both bits moving and that of the bit moving alone. The worse bit is given.
+- Setup and hold are the least values at which Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold, the definition of the characteriser. Each is the greater of the value with both bits moving and that of the bit moving alone, D0 with D1 at 0 and D1 with D0 at 1. The worse bit is given.
 - The clock energy is drawn from VPWR and VPB over 4 cycles that follow one settling cycle, divided by 4, with D held at the stored pair.
 - Leakage is an operating point with CLK low (gmin 1e-15 S, abstol 1e-15 A, reltol 1e-6), seeded with nodesets from a 1 ms transient that stored the pair. Its current is that of VPWR and VPB, and its power also counts the D and CLK sources.
 - The worst state has the largest energy or leakage power. A state within 1% of it is named with it as a tie.
@@ -20,23 +20,23 @@ Every edge has a slew of 0.1225 ns (20 to 80 %) and each Q carries 7.07 fF, the 
 
 ## Runs
 
-Each corner ran on 4 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 5.6 min.
+Each corner ran on 4 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 4.7 min.
 
 | run | bench | corner | netlists | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | folder |
 |---|---|---|---|---|---|---|
 | tt-clock | clock-to-Q (`sequential.ClockRow`), D moved long before the edge | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 8 | 6 | `build/dff_compare/tt` |
-| tt-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then each bit alone with the other D held at 0 and at 1 | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 101 | 88 | `build/dff_compare/tt` |
+| tt-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 at 0 and D1 alone with D0 at 1 | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 84 | 74 | `build/dff_compare/tt` |
 | tt-energy | CLK toggled every 4 ns with D held | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 4 | 4 | `build/dff_compare/tt` |
 | tt-leakage | 1 ms transient per stored pair, then operating points with CLK low | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 20 | 20 | `build/dff_compare/tt` |
 | ss-clock | clock-to-Q (`sequential.ClockRow`), D moved long before the edge | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 8 | 8 | `build/dff_compare/ss` |
-| ss-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then each bit alone with the other D held at 0 and at 1 | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 114 | 87 | `build/dff_compare/ss` |
+| ss-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 at 0 and D1 alone with D0 at 1 | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 82 | 85 | `build/dff_compare/ss` |
 | ss-energy | CLK toggled every 4 ns with D held | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 4 | 4 | `build/dff_compare/ss` |
 | ss-leakage | 1 ms transient per stored pair, then operating points with CLK low | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 20 | 20 | `build/dff_compare/ss` |
 
 | corner | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | cap each | time |
 |---|---|---|---|---|
-| tt_025C_1v80 | 133 | 118 | 360 | 188 s |
-| ss_100C_1v60 | 146 | 119 | 360 | 140 s |
+| tt_025C_1v80 | 116 | 104 | 240 | 140 s |
+| ss_100C_1v60 | 114 | 117 | 240 | 139 s |
 
 ## Area
 
@@ -56,7 +56,7 @@ Each corner ran on 4 workers, each with one ngspice process and its own run fold
 | clock-to-Q1 fall (ps) | 406.7 | 359.1 | 1.13 | tt-clock |
 | setup, D rising (ps) | -80.0 (D0, D1) | 70.0 (D0, D1) | - | tt-constraint |
 | setup, D falling (ps) | 70.0 (D1) | 126.2 (D0, D1) | - | tt-constraint |
-| hold, D rising (ps) | 136.9 (D0) | -40.9 (D0, D1) | - | tt-constraint |
+| hold, D rising (ps) | 137.5 (D0) | -40.6 (D0, D1) | - | tt-constraint |
 | hold, D falling (ps) | -15.3 (D1) | -53.7 (D0, D1) | - | tt-constraint |
 | clock energy per cycle, worst state (fJ) | 56.82 | 82.48 | 0.69 | tt-energy |
 | leakage power, worst state (pW) | 36.81 | 36.34 | 1.01 | tt-leakage |
@@ -107,7 +107,7 @@ Leakage with CLK low at tt_025C_1v80 (run tt-leakage):
 | clock-to-Q1 fall (ps) | 688.7 | 581.1 | 1.19 | ss-clock |
 | setup, D rising (ps) | -121.2 (D0, D1) | 137.5 (D0, D1) | - | ss-constraint |
 | setup, D falling (ps) | 116.2 (D1) | 215.0 (D0, D1) | - | ss-constraint |
-| hold, D rising (ps) | 215.3 (D0) | -77.5 (D0, D1) | - | ss-constraint |
+| hold, D rising (ps) | 217.5 (D0) | -77.5 (D0, D1) | - | ss-constraint |
 | hold, D falling (ps) | -9.7 (D1) | -66.2 (D0, D1) | - | ss-constraint |
 | clock energy per cycle, worst state (fJ) | 45.22 | 65.85 | 0.69 | ss-energy |
 | leakage power, worst state (pW) | 39.38 | 60.45 | 0.65 | ss-leakage |

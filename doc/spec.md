@@ -220,7 +220,7 @@ From the committed Liberty (our characteriser on the netlist of `signoff extract
 | clock-to-Q rise / fall | 0.553 / 0.406 ns | 0.929 / 0.688 ns |
 | Q transition rise / fall | 0.205 / 0.110 ns | 0.327 / 0.185 ns |
 | setup, D rising / falling | -0.080 / 0.069 ns | -0.121 / 0.116 ns |
-| hold, D rising / falling | 0.137 / -0.015 ns | 0.215 / -0.010 ns |
+| hold, D rising / falling | 0.137 / -0.015 ns | 0.216 / -0.009 ns |
 | minimum pulse width, CLK high / low | 0.242 / 0.357 ns | 0.435 / 0.563 ns |
 | capacitance CLK / D0 | 1.68 / 5.08 fF | 1.62 / 5.13 fF |
 | leakage, worst stored state with CLK low | 36.9 pW | 39.4 pW |
@@ -234,11 +234,11 @@ The schematic-level capture bench (`python3 tests/test_tdff2_schematic.py`, 5 fF
 | area | 36.28 / 40.04 um2 | |
 | clock-to-Q rise, fall | 553 / 365 ps, 406 / 359 ps | 930 / 577 ps, 688 / 581 ps |
 | setup, D rising and falling, worse bit | -80 / 70 ps, 70 / 126 ps | -121 / 138 ps, 116 / 215 ps |
-| hold, D rising and falling, worse bit | 137 / -41 ps, -15 / -54 ps | 215 / -78 ps, -10 / -66 ps |
+| hold, D rising and falling, worse bit | 138 / -41 ps, -15 / -54 ps | 218 / -78 ps, -10 / -66 ps |
 | clock energy per cycle, D held, worst stored pair | 56.8 / 82.5 fJ | 45.2 / 65.9 fJ |
 | leakage with CLK low, worst stored pair and D | 36.8 / 36.3 pW | 39.4 / 60.4 pW |
 
-The shared clock driver gives tdff2_1 about two thirds of the clock energy of two dfxtp_1 and an equal leakage at tt, at the price of a slower Q and a positive hold time. D must stay 137 ps (tt) and 215 ps (ss) past the clock edge. The slice's own feedback from Q can reach D only after a clock-to-Q of at least 406 ps. The kit's Liberty gives dfxtp_1 14.65 nW of leakage at ss_100C_1v60, which the combined models do not reproduce (16.5 pA from VPWR at an operating point of the extracted cell, CLK and D low), so we compare only what both designs give on one bench.
+The shared clock driver gives tdff2_1 about two thirds of the clock energy of two dfxtp_1 and an equal leakage at tt, at the price of a slower Q and a positive hold time. D must stay 138 ps (tt) and 218 ps (ss) past the clock edge. The slice's own feedback from Q can reach D only after a clock-to-Q of at least 406 ps. The kit's Liberty gives dfxtp_1 14.65 nW of leakage at ss_100C_1v60, which the combined models do not reproduce (16.5 pA from VPWR at an operating point of the extracted cell, CLK and D low), so we compare only what both designs give on one bench.
 
 ### tdrv_1
 
@@ -331,7 +331,7 @@ A transition into VMID ends where a 50 % delay is never crossed cleanly, so Libe
 The maximum load on Q is 50 fF in all, the A pins of the slice's own decoder pair included (31 fF), which leaves 19 fF for the switch diffusions, the wire and the macro's reader. Every mid_timing and swing figure of tdrv_1 is taken at that load.
 
 - Entry and settling: (P, N) of a lone tdrv_1 moves from (0, 0) or (1, 1) to (1, 0) with a 0.1225 ns slew. Entry is the time from the input's 50 % point until Y first lies in VMID +- 0.1 VPWR, and settling the time until it stays there to the end of the run. The slower of the two steps must settle within 3.0 ns (row tdrv_mid_settle).
-- Hold path: the macro's hold mode feeds Q back to the D pins of its own tdff2 through tmux3 and the decoder pair. The bench runs it without tmux3, which does not exist yet. A tdff2_1 stores the old pair and then the new one, tdrv_1 drives Q with the maximum load, and tpti_1 and tnti_1 decode it into the D pins of a second tdff2_1. The figure is the time from the clock's 50 % point to the last 50 % crossing of either decoded bit, a glitch of a bit that stays included, over all six changes of the stored trit. It must fit the macro's clock period of 6 ns less 0.5 ns of setup, the largest setup in tdff2_1's ss table (0.447 ns) rounded up (row hold_path, at most 5.5 ns).
+- Hold path: the macro's hold mode feeds Q back to the D pins of its own tdff2 through tmux3 and the decoder pair. The bench runs it without tmux3, which does not exist yet. A tdff2_1 stores the old pair and then the new one, tdrv_1 drives Q with the maximum load, and tpti_1 and tnti_1 decode it into the D pins of a second tdff2_1. The figure is the time from the clock's 50 % point to the last 50 % crossing of either decoded bit, a glitch of a bit that stays included, over all six changes of the stored trit. It must fit the macro's clock period of 6 ns less 0.5 ns of setup, the largest setup of a rising D in tdff2_1's ss table (0.451 ns) rounded up (row hold_path, at most 5.5 ns).
 
 | figure | tt | ss | limit |
 |---|---|---|---|
@@ -450,16 +450,16 @@ The Liberty files come from `python3 -m tritbank.characterize` on the netlists t
 
 Internal energy follows the convention of OpenSTA and of the arcs check of `signoff`: the energy drawn from the supplies over an edge, less the standing current of each state and less C VPWR^2 / 2 for the load, because the timing tool adds that term for every transition. tsti_1's output stops short of the rails and its gate to VMID carries tens of uA, so its internal energy turns negative at the heaviest loads (about -0.12 pJ rise plus fall at 0.1 pF and tt). That is correct under this convention: the sum that the tool forms still equals what the supplies deliver. A split by the true swing was tried and dropped, because it makes the tool's total too high by C (VPWR^2 - dV^2) / 2.
 
-Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. The two flops of tdff2_1 are first searched side by side, each with its own data edge in the same runs. Each bit then moves alone, with the other D stored and held at 0 and then at 1, from the value just found, and where it fails there a search of its own goes on upwards, so every entry is the greatest of the three. One bit moving alone needs more hold than both together, up to 41 ps more at tt and 53 ps more at ss at the 1.5 ns clock slew (D1 falling). The flop_alone bench (`python3 -m tritbank.flop_alone`, run by `signoff run` at tt and ss) moves each bit alone with the other D at 0 at every entry of the setup and hold tables, and the row tdff2_alone allows no entry where it needs more than the committed figure plus 5 % or 2 ps. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
+Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. Every entry of tdff2_1 is the greater of two needs: with both bits moving, each on its own data edge in the same runs, and with each bit moving alone while the other D is stored and held at the level it keeps in a trit change (D0, the P bit, with D1 at 0 between 0 and +1, and D1, the N bit, with D0 at 1 between -1 and 0). For setup both bits are searched side by side first and each bit alone is then tried at that value, with a search of its own upwards where it fails. Hold goes the other way round, since there the bit alone needs more: each bit is searched alone and both bits are then tried together at those values. Holding the other level as well moved no entry by more than 1.6 ps at ss (one run with both levels against one with D1 at 0 only), and that level is reached only when leaving the illegal pair (0, 1). One bit moving alone needs more hold than both together, up to 42 ps more at tt and 54 ps more at ss at the 1.5 ns clock slew (D1 falling). The flop_alone bench (`python3 -m tritbank.flop_alone`, run by `signoff run` at tt and ss) moves each bit alone with the other D at 0 at the three clock slews of the 0.1225 ns data-slew column of every setup and hold table, 24 entries at each corner, and the row tdff2_alone allows no entry where it needs more than the committed figure plus 5 % or 2 ps. The setup and the hold entry of a bit that store the same level share one reference run. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
 
 Every clocked run first stores the old state with a 1 ns clock pulse, then waits 1 ns before the data moves, because the inner clock phases of tdff2_1 take about half a nanosecond to settle at ss. With a shorter wait the master was not yet open when the data moved, and the setup table came out 68 ps too large at one point of the ss table (the arcs check of `signoff` found it working at 88.6 ps where the table said 156.2 ps). A run fails when an output is not at its stored level as the measured edge begins, and the clock-to-Q rows then wait longer at the heavier loads. A run's time step is at most 20 ps or a 400th of the run. One setup figure of each flop cell is compared with a search at a 1 ps step and 4 more halvings, and must lie within 1 ps of it (`tests/test_constraints.py`).
 
-| cells | corner | ngspice runs | time, 8 workers on 8 cores |
+| cells | corner | ngspice runs | time, 3 workers on 3 cores |
 |---|---|---|---|
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 1482 + 210 | 574 s |
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 1446 + 202 | 599 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 1173 + 210 | 721 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 1159 + 202 | 599 s |
 
-These come from `make lib JOBS=8` on this machine with other runs beside it. On 8 workers the four setup and hold tasks of tdff2_1 set the time, since each runs its nine table entries in turn. tdff2_1 alone at ss on 2 workers pinned to two cores (`taskset -c 6,7`) took 527 s for its 1482 runs, about 0.7 CPU-seconds a run, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. The runs of each bit alone take half of them. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
+These come from `make lib JOBS=3` pinned to three cores (`taskset -c 3-5`) with other runs on the remaining cores. tdff2_1 takes 1173 runs at ss, against 766 with the side-by-side search alone. A run of tdff2_1 costs about 0.7 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 
@@ -501,5 +501,5 @@ The characteriser, pytest and the block flow print their own times in the CI log
 | rules no kit deck flags (hvtp.3, hvtp.4, licon.15, lvtn.4b, lvtn.10, npc.4, nsd.5a, psd.5a) | no error on any cell, the abutment array or the routed block | `make deck` |
 | device sizes | in the allowed-size table | device-size test |
 | load on Q of tdrv_1 | at most 50 fF, proposed from the sizing study | mid_timing bench (not built yet) |
-| tdff2_1 setup and hold with one bit moving alone, the other D at 0 | at most the committed figure plus 5 % or 2 ps, at every table entry at tt and ss | flop_alone bench |
+| tdff2_1 setup and hold with one bit moving alone, the other D at 0 | at most the committed figure plus 5 % or 2 ps, at every clock slew of the 0.1225 ns data-slew column at tt and ss | flop_alone bench |
 | characterisation | at most twice the planned ngspice runs per cell | characteriser |

@@ -144,4 +144,5 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
 | `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
 | `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |
+| `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py); asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
 | `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |
