@@ -154,3 +154,6 @@ Decisions
    * - tdff2_1's setup and hold entries cover both bits moving together and each bit moving alone as in a trit change.
      - One bit alone needs up to 54 ps more hold at ss.
      - Bench ``flop_alone``, row ``tdff2_alone``.
+   * - tpti_1 and tsti_1 keep pull-ups that are not pfet_01v8_hvt, listed as ``own:pull_up_flavour``.
+     - No hvt tpti met both margins within max_transition, and every hvt tsti worsened a listed skew miss by more than a tenth.
+     - ``python3 -m tritbank.pull_ups`` and ``tests/test_pull_ups.py``.

@@ -140,9 +140,9 @@ def test_devices_and_reasons_follow_the_cdl(tmp_path, runs):
     assert code == 0
     tpti = (out / "tpti_1.md").read_text()
     assert "| MP1 | pfet_01v8_lvt | lvt | 2 | 0.42 | 0.35 |" in tpti
-    assert "- MP1 (pfet_01v8_lvt): An hvt pull-up cannot hold Y high" in tpti
+    assert "- MP1 (pfet_01v8_lvt): A miss of the brief" in tpti
     tsti = (out / "tsti_1.md").read_text()
-    assert "- MP1 (pfet_01v8): An hvt pull-up is nearly off" in tsti
+    assert "- MP1 (pfet_01v8): A miss of the brief" in tsti
     assert "| VMID | primary_power | 0.9 | 0.8 |" in tsti
     assert "- M" not in (out / "tnti_1.md").read_text()
     tdff2 = (out / "tdff2_1.md").read_text()

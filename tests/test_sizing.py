@@ -544,3 +544,172 @@ def test_skew_margin_is_the_least_share_in_either_order(low_point, high_point):
     entry["corners"][low_point].update(nm_low=0.09 * POINTS[low_point].vdd)
     entry["corners"][high_point].update(nm_high=0.07 * POINTS[high_point].vdd)
     assert sizing.skew_margin(entry) == pytest.approx(0.07)
+
+
+# HVT PULL-UP
+HVT = sleep_design("tpti", (1.0, 0.15, 16), (0.42, 12.0, 1), (0.42, 5.0), flavour="hvt")
+
+
+def test_tpti_keeps_its_lvt_pull_up_unless_asked():
+    assert TPTI.parts[0].model == "pfet_01v8_lvt"
+    assert HVT.parts[0].model == "pfet_01v8_hvt" and HVT.parts[0].mult == 16
+    assert HVT.label == "MP1 p_hvt 1/0.15 m=16, MN1 n 0.42/12, MP2 p_hvt 0.42/5"
+    assert len(sizing.sleep_designs(("tpti",))) == 360
+    assert all(d.parts[0].model == "pfet_01v8_lvt" for d in sizing.sleep_designs(("tpti",)))
+
+
+@pytest.mark.parametrize("cell, flavour", [("tpti", "svt"), ("tpti", "HVT"), ("tnti", "lvt")])
+def test_unknown_pull_up_flavour_fails(cell, flavour):
+    with pytest.raises(ValueError):
+        sleep_design(cell, (1.0, 0.15, 2), (0.42, 3.0, 1), (0.42, 5.0), flavour=flavour)
+
+
+def test_hvt_grid_fits_the_rows_and_the_width():
+    designs = sizing.tpti_hvt_designs()
+    assert designs and len(designs) < len(sizing.tpti_hvt_grid())
+    assert all(sizing.fits_rows(d) and cell_width(d) <= sizing.MAX_CELL_WIDTH for d in designs)
+    assert all(d.parts[0].model == "pfet_01v8_hvt" for d in designs)
+    assert len({d.label for d in designs}) == len(designs)
+
+
+def test_width_just_past_the_limit_is_dropped():
+    inside = sleep_design("tpti", (1.0, 0.15, 28), (0.42, 3.0, 1), (0.42, 6.0), flavour="hvt")
+    outside = sleep_design("tpti", (1.0, 0.15, 32), (0.42, 3.0, 1), (0.42, 5.0), flavour="hvt")
+    assert cell_width(inside) == pytest.approx(19.78) and cell_width(outside) == pytest.approx(20.24)
+    labels = {d.label for d in sizing.tpti_hvt_designs()}
+    assert inside.label in labels and outside.label not in labels
+
+
+def hvt_entry(label="hvt", margin=0.2, drive=1.0e-9, high_mid=1.75, currents=None, design=HVT):
+    _, entry = sleep_entry(design, margin=margin, drive=drive, label=label)
+    for name in sizing.SIGNED_OFF:
+        entry["corners"][name].update(y_at_0=POINTS[name].vdd, y_at_mid=high_mid * POINTS[name].vdd / 1.8,
+                                      y_at_1=0.05, i_s1=6.2e-9)
+        entry["corners"][name].update((currents or {}).get(name, {}))
+    return label, entry
+
+
+@pytest.mark.parametrize("name, key, limit", [
+    ("tt", "i_s0", 0.075e-12), ("ss", "i_s0", 3.7e-12), ("tt", "i_w0", 0.074e-12), ("ss", "i_w0", 3.7e-12),
+    ("tt", "i_s1", 9400e-12), ("ss", "i_s1", 15000e-12),
+])
+@pytest.mark.parametrize("scale, count", [(1.0, 0), (1.01, 1)])
+def test_budget_just_past_the_limit(name, key, limit, scale, count):
+    _, entry = hvt_entry(currents={name: {key: limit * scale}})
+    assert len(sizing.budget_misses(entry)) == count
+    assert sizing.hvt_checks(entry)["budgets"] == (count == 0)
+
+
+def test_missing_budget_figure_fails():
+    _, entry = hvt_entry()
+    del entry["corners"]["ss"]["i_s1"]
+    with pytest.raises(KeyError):
+        sizing.budget_misses(entry)
+
+
+@pytest.mark.parametrize("margin, met", [(0.1805, True), (0.1795, False)])
+def test_hvt_margin_just_past_the_limit(margin, met):
+    # 0.18 V is the tt limit; ss, at 0.16 V, holds either way
+    _, entry = hvt_entry(margin=margin)
+    assert sizing.margins_held(entry) == met and sizing.awake_levels_held(entry)
+
+
+@pytest.mark.parametrize("high_mid, met", [(1.62, True), (1.619, False)])
+def test_hvt_awake_level_just_past_the_limit(high_mid, met):
+    _, entry = hvt_entry(high_mid=high_mid)
+    assert sizing.awake_levels_held(entry) == met and sizing.margins_held(entry)
+
+
+def test_hvt_curve_without_a_transfer_misses_the_margins():
+    _, entry = hvt_entry()
+    del entry["corners"]["tt"]["nm_low"]
+    assert not sizing.margins_held(entry)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_margin_leader_in_both_orders(reverse):
+    entries = [hvt_entry("thin", margin=0.1), hvt_entry("wide", margin=0.15),
+               hvt_entry("slow", margin=0.3, drive=1.6e-9)]
+    entries = [e for _, e in (entries[::-1] if reverse else entries)]
+    assert sizing.margin_leader(entries)["design"].label == "wide"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_drive_leader_in_both_orders(reverse):
+    entries = [hvt_entry("slow", drive=2.0e-9), hvt_entry("fast", drive=1.7e-9),
+               hvt_entry("thin", margin=0.1, drive=1e-9)]
+    entries = [e for _, e in (entries[::-1] if reverse else entries)]
+    assert sizing.drive_leader(entries)["design"].label == "fast"
+
+
+def test_no_leader_without_a_candidate():
+    entries = [hvt_entry("both", margin=0.1, drive=2e-9)[1]]
+    assert sizing.margin_leader(entries) is None and sizing.drive_leader(entries) is None
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_frontier_in_both_orders(reverse):
+    entries = [
+        hvt_entry("wide", margin=0.2, drive=2.0e-9), hvt_entry("fast", margin=0.1, drive=1.2e-9),
+        hvt_entry("beaten", margin=0.09, drive=1.3e-9), hvt_entry("stuck", margin=0.25, drive=math.inf),
+        hvt_entry("leaky", margin=0.3, drive=1.0e-9, currents={"tt": {"i_s0": 1e-12}}),
+    ]
+    entries = [e for _, e in (entries[::-1] if reverse else entries)]
+    assert [e["design"].label for e in sizing.frontier(entries)] == ["stuck", "wide", "fast"]
+
+
+def listed_entry(label, mid_bin_tt=0.034, low_sf=0.0505):
+    _, entry = hvt_entry(label, margin=0.3)
+    entry["corners"]["tt"]["nm_low"] = mid_bin_tt + 0.18
+    entry["corners"]["sf_1v80"]["nm_low"] = low_sf * 1.8
+    return entry
+
+
+@pytest.mark.parametrize("mid_bin_tt, low_sf, found", [
+    (0.0307, 0.0505, []), (0.0305, 0.0505, ["own:mid_bin_rule at tt"]),
+    (0.034, 0.0455, []), (0.034, 0.0454, ["skew:spec:tpti_margin_low at sf_1v80"]),
+])
+def test_listed_miss_worse_by_just_past_a_tenth(mid_bin_tt, low_sf, found):
+    reference = listed_entry("tpti_1")
+    assert sizing.worsened(listed_entry("new", mid_bin_tt, low_sf), reference) == found
+    assert sizing.worsened(reference, listed_entry("new", mid_bin_tt, low_sf)) == []
+
+
+def test_listed_miss_below_zero_and_without_a_transfer():
+    reference = listed_entry("tpti_1", mid_bin_tt=-0.010)
+    assert sizing.worsened(listed_entry("new", mid_bin_tt=-0.0109), reference) == []
+    assert sizing.worsened(listed_entry("new", mid_bin_tt=-0.0111), reference) == ["own:mid_bin_rule at tt"]
+    flat = listed_entry("flat")
+    del flat["corners"]["fs_1v60"]["nm_low"]
+    assert sizing.worsened(flat, reference) == ["skew:spec:tpti_margin_high at fs_1v60"]
+
+
+def test_listed_figures_need_every_listed_point():
+    entry = listed_entry("new")
+    del entry["corners"]["sf_1v60"]
+    with pytest.raises(KeyError):
+        sizing.listed_figures(entry)
+
+
+def test_hvt_report_names_the_reference_and_the_runs():
+    reference = sizing.committed_tpti()
+    meta = {"workers": 2, "rejected": [], "grid": 3, "wide": 1, "rejected_designs": 0, "listed": ["slow"],
+            "phases": [{"name": "tt and ss", "designs": 2, "jobs": 5, "runs": 5, "seconds": 40.0}]}
+    results = dict([hvt_entry("slow", drive=2e-9), hvt_entry("thin", margin=0.1)])
+    detail = dict([hvt_entry(reference.label, design=reference), hvt_entry("slow", drive=2e-9)])
+    text = sizing.hvt_report(results, detail, meta)
+    assert "made 5 ngspice runs in 40 s with 2 workers" in text
+    assert "No hvt design meets every limit" in text and reference.label in text
+    assert "### Best margins within the drive rule" in text and "### Best drive with both margins" in text
+    with pytest.raises(ValueError):
+        sizing.hvt_report({}, detail, meta)
+    with pytest.raises(KeyError):
+        sizing.hvt_report(results, {}, meta)
+
+
+@pytest.mark.parametrize("argv", [["--sleep", "--pull-up", "hvt", "--cell", "tnti"], ["--pull-up", "hvt"],
+                                  ["--sleep", "--pull-up", "svt"]])
+def test_hvt_command_line_refuses_other_studies(argv, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["sizing"] + argv)
+    with pytest.raises(SystemExit):
+        sizing.main()

@@ -37,13 +37,14 @@ USUAL_MODELS = ("nfet_01v8", "pfet_01v8_hvt")  # what sky130_fd_sc_hd draws
 
 REASONS = {
     ("tpti_1", "MP1"): (
-        "An hvt pull-up cannot hold Y high with A at VMID, because its switch point stays near VMID "
-        "(design review, finding 4). The lvt device sits in an hvtp window that closes 0.38 um below "
-        "the top edge, in a local step of nwell and psdm."),
+        "A miss of the brief's pfet_01v8_hvt pull-up, listed as own:pull_up_flavour. With no high-threshold "
+        "nfet, no hvt design of the sizing study met both noise margins within max_transition. The lvt device "
+        "sits in an hvtp window that closes 0.38 um below the top edge, in a local step of nwell and psdm."),
     ("tsti_1", "MP1"): (
-        "An hvt pull-up is nearly off with its gate at VMID, so the inverter could not be balanced at "
-        "the mid input. The device sits in an hvtp window that closes 0.38 um below the top edge, "
-        "without the nwell step of tpti_1 because hvtp.4 asks only 0.18 um."),
+        "A miss of the brief's pfet_01v8_hvt pull-up, listed as own:pull_up_flavour. hvt designs of the sizing "
+        "study met the tt and ss rows but worsened listed skew misses by more than a tenth. The device sits in an "
+        "hvtp window that closes 0.38 um below the top edge, without the nwell step of tpti_1 because hvtp.4 asks "
+        "only 0.18 um."),
 }
 
 

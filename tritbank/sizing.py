@@ -509,15 +509,30 @@ TNTI_PULL_UPS = [(width, length, 1) for width in (0.65, 0.84, 1.0) for length in
 TNTI_PULL_UPS += [(0.42, 0.35, 1)] + [(1.0, length, 2) for length in (1.0, 1.5, 2.0)]
 TNTI_HOLDERS = [(0.42, length) for length in (4.0, 6.0, 8.0, 10.0, 12.0, 16.0)]
 
+# With no high-threshold nfet, an hvt tpti lifts its switch point above VMID
+# with many wide fingers of a short hvt pull-up against a long pull-down.
+TPTI_HVT_PULL_UPS = [(1.0, 0.15, fingers) for fingers in (2, 4, 6, 8, 10, 12, 16, 20, 24, 28, 32)]
+TPTI_HVT_PULL_DOWNS = [(0.42, length, 1) for length in (1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 18.0)]
+MAX_CELL_WIDTH = 20.0
+PULL_UP_MODELS = {
+    "tpti": {"lvt": "pfet_01v8_lvt", "hvt": "pfet_01v8_hvt"},
+    "tnti": {"hvt": "pfet_01v8_hvt"},
+}
+FLAVOURS = {"tpti": "lvt", "tnti": "hvt"}
 
-def sleep_design(cell, pull_up, pull_down, holder):
+
+def sleep_design(cell, pull_up, pull_down, holder, flavour=None):
     """pull_up and pull_down as (W, L, fingers), holder as (W, L) of the always-on device."""
     if cell == "tpti":
-        up_model, holder_part = "pfet_01v8_lvt", Part("MP2", "pfet_01v8_hvt", *holder, "Y", "SLEEP", "VPWR", True)
+        holder_part = Part("MP2", "pfet_01v8_hvt", *holder, "Y", "SLEEP", "VPWR", True)
     elif cell == "tnti":
-        up_model, holder_part = "pfet_01v8_hvt", Part("MN2", "nfet_01v8", *holder, "Y", "SLEEP_B", "VGND", True)
+        holder_part = Part("MN2", "nfet_01v8", *holder, "Y", "SLEEP_B", "VGND", True)
     else:
         raise ValueError(f"no sleep-gated design for {cell!r}")
+    flavour = flavour or FLAVOURS[cell]
+    if flavour not in PULL_UP_MODELS[cell]:
+        raise ValueError(f"no {cell} design with a {flavour!r} pull-up")
+    up_model = PULL_UP_MODELS[cell][flavour]
     (wp, lp, mp), (wn, ln, mn) = pull_up, pull_down
     parts = (
         Part("MP1", up_model, wp, lp, "Y", "A", "VPWR", mult=mp),
@@ -533,6 +548,16 @@ def sleep_designs(cells=("tpti", "tnti")):
         "tnti": (TNTI_PULL_UPS, TNTI_PULL_DOWNS, TNTI_HOLDERS),
     }
     return [sleep_design(cell, *choice) for cell in cells for choice in itertools.product(*grids[cell])]
+
+
+def tpti_hvt_grid():
+    grid = itertools.product(TPTI_HVT_PULL_UPS, TPTI_HVT_PULL_DOWNS, TPTI_HOLDERS)
+    return [sleep_design("tpti", *choice, flavour="hvt") for choice in grid]
+
+
+def tpti_hvt_designs():
+    """The hvt grid less the designs wider than the cell may be."""
+    return [design for design in tpti_hvt_grid() if cell_width(design) <= MAX_CELL_WIDTH]
 
 
 def fits_rows(design):
@@ -907,8 +932,12 @@ def skew_weakness(entry):
 
 def skew_margin(entry):
     """Least margin over the skew points, as a share of VPWR; a curve with no transfer counts as -1."""
+    return least_share(entry, SKEW_POINTS)
+
+
+def least_share(entry, points):
     shares = []
-    for name in SKEW_POINTS:
+    for name in points:
         figures = entry["corners"][name]
         if "nm_low" not in figures:
             return -1.0
@@ -1246,13 +1275,8 @@ def sleep_report(results, detail, meta):
     return "\n".join(lines)
 
 
-def sleep_main(cells, workers):
-    library = model_library()
-    SLEEP_OUTPUT.mkdir(parents=True, exist_ok=True)
-    designs = sleep_designs(cells)
-    extra = [d for d in plan_starts() if d.cell in cells]
-    runs = Runs(SLEEP_OUTPUT, workers)
-    phases = []
+def phase_timer(runs, phases):
+    """Runs one phase of a study and records its designs, jobs, ngspice runs and time."""
 
     def phase(name, count, jobs, work):
         before, started = runs.count, time.monotonic()
@@ -1262,10 +1286,27 @@ def sleep_main(cells, workers):
         )
         return found
 
+    return phase
+
+
+def unique_sizes(designs):
     sizes = []
-    for size in (s for d in designs + extra for s in d.sizes):
+    for size in (s for d in designs for s in d.sizes):
         if size not in sizes:
             sizes.append(size)
+    return sizes
+
+
+def sleep_main(cells, workers):
+    library = model_library()
+    SLEEP_OUTPUT.mkdir(parents=True, exist_ok=True)
+    designs = sleep_designs(cells)
+    extra = [d for d in plan_starts() if d.cell in cells]
+    runs = Runs(SLEEP_OUTPUT, workers)
+    phases = []
+    phase = phase_timer(runs, phases)
+
+    sizes = unique_sizes(designs + extra)
     outcomes = phase("size check", len(sizes), len(OP_CORNERS), lambda: check_sleep_sizes(sizes, runs, library))
     rejected = {o.size for o in outcomes if not o.ok}
     usable = [d for d in designs if not rejected.intersection(d.sizes)]
@@ -1297,14 +1338,374 @@ def sleep_report_only():
     return sleep_report(results, detail, meta)
 
 
+# HVT PULL-UP STUDY
+HVT_OUTPUT = BUILD / "sizing_hvt"
+COMMITTED_TPTI = ((0.42, 0.35, 2), (0.42, 3.0, 1), (0.42, 5.0))
+# Spec rows of VPWR current in A, each with the rail state that gives it.
+TPTI_BUDGETS = {
+    "tpti_sleep_low": ("i_s0", {"tt": 0.075e-12, "ss": 3.7e-12}),
+    "tpti_leakage_low": ("i_w0", {"tt": 0.074e-12, "ss": 3.7e-12}),
+    "tpti_sleep_high": ("i_s1", {"tt": 9400e-12, "ss": 15000e-12}),
+}
+# Listed misses of tpti_1 that a new design may worsen by a tenth at most.
+# The mid-bin figure is what VIL leaves above the mid bin, in V; the skew
+# figures are margins as a share of VPWR.
+LISTED_MISSES = [
+    ("own:mid_bin_rule", "tt", "mid_bin"),
+    ("own:mid_bin_rule", "ss", "mid_bin"),
+    ("skew:spec:tpti_margin_low", "sf_1v60", "nm_low"),
+    ("skew:spec:tpti_margin_low", "sf_1v80", "nm_low"),
+    ("skew:spec:tpti_margin_high", "fs_1v60", "nm_high"),
+]
+
+
+def committed_tpti():
+    return sleep_design("tpti", *COMMITTED_TPTI)
+
+
+def budget_misses(entry):
+    misses = []
+    for name in SIGNED_OFF:
+        figures = entry["corners"][name]
+        for row, (key, limits) in TPTI_BUDGETS.items():
+            if not figures[key] <= limits[name]:
+                misses.append(f"{row} at {name}: {_current(figures[key])} over {_current(limits[name])}")
+    return misses
+
+
+def margins_held(entry):
+    for name in SIGNED_OFF:
+        figures = entry["corners"][name]
+        if "nm_low" not in figures:
+            return False
+        if not min(figures["nm_low"], figures["nm_high"]) >= MARGIN_FRACTION * POINTS[name].vdd:
+            return False
+    return True
+
+
+def awake_levels_held(entry):
+    for name in SIGNED_OFF:
+        limit = MARGIN_FRACTION * POINTS[name].vdd
+        high, low = outputs(entry, name)
+        if not (high >= POINTS[name].vdd - limit and low <= limit):
+            return False
+    return True
+
+
+def hvt_checks(entry):
+    return {
+        "margins": margins_held(entry),
+        "awake levels": awake_levels_held(entry),
+        "asleep levels": asleep_met(entry),
+        "drive": drive_met(entry),
+        "budgets": not budget_misses(entry),
+        "width": cell_width(entry["design"]) <= MAX_CELL_WIDTH,
+    }
+
+
+def met_but(entry, skipped=()):
+    return all(ok for name, ok in hvt_checks(entry).items() if name not in skipped)
+
+
+def hvt_ranked(results):
+    return sorted([e for e in results.values() if met_but(e)], key=sleep_key)
+
+
+def margin_leader(entries):
+    """Greatest least margin at tt and ss among designs that meet every limit but the margins."""
+    found = [e for e in entries if met_but(e, ("margins",))]
+    found.sort(key=lambda e: (-least_share(e, SIGNED_OFF), e["design"].label))
+    return found[0] if found else None
+
+
+def drive_leader(entries):
+    """Fastest worst transition at ss among designs that meet every limit but the drive rule."""
+    found = [e for e in entries if met_but(e, ("drive",))]
+    found.sort(key=lambda e: (e["corners"][DRIVE_POINT]["drive"], e["design"].label))
+    return found[0] if found else None
+
+
+def frontier(entries):
+    """Designs that no other beats on both the least margin at tt and ss and the drive at ss.
+
+    Only the margins, the awake levels and the drive are let go here. Of two
+    designs with the same two figures the first label stands. A design whose
+    edge does not complete still stands when it has the greatest margin.
+    """
+    pool = [e for e in entries if met_but(e, ("margins", "awake levels", "drive"))]
+    pool.sort(key=lambda e: (-least_share(e, SIGNED_OFF), e["corners"][DRIVE_POINT]["drive"], e["design"].label))
+    front, fastest = [], math.inf
+    for entry in pool:
+        drive = entry["corners"][DRIVE_POINT]["drive"]
+        if not front or drive < fastest:
+            front.append(entry)
+            fastest = drive
+    return front
+
+
+def listed_figures(entry):
+    values = []
+    for _, name, key in LISTED_MISSES:
+        figures, vdd = entry["corners"][name], POINTS[name].vdd
+        if "nm_low" not in figures:
+            values.append(-math.inf)
+        elif key == "mid_bin":
+            values.append(figures["nm_low"] - MARGIN_FRACTION * vdd)
+        else:
+            values.append(figures[key] / vdd)
+    return values
+
+
+def worsened(entry, reference):
+    """Listed misses that the design leaves worse than the reference by more than a tenth."""
+    found = []
+    for (item, name, _), value, base in zip(LISTED_MISSES, listed_figures(entry), listed_figures(reference)):
+        if not value >= base - abs(base) / 10:
+            found.append(f"{item} at {name}")
+    return found
+
+
+def gate_area(design, pin="A"):
+    return sum(part.w * part.l * part.mult for part in design.parts if part.gate == pin)
+
+
+# HVT REPORT
+def check_counts(results, meta):
+    entries = list(results.values())
+    steps = [
+        ("in the grid", meta["grid"]),
+        (f"dropped as wider than {MAX_CELL_WIDTH:g} um", meta["wide"]),
+        ("dropped for a size the five-corner operating point rejects", meta["rejected_designs"]),
+        ("run at tt and ss", len(entries)),
+    ]
+    names = {
+        "margins": "meeting both margins at tt and ss",
+        "awake levels": "meeting the awake levels at tt and ss",
+        "asleep levels": "meeting the asleep levels at tt and ss",
+        "drive": "meeting the drive rule at ss",
+        "budgets": "meeting the three leakage budgets at tt and ss",
+    }
+    steps += [(text, sum(hvt_checks(e)[name] for e in entries)) for name, text in names.items()]
+    steps += [
+        ("meeting both margins and the drive rule", sum(met_but(e, ("awake levels", "asleep levels", "budgets"))
+                                                         for e in entries)),
+        ("meeting every limit", sum(met_but(e) for e in entries)),
+    ]
+    lines = ["| designs | count |", "|---|---|"]
+    lines += [f"| {text} | {count} |" for text, count in steps]
+    return "\n".join(lines)
+
+
+def front_table(front, detail):
+    lines = [
+        "| design | least margin, tt and ss (VPWR) | NM low tt / ss (V) | NM high tt / ss (V) "
+        "| worst transition at ss (ns) | width (um) | gate area on A (um2) | fight tt / ss |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in front:
+        entry = detail.get(entry["design"].label, entry)
+        tt, ss = entry["corners"]["tt"], entry["corners"]["ss"]
+        lines.append(
+            f"| {entry['design'].label} | {least_share(entry, SIGNED_OFF):.3f} "
+            f"| {_volts(tt, 'nm_low')} / {_volts(ss, 'nm_low')} | {_volts(tt, 'nm_high')} / {_volts(ss, 'nm_high')} "
+            f"| {_transition(ss['drive'])} | {cell_width(entry['design']):.2f} | {gate_area(entry['design']):.2f} "
+            f"| {_current(tt['fight'])} / {_current(ss['fight'])} |"
+        )
+    return "\n".join(lines)
+
+
+def listed_table(entries, reference):
+    lines = [
+        "| design | mid-bin room tt / ss (V) | NM low sf_1v60 / sf_1v80 (VPWR) | NM high fs_1v60 (VPWR) "
+        "| worse than tpti_1 by more than a tenth |",
+        "|---|---|---|---|---|",
+    ]
+    for entry in entries:
+        values = [f"{value:.3f}" if math.isfinite(value) else "no transfer" for value in listed_figures(entry)]
+        verdict = "; ".join(worsened(entry, reference)) or "none"
+        lines.append(
+            f"| {entry['design'].label} | {values[0]} / {values[1]} | {values[2]} / {values[3]} | {values[4]} "
+            f"| {verdict} |"
+        )
+    return "\n".join(lines)
+
+
+def hvt_report(results, detail, meta):
+    if not results:
+        raise ValueError("no sweep results to report")
+    reference = detail[committed_tpti().label]
+    runs_total = sum(phase["runs"] for phase in meta["phases"])
+    seconds_total = sum(phase["seconds"] for phase in meta["phases"])
+    entries = list(results.values())
+    lines = [
+        "# tpti_1 with a pfet_01v8_hvt pull-up",
+        "",
+        "The brief asks for pfet_01v8_hvt pull-ups in the central cells, and tpti_1 has a pfet_01v8_lvt pull-up "
+        "(2 x 0.42/0.35) because its switch point must sit between VMID and VPWR. We swept hvt pull-ups of many "
+        "1.0 um fingers against long pull-downs, with the always-on pfet_01v8_hvt of the lvt study, to see whether "
+        "any such design meets the tpti rows. All figures are at schematic level. They come from "
+        f"`python3 -m tritbank.sizing --sleep --pull-up hvt`, which made {runs_total} ngspice runs in "
+        f"{seconds_total:.0f} s with {meta['workers']} workers, one thread each. The committed tpti_1 "
+        f"({reference['design'].label}) was run beside the picks as the reference.",
+        "",
+        "| limit | taken as |",
+        "|---|---|",
+        f"| margins | VIL - VMID and VPWR - VIH at the unity-gain points, awake, at least {MARGIN_FRACTION:g} VPWR at "
+        "tt and ss |",
+        f"| awake levels | Y at A = VMID and at A = +1 within {MARGIN_FRACTION:g} VPWR of its rail at tt and ss |",
+        f"| asleep levels | Y at A = -1 and at A = +1 within {MARGIN_FRACTION:g} VPWR of its rail at tt and ss |",
+        f"| drive | rise and fall, awake and asleep, at most {MAX_TRANSITION * 1e9:g} ns at {LOAD * 1e15:g} fF and "
+        f"{INPUT_SLEW * 1e9:g} ns input slew at {DRIVE_POINT} |",
+    ]
+    for row, (key, limits) in TPTI_BUDGETS.items():
+        lines.append(f"| {row} | {key} at most {_current(limits['tt'])} at tt and {_current(limits['ss'])} at ss |")
+    lines += [
+        f"| width | estimated cell width at most {MAX_CELL_WIDTH:g} um |",
+        "",
+        "The fight current (awake, A = +1) is reported and not judged, since its window would be restated for "
+        f"a new design. An edge that does not complete within {EDGE_WINDOW * 1e9:g} ns is a miss, and a fall that "
+        "does not complete leaves the rise after it without an edge too. Ranking follows the lvt study.",
+        "",
+        "## Sweep",
+        "",
+        "| device | W (um) x fingers | L (um) |",
+        "|---|---|---|",
+    ]
+    for name, grid in (("MP1 pfet_01v8_hvt", TPTI_HVT_PULL_UPS), ("MN1 nfet_01v8", TPTI_HVT_PULL_DOWNS),
+                       ("MP2 pfet_01v8_hvt", [(w, l, 1) for w, l in TPTI_HOLDERS])):
+        widths = ", ".join(f"{w:g}" + (f" x {m}" if m > 1 else "") for w, m in sorted({(w, m) for w, _, m in grid}))
+        lines.append(f"| {name} | {widths} | {', '.join(f'{l:g}' for l in sorted({l for _, l, _ in grid}))} |")
+    lines += [
+        "",
+        "| phase | designs | jobs | ngspice runs | time (s) |",
+        "|---|---|---|---|---|",
+    ]
+    for phase in meta["phases"]:
+        lines.append(f"| {phase['name']} | {phase['designs']} | {phase['jobs']} | {phase['runs']} | {phase['seconds']:.0f} |")
+    lines += [f"| total | | | {runs_total} | {seconds_total:.0f} |", "", check_counts(results, meta), ""]
+
+    order = hvt_ranked(results)
+    lines += ["## Designs meeting every limit", ""]
+    if order:
+        lines += [rank_table(order), ""]
+        first, second = choices(order)
+        lines += design_section("Recommendation", detail.get(first["design"].label, first), "The first-ranked design.")
+        if second is not None:
+            lines += design_section("Second choice", detail.get(second["design"].label, second),
+                                    "The best ranked design by its margins at the skew points.")
+    else:
+        lines += ["No hvt design meets every limit at tt and ss.", ""]
+
+    leaders = [
+        ("Best margins within the drive rule", margin_leader(entries),
+         "The greatest least margin at tt and ss among designs that meet every limit but the margins."),
+        ("Best drive with both margins", drive_leader(entries),
+         "The fastest worst transition at ss among designs that meet every limit but the drive rule."),
+    ]
+    for title, entry, text in leaders:
+        if entry is None:
+            lines += [f"### {title}", "", "No design qualifies.", ""]
+            continue
+        entry = detail.get(entry["design"].label, entry)
+        misses = point_misses(entry["corners"]["tt"]) + [f"ss {m}" for m in point_misses(entry["corners"]["ss"])]
+        misses = "; ".join(misses)
+        lines += design_section(title, entry, text + (f" It misses: {misses}." if misses else ""))
+
+    front = frontier(entries)
+    lines += [
+        "## Margin against drive",
+        "",
+        "Designs that meet the asleep levels, the budgets and the width, and that no other such design beats on "
+        "both the least margin at tt and ss and the worst transition at ss.",
+        "",
+        front_table(front, detail),
+        "",
+        "## Listed misses",
+        "",
+        "The committed tpti_1 at the same benches first. The mid-bin room is VIL - VMID - 0.1 VPWR.",
+        "",
+    ]
+    others = [label for label in meta["listed"] if label in detail and label != reference["design"].label]
+    listed = [reference] + [detail[label] for label in others]
+    lines += [listed_table(listed, reference), ""]
+    lines += design_section("Committed tpti_1", reference, "The reference, with its lvt pull-up.")
+    lines += ["## Sizes rejected by the five-corner operating point", ""]
+    lines += [f"- {line}" for line in meta["rejected"]] or ["- none"]
+    lines.append("")
+    return "\n".join(lines)
+
+
+def hvt_main(workers, folder=HVT_OUTPUT):
+    library = model_library()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    grid = tpti_hvt_grid()
+    designs = tpti_hvt_designs()
+    reference = committed_tpti()
+    runs = Runs(folder, workers)
+    phases = []
+    phase = phase_timer(runs, phases)
+
+    sizes = unique_sizes(designs + [reference])
+    outcomes = phase("size check", len(sizes), len(OP_CORNERS), lambda: check_sleep_sizes(sizes, runs, library))
+    rejected = {o.size for o in outcomes if not o.ok}
+    if rejected.intersection(reference.sizes):
+        raise RuntimeError("the five-corner operating point rejects a size of the committed tpti_1")
+    usable = [d for d in designs if not rejected.intersection(d.sizes)]
+
+    results = phase("tt and ss", len(usable), len(SWEEP_JOBS),
+                    lambda: sleep_study(usable, SWEEP_JOBS, runs, library, "sweep"))
+    passed = [e["design"] for e in results.values() if met_but(e)]
+    if passed:
+        merge(results, phase("skew points", len(passed), len(SKEW_JOBS),
+                             lambda: sleep_study(passed, SKEW_JOBS, runs, library, "skew")))
+
+    entries = list(results.values())
+    picked = [e for e in choices(hvt_ranked(results)) if e is not None]
+    picked += [e for e in (margin_leader(entries), drive_leader(entries)) if e is not None]
+    picked += frontier(entries)
+    listed = []
+    for entry in picked:
+        if entry["design"].label not in listed:
+            listed.append(entry["design"].label)
+    chosen = [results[label]["design"] for label in listed] + [reference]
+    detail = phase("picks at every point", len(chosen), len(DETAIL_JOBS),
+                   lambda: sleep_study(chosen, DETAIL_JOBS, runs, library, "detail"))
+
+    meta = {
+        "workers": workers, "phases": phases, "rejected": failures(outcomes), "grid": len(grid),
+        "wide": len(grid) - len(designs), "rejected_designs": len(designs) - len(usable), "listed": listed,
+    }
+    (folder / "results.json").write_text(json.dumps(dump(results), indent=1))
+    (folder / "detail.json").write_text(json.dumps(dump(detail), indent=1))
+    (folder / "meta.json").write_text(json.dumps(meta, indent=1))
+    return hvt_report(results, detail, meta)
+
+
+def hvt_report_only(folder=HVT_OUTPUT):
+    folder = Path(folder)
+    meta = json.loads((folder / "meta.json").read_text())
+    return hvt_report(load(folder / "results.json"), load(folder / "detail.json"), meta)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", choices=["tpti", "tnti"], action="append")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--sleep", action="store_true", help="study the sleep-gated designs")
     parser.add_argument("--report-only", action="store_true", help="rewrite the report from the saved results")
+    parser.add_argument("--pull-up", choices=["lvt", "hvt"], default="lvt",
+                        help="flavour of the tpti pull-up in the sleep-gated study")
     args = parser.parse_args()
-    cells = args.cell or ["tpti", "tnti"]
+    cells = args.cell or (["tpti"] if args.pull_up == "hvt" else ["tpti", "tnti"])
+
+    if args.pull_up == "hvt":
+        if not args.sleep or "tnti" in cells:
+            parser.error("--pull-up hvt is a study of the sleep-gated tpti: give --sleep, and no tnti")
+        text = hvt_report_only() if args.report_only else hvt_main(args.workers)
+        (HVT_OUTPUT / "report.md").write_text(text)
+        print(text)
+        return
 
     if args.sleep:
         text = sleep_report_only() if args.report_only else sleep_main(cells, args.workers)

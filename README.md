@@ -4,9 +4,9 @@ Ternary standard cells for SKY130 (sky130A), drawn to abut sky130_fd_sc_hd, and 
 
 | cell | function | status |
 |---|---|---|
-| tpti_1 | positive ternary inverter, Y = 1 unless A = +1, with an always-on pfet_01v8_hvt that SLEEP turns off | drawn, characterised at tt and ss |
+| tpti_1 | positive ternary inverter, Y = 1 unless A = +1, with an always-on pfet_01v8_hvt that SLEEP turns off | drawn, characterised at tt and ss; its pull-up is pfet_01v8_lvt, not the brief's pfet_01v8_hvt (see the pending list) |
 | tnti_1 | negative ternary inverter, Y = 1 only when A = -1, with an always-on nfet_01v8 that SLEEP_B turns off | drawn, characterised at tt and ss |
-| tsti_1 | simple ternary inverter, Y = -A, with a VMID pin on met2 and a transmission gate to VMID that SLEEP and SLEEP_B turn off | drawn, characterised at tt and ss; its mid input is not restored (see the pending list) |
+| tsti_1 | simple ternary inverter, Y = -A, with a VMID pin on met2 and a transmission gate to VMID that SLEEP and SLEEP_B turn off | drawn, characterised at tt and ss; its mid input is not restored, and its inverter pull-up is pfet_01v8, not the brief's pfet_01v8_hvt (see the pending list) |
 | tdff2_1 | two rising-edge D flip-flops on one clock driver, a trit's bit pair | drawn, characterised at tt and ss with setup, hold and pulse width; compared with two sky130_fd_sc_hd__dfxtp_1 in `doc/dff_compare.md` |
 | tdrv_1 | bit pair to trit, Y at VPWR for (P, N) = (0, 0), at VGND for (1, 1) and at VMID otherwise, with a VMID pin on met2 | drawn, characterised at tt and ss with P and N moving together; sized by `doc/tdrv_sizing.md`; its mid level timed by the mid_timing bench at 50 fF; compared with sky130_fd_sc_hd__buf_1 in `doc/tdrv_buf.md` |
 

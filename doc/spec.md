@@ -102,7 +102,15 @@ The rule test holds the deck to each of its entries at the value and one step un
 | MN1 | nfet_01v8 | 0.42/3 | pull-down |
 | MP2 | pfet_01v8_hvt | 0.42/5 | always-on pull-up, gate SLEEP |
 
-The pull-up is lvt because an hvt pull-up cannot hold Y high with the input at VMID: with hvt its switch point stays near VMID (design review, finding 4). The lvt pfet is drawn at 0.42 um per finger, the widest that fits under the closed hvtp window, and two fingers give 0.84 um. The always-on pfet sits in the pfet row beyond the lvt window, under the hvtp band, and its SLEEP contact lies in the npc band under its long gate. The cell is 19 sites (8.74 um, 23.77 um2).
+The brief asks for a pfet_01v8_hvt pull-up. MP1 is lvt, and the miss is listed (own:pull_up_flavour). With no high-threshold nfet, an hvt tpti can lift its switch point above VMID only with many wide pull-up fingers against a long, weak pull-down, and such a pull-down cannot drive a load. We swept 704 hvt designs at schematic level (`python3 -m tritbank.sizing --sleep --pull-up hvt`, 68 ngspice runs in 690 s on 2 workers): MP1 of 2 to 32 fingers of 1.0/0.15, MN1 0.42/1.5 to 0.42/18, and the always-on lengths of the lvt study. 45 designs meet both margins at tt and ss and 119 meet the drive rule, but none meets both:
+
+| design (MP1, MN1, MP2) | low margin, tt / ss | high margin, tt / ss | worst transition at 7.07 fF, ss | asleep at A = +1, tt |
+|---|---|---|---|---|
+| tpti_1: lvt 2 x 0.42/0.35, 0.42/3, 0.42/5 | 0.214 / 0.200 V | 0.362 / 0.319 V | 1.348 ns | 6.22 nA |
+| best margin within the drive rule: hvt 4 x 1.0/0.15, 0.42/3, 0.42/5 | 0.024 / 0.052 V | 0.664 / 0.559 V | 1.469 ns | 6.8 pA |
+| fastest with both margins: hvt 28 x 1.0/0.15, 0.42/10, 0.42/6 | 0.185 / 0.226 V | 0.468 / 0.364 V | 12.6 ns | 43 pA |
+
+The limits are 0.18 V at tt and 0.16 V at ss for each margin and 1.5 ns for the transition, and every figure of the table is at schematic level, where tpti_1 falls in 1.348 ns against 1.489 ns extracted. The lvt pull-up costs sleep leakage: asleep with A at +1, the always-on pfet is off and tpti_1 draws 6.22 nA at tt through MP1, where the hvt designs of the table draw 6.8 and 43 pA. The design review found the same for an hvt tpti (finding 4). The lvt pfet is drawn at 0.42 um per finger, the widest that fits under the closed hvtp window, and two fingers give 0.84 um. The always-on pfet sits in the pfet row beyond the lvt window, under the hvtp band, and its SLEEP contact lies in the npc band under its long gate. The cell is 19 sites (8.74 um, 23.77 um2).
 
 ### tnti_1
 
@@ -177,7 +185,16 @@ Every cell has a cell_footprint of its own family (tritbank__tpti, tritbank__tnt
 | Y | output, trit | -A awake; asleep, with A at a rail, the opposite rail |
 | VMID | supply | VPWR/2 |
 
-The simple ternary inverter of the full-adder paper (section 2) is an inverter whose output a transmission gate pulls towards VMID. With A at VMID both inverter devices conduct, so the inverter must be balanced there and the gate then sets the level. With A at a rail the gate fights the inverter, so the gate must be weak. We swept the inverter flavour and size and the gate length at schematic level at tt, ss, sf and fs (`python3 -m tritbank.sti_sweep`, 1,440 designs) and ranked them by their least distance to the limits at tt and ss (rails within 0.1 VPWR, mid within VMID +- 0.1 VPWR). Ours is fourth with 0.023 VPWR. The first, an lvt pull-up of 0.42/0.35 with a 0.65/0.4 nfet and a 1 um gate, reaches 0.032 VPWR, but an lvt pull-up needs the nwell step of tpti_1, and it leaves VMID inside the gain region just the same. The pull-up is a standard-threshold pfet_01v8: an hvt pull-up is nearly off with its gate at VMID, so the inverter cannot be balanced. It sits in an hvtp window that closes 0.38 um below the top edge, like the lvt window of tpti_1, but without the nwell step because hvtp.4 asks only 0.18 um.
+The simple ternary inverter of the full-adder paper (section 2) is an inverter whose output a transmission gate pulls towards VMID. With A at VMID both inverter devices conduct, so the inverter must be balanced there and the gate then sets the level. With A at a rail the gate fights the inverter, so the gate must be weak. We swept the inverter flavour and size and the gate length at schematic level at tt, ss and the four skew points (`python3 -m tritbank.sti_sweep`, 1,440 designs) and ranked them by their least distance to the limits at tt and ss (rails within 0.1 VPWR, mid within VMID +- 0.1 VPWR). Ours is fourth with 0.023 VPWR. The first, an lvt pull-up of 0.42/0.35 with a 0.65/0.4 nfet and a 1 um gate, reaches 0.032 VPWR, but an lvt pull-up needs the nwell step of tpti_1, and it leaves VMID inside the gain region just the same. The brief asks for a pfet_01v8_hvt pull-up. MP1 is a standard-threshold pfet_01v8, and the miss is listed (own:pull_up_flavour). An hvt inverter can be balanced at VMID. The sweep with hvt pull-ups of up to three 1.0 um fingers (`python3 -m tritbank.sti_sweep --hvt`, 14,400 designs, 128 ngspice runs in 1,698 s on 3 workers) found 266 designs within the limits at tt and ss. The leading ones, run through the vtc, swing, levels and cell_leakage benches at schematic level (`signoff sim` with `--schematic` on a copy of the schematic), hold every tt and ss row. Each of them, however, worsens a listed skew miss by more than a tenth, because the hvt pfet gains more than the standard one at the slow_nfet_fast_pfet corners and lifts the mid output there:
+
+| design (MP1, MN1, gate) | mid error, tt / ss | mid error, slow_nfet_fast_pfet at 100 C / 25 C | tsti_1 cases of the levels bench at the fast_nfet_slow_pfet corners | asleep at A = +1 from VPWR, tt / ss |
+|---|---|---|---|---|
+| tsti_1: pfet_01v8 0.55/0.15, 0.55/0.6, 0.42/1.5 | 0.078 / 0.072 VPWR | 0.395 / 0.305 VPWR | 1 / 1 | 60.6 / 581 pA |
+| hvt 3 x 1.0/0.15, 0.55/0.6, 0.42/1.5 | 0.054 / 0.067 VPWR | 0.462 / 0.417 VPWR | 1 / 1 | 5.59 / 2.39 pA |
+| hvt 3 x 1.0/0.15, 0.84/0.8, 0.42/1.2 | 0.094 / 0.063 VPWR | 0.446 / 0.363 VPWR | 1 / 1 | 5.42 / 2.32 pA |
+| hvt 3 x 0.84/0.15, 1.0/1.0, 0.42/1.0 | 0.098 / 0.086 VPWR | 0.430 / 0.333 VPWR | 2 / 2 | 5.14 / 2.38 pA |
+
+All figures are at schematic level, where tsti_1 reproduces its extracted levels, margins and fight currents within 1 %. A stronger gate to VMID would hold the mid output down at slow_nfet_fast_pfet, but then the pull-down must be stronger to keep Y with A at +1 in the -1 bin at fast_nfet_slow_pfet, and the pull-up that balances it runs past three fingers. The second design keeps every bin and worsens the mid error least, by 1.13 and 1.19 times, so we keep the standard pull-up. It sits in an hvtp window that closes 0.38 um below the top edge, like the lvt window of tpti_1, but without the nwell step because hvtp.4 asks only 0.18 um.
 
 VMID enters on a met2 strap of 0.26 um (a via and its m2.4 enclosure) centred on y = 1.36 across the whole cell. Both VMID contacts of the gate meet on met1, and one via takes them to the strap. SLEEP is contacted in the free part of the nfet row and runs on li1 up to y = 0.905, and SLEEP_B is contacted at the gate-contact height and runs on li1 up to y = 2.38, so that a router's via lands on either pin at a met1 track clear of the rails and of the VMID met1 (tracks at y = 0.51 and 0.85 for SLEEP, 1.19 and 2.21 for SLEEP_B).
 

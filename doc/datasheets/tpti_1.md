@@ -50,7 +50,7 @@ The kit's standard cells use nfet_01v8 and pfet_01v8_hvt. Any other flavour is l
 | MN1 | nfet_01v8 | standard | 1 | 0.42 | 3 | Y A VGND | long pull-down |
 | MP2 | pfet_01v8_hvt | hvt | 1 | 0.42 | 5 | Y SLEEP VPWR | always-on pull-up, off in sleep |
 
-- MP1 (pfet_01v8_lvt): An hvt pull-up cannot hold Y high with A at VMID, because its switch point stays near VMID (design review, finding 4). The lvt device sits in an hvtp window that closes 0.38 um below the top edge, in a local step of nwell and psdm.
+- MP1 (pfet_01v8_lvt): A miss of the brief's pfet_01v8_hvt pull-up, listed as own:pull_up_flavour. With no high-threshold nfet, no hvt design of the sizing study met both noise margins within max_transition. The lvt device sits in an hvtp window that closes 0.38 um below the top edge, in a local step of nwell and psdm.
 
 ## Timing
 
@@ -118,6 +118,6 @@ These rows of `signoff/pending` name tpti_1 or one of its spec rows.
 | `skew:spec:tpti_margin_low` | 0.0852 VDD at fast_nfet_slow_pfet_100C_1v60 and 0.0505 VDD at fast_nfet_slow_pfet_025C_1v80 (limit 0.1 VDD), met with 0.238 and 0.182 VDD at the slow_nfet_fast_pfet corners: the faster nfet pulls VIL of tpti_1 down to 0.936 V and 0.991 V, towards VMID; 0.119 VDD at tt and 0.125 VDD at ss |
 | `skew:spec:tpti_margin_high` | 0.0417 VDD (0.067 V) at slow_nfet_fast_pfet_100C_1v60 (limit 0.1 VDD), met with 0.119 VDD at slow_nfet_fast_pfet_025C_1v80 and 0.236 and 0.288 VDD at the fast_nfet_slow_pfet corners: the faster pfet and slower nfet push VIH of tpti_1 to 1.533 V of 1.60 V; 0.201 VDD at tt and 0.200 VDD at ss |
 | `skew:spec:levels_mismatches` | 9 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep, tdrv_1 at (P, N) = (0, 0)) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
-| `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py); asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
+| `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py). tpti_1: of 704 hvt designs (python3 -m tritbank.sizing --sleep --pull-up hvt, schematic level) none meets both margins and the drive rule at tt and ss; within the drive rule the best low margin is 0.024 V at tt and 0.052 V at ss against 0.18 and 0.16 V (4 x 1.0/0.15 against 0.42/3), and the fastest design with both margins falls in 12.6 ns at 7.07 fF at ss against 1.5 ns (28 x 1.0/0.15 against 0.42/10). tsti_1: hvt designs hold every tt and ss row (python3 -m tritbank.sti_sweep --hvt, 14,400 designs, then the vtc, swing, levels and cell_leakage benches with signoff sim --schematic on a copy of the schematic), but each worsens a listed skew miss by more than a tenth; the least, 3 x 1.0/0.15 with nfet 0.84/0.8 and a 0.42/1.2 gate, raises the mid error at slow_nfet_fast_pfet_025C_1v80 from 0.305 to 0.363 VPWR (1.19 times), and one that keeps the mid errors within a tenth (3 x 0.84/0.15, nfet 1.0/1.0, gate 0.42/1.0) adds a levels case at each fast_nfet_slow_pfet corner. Asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
 | `own:mid_bin_rule` | the mid bin (VMID +- 0.1 VDD) plus a 0.1 VDD margin exceeds VMID - VIH of tnti_1 and VIL - VMID of tpti_1: tnti_1 leaves 0.055 V at tt and 0.039 V at ss, tpti_1 0.034 V and 0.040 V, against 0.18 and 0.16 V (mid_bin_margin_vdd = 0.019 and 0.024 from the levels post functions of signoff run signoff/tritbank.toml); the reference circuits with their always-on devices moved both thresholds towards VMID |
 | `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |

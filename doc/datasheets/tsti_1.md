@@ -55,7 +55,7 @@ The kit's standard cells use nfet_01v8 and pfet_01v8_hvt. Any other flavour is l
 | MP2 | pfet_01v8_hvt | hvt | 1 | 0.42 | 1.5 | VMID SLEEP Y | transmission gate from Y to VMID, off in sleep |
 | MN2 | nfet_01v8 | standard | 1 | 0.42 | 1.5 | Y SLEEP_B VMID | transmission gate from Y to VMID, off in sleep |
 
-- MP1 (pfet_01v8): An hvt pull-up is nearly off with its gate at VMID, so the inverter could not be balanced at the mid input. The device sits in an hvtp window that closes 0.38 um below the top edge, without the nwell step of tpti_1 because hvtp.4 asks only 0.18 um.
+- MP1 (pfet_01v8): A miss of the brief's pfet_01v8_hvt pull-up, listed as own:pull_up_flavour. hvt designs of the sizing study met the tt and ss rows but worsened listed skew misses by more than a tenth. The device sits in an hvtp window that closes 0.38 um below the top edge, without the nwell step of tpti_1 because hvtp.4 asks only 0.18 um.
 
 ## Timing
 
@@ -144,5 +144,5 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
 | `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
 | `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |
-| `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py); asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
+| `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py). tpti_1: of 704 hvt designs (python3 -m tritbank.sizing --sleep --pull-up hvt, schematic level) none meets both margins and the drive rule at tt and ss; within the drive rule the best low margin is 0.024 V at tt and 0.052 V at ss against 0.18 and 0.16 V (4 x 1.0/0.15 against 0.42/3), and the fastest design with both margins falls in 12.6 ns at 7.07 fF at ss against 1.5 ns (28 x 1.0/0.15 against 0.42/10). tsti_1: hvt designs hold every tt and ss row (python3 -m tritbank.sti_sweep --hvt, 14,400 designs, then the vtc, swing, levels and cell_leakage benches with signoff sim --schematic on a copy of the schematic), but each worsens a listed skew miss by more than a tenth; the least, 3 x 1.0/0.15 with nfet 0.84/0.8 and a 0.42/1.2 gate, raises the mid error at slow_nfet_fast_pfet_025C_1v80 from 0.305 to 0.363 VPWR (1.19 times), and one that keeps the mid errors within a tenth (3 x 0.84/0.15, nfet 1.0/1.0, gate 0.42/1.0) adds a levels case at each fast_nfet_slow_pfet corner. Asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
 | `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |
