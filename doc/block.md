@@ -55,17 +55,17 @@ Our cells are tapless. `tritbank/taps.py` puts a sky130_fd_sc_hd__tapvpwrvgnd_1 
 
 ## Clock and timing
 
-The clock period is 5 ns. It covers the slowest register input at ss from the committed Liberty, trit_neg through tsti_1 and tpti_1 into tdff2_1, with 1 ns of input delay:
+The clock period is 5 ns. Liberty times rail-to-rail edges only, so the 5 ns period covers rail-to-rail changes. At ss a change of trit_neg into 0 fails at this period, because tsti_1 enters the mid bin only after 6.7 ns there. The slowest rail-to-rail register input at ss from the committed Liberty runs from trit_neg through tsti_1 and tnti_1 into tdff2_1, with 1 ns of input delay:
 
 | part | ss |
 |---|---|
 | input delay | 1.00 ns |
-| tsti_1, A to Y | 0.27 ns |
-| tpti_1 fall, A to Y | 1.46 ns |
-| tdff2_1 setup at a 1.23 ns D slew | 0.77 ns |
-| total | 3.50 ns |
+| tsti_1 fall, A to Y | 0.57 ns |
+| tnti_1 rise, A to Y | 2.13 ns |
+| tdff2_1 setup at a 1.14 ns D slew | -0.32 ns |
+| total | 3.38 ns |
 
-These come from OpenSTA on the netlist with the ss Liberty, before placement. Liberty times a trit edge only from rail to rail. The block has no path back from a tdrv_1 into a register, so no mid-level transition ends at a flip-flop. The q ports move into the mid level more slowly than Liberty shows: at ss, tdrv_1 takes 2.5 ns to settle in the mid bin at 50 fF (mid_timing bench), which with 1.0 ns of clock-to-Q and 1 ns of output delay still fits the 5 ns period. The macro's hold path does end at a flip-flop, and the specification sets its clock period to 6 ns (section Mid-level timing). The outputs have 1 ns of output delay and 7.07 fF of load.
+These come from OpenSTA on the netlist with the ss Liberty, before placement. Each trit input changes with a 0.1225 ns edge (20 to 80 %) whose midpoint comes 1 ns after the clock edge. A slower source into VMID, such as a tdrv_1 clocked by the same edge, is not covered. The q ports move into the mid level more slowly than Liberty shows: at ss, tdrv_1 takes 2.5 ns to settle in the mid bin at 50 fF (mid_timing bench), which with 1.0 ns of clock-to-Q and 1 ns of output delay still fits the 5 ns period. The macro's hold path ends at a flip-flop, and the specification sets its clock period to 6 ns (section Mid-level timing). The outputs have 1 ns of output delay and 7.07 fF of load.
 
 ## Results
 
@@ -122,5 +122,6 @@ With the D strap labelled as a met1 pin in the generator, the LEF writer makes t
 ## Not done
 
 - No path of the block itself is timed into the mid level. The settling of the q ports is that of the mid_timing bench's lone tdrv_1 at 50 fF.
+- At ss a change of trit_neg into 0 fails at the 5 ns period, because tsti_1 enters the mid bin only after 6.7 ns there.
 - The block is timed at ss only after routing and with tt wires. The flow itself times at tt.
 - The flow's `make lvs` and KLayout DRC are not run. `signoff` judges the routed layout.

@@ -17,6 +17,8 @@ A trit is one wire at one of three levels. VMID is an external supply held at VP
 | tt | tt | 1.80 V | 25 C | `lib/tritbank__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/tritbank__ss_100C_1v60.lib` |
 
+The library is specified at these two corners only. With slow models at 1.60 V and 25 C the mid levels of tdrv_1 and tsti_1 fail, and with fast models at 1.80 V and 100 C the mid level of tsti_1 falls outside the mid bin.
+
 Four skew corners run the kit's sections sf and fs at the VPWR and temperature of both signed-off corners, and are studied for thresholds but not signed off (section Skew corners). All simulations use the kit's combined models (`libs.tech/combined/sky130.lib.spice`).
 
 Inside the logic a trit travels as its bit pair, P (trit is not +1) and N (trit is -1). The pair (P, N) = (0, 1) is illegal.

@@ -165,6 +165,6 @@ These rows of `signoff/pending` name tdff2_1 or one of its spec rows.
 
 | key | reason |
 |---|---|
-| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
+| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet; the routed block already fails a change of trit_neg into 0 at ss at its 5 ns clock, since tsti_1 enters the mid bin only after 6.7 ns there |
 | `own:tdff2_area` | tdff2_1 is 36.28 um2 (29 sites) against 40.04 um2 for two sky130_fd_sc_hd__dfxtp_1, 9.4 % less, which is short of the goal of well under two dfxtp_1: each clocked pair is staggered by a column against the other row, the MID contacts widen three gaps per bit, and the shared clock driver costs 0.91 um plus two diffusion breaks of 0.52 um |
 | `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |

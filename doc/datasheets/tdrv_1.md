@@ -139,5 +139,5 @@ These rows of `signoff/pending` name tdrv_1 or one of its spec rows.
 | `plan:tdrv_1:illegal_pair_gate` | for the illegal pair (P, N) = (0, 1) tdrv_1 reaches VMID through the pfet half of a gate only (MP6, MP7, pfet_01v8_hvt 0.42/1.0); the nfet half (MN6 on N, MN7 on not_p, nfet_01v8 0.65/1.0) does not fit the 22-site cell; a 24-site cell with it passed drc, lvs, pex, lef, original and abutment, but its not_n wire takes the met1 track on which the router reaches Y and N, and the block left 9 violations after 10 iterations (met2 shorts of q and n_stored to the VMID rails), so the routed check failed and it was not merged; Y sits at 0.901 V at tt and 0.801 V at ss for that pair (levels bench) |
 | `plan:block` | the first routed block (block/) holds the row cells drawn so far, tdrv_1 included; the block of the plan, which uses every cell of the library, waits for tsw, tmux3, tbuf, tdff2_2 and tdrv_2 |
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
-| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
+| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet; the routed block already fails a change of trit_neg into 0 at ss at its 5 ns clock, since tsti_1 enters the mid bin only after 6.7 ns there |
 | `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |

@@ -142,7 +142,7 @@ These rows of `signoff/pending` name tsti_1 or one of its spec rows.
 | `skew:spec:tsti_mid_error` | 0.135 VDD at fast_nfet_slow_pfet_100C_1v60, 0.190 at fast_nfet_slow_pfet_025C_1v80, 0.395 at slow_nfet_fast_pfet_100C_1v60 and 0.305 at slow_nfet_fast_pfet_025C_1v80 (limit 0.1 VDD): with A at VMID, Y of tsti_1 sits at 0.585, 0.559, 1.432 and 1.448 V there, the unrestored mid input of tsti_margin_mid |
 | `skew:spec:levels_mismatches` | 9 cases at slow_nfet_fast_pfet_100C_1v60, 3 at slow_nfet_fast_pfet_025C_1v80 and 1 at each fast_nfet_slow_pfet corner (limit 0): at slow_nfet_fast_pfet_100C_1v60 the +1 bin starts at 1.693 V, VIH of tpti_1 plus 0.1 VPWR and above VPWR, so no +1 output is read (tnti_1 and tpti_1 with A at -1 awake and asleep, tpti_1 awake with A at 0, tsti_1 with A at -1 awake and asleep, tdrv_1 at (P, N) = (0, 0)) and tsti_1 gives 1.432 V with A at 0; at slow_nfet_fast_pfet_025C_1v80 tnti_1 awake with A at -1 gives 1.739 V and tsti_1 gives 1.756 V with A at -1, both under the +1 bin from 1.766 V, and tsti_1 with A at 0 gives 1.448 V; at the fast_nfet_slow_pfet corners tsti_1 with A at 0 gives 0.585 V (100 C) and 0.559 V (25 C), between bins |
 | `plan:bench:swing` | built for tsti_1 and tdrv_1; tsw_1 and tmux3_1 join it when they exist |
-| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet |
+| `plan:bench:mid_timing` | built for tdrv_1 and the hold path from a tdff2_1 clock edge through tdrv_1 and a decoder pair to tdff2_1; tsti_1, tsw_1 and tmux3_1 outputs and the path through tmux3_1 are not in it yet; the routed block already fails a change of trit_neg into 0 at ss at its 5 ns clock, since tsti_1 enters the mid bin only after 6.7 ns there |
 | `review:6:q_load` | the maximum load on Q of tdrv_1 is stated (50 fF, mid_timing and swing benches); tsti_1 states none for its mid level yet, and tsw_1 and tmux3_1 wait for their cells (second review of the plan, case 6) |
 | `own:pull_up_flavour` | the brief asks for pfet_01v8_hvt pull-ups in the central cells; tpti_1 MP1 is pfet_01v8_lvt (2 x 0.42/0.35) and tsti_1 MP1 is pfet_01v8 (0.55/0.15) in the schematic and the extraction (python3 -m tritbank.pull_ups, xfail in tests/test_pull_ups.py). tpti_1: of 704 hvt designs (python3 -m tritbank.sizing --sleep --pull-up hvt, schematic level) none meets both margins and the drive rule at tt and ss; within the drive rule the best low margin is 0.024 V at tt and 0.052 V at ss against 0.18 and 0.16 V (4 x 1.0/0.15 against 0.42/3), and the fastest design with both margins falls in 12.6 ns at 7.07 fF at ss against 1.5 ns (28 x 1.0/0.15 against 0.42/10). tsti_1: hvt designs hold every tt and ss row (python3 -m tritbank.sti_sweep --hvt, 14,400 designs, then the vtc, swing, levels and cell_leakage benches with signoff sim --schematic on a copy of the schematic), but each worsens a listed skew miss by more than a tenth; the least, 3 x 1.0/0.15 with nfet 0.84/0.8 and a 0.42/1.2 gate, raises the mid error at slow_nfet_fast_pfet_025C_1v80 from 0.305 to 0.363 VPWR (1.19 times), and one that keeps the mid errors within a tenth (3 x 0.84/0.15, nfet 1.0/1.0, gate 0.42/1.0) adds a levels case at each fast_nfet_slow_pfet corner. Asleep with A at +1, tpti_1 draws 6.22 nA at tt through its lvt pull-up (cell_leakage bench) |
 | `own:pin_access` | li1 pins on no met1 track of 0.34 um pitch from 0.17 um, with room for an mcon and its pad: tpti_1 (A, SLEEP, Y), tnti_1 (A, SLEEP_B, Y), tsti_1 (A, Y) and tdff2_1 (CLK), drawn before the check (python3 -m tritbank.access, xfail in tests/test_access.py); the first block routed them all the same |
