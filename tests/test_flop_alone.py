@@ -175,7 +175,7 @@ def test_figures_are_printed(monkeypatch, capsys, signoff_env):
     if not (ROOT / "build" / "extracted" / "tdff2_1.spice").is_file():
         pytest.fail("make extract must run before the tests")
 
-    def run_cases(todo, text, bench, vdd, work, jobs, limit):
+    def run_cases(todo, text, bench, corner, work, jobs, limit):
         limit.counts[CELL.name] = 2 * len(todo)
         return [flop_alone.Result(item, item.allowed + 3 * PS if k < 4 else None) for k, item in enumerate(todo)]
 

@@ -1,8 +1,6 @@
 import argparse
 import os
-import queue
 import sys
-import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,7 +10,7 @@ from .characterize.constraints import search
 from .characterize.corners import CORNERS
 from .characterize.errors import CharacterizeError
 from .characterize.netlist import read_subckt
-from .characterize.ngspice import RunLimit, Session
+from .characterize.ngspice import RunLimit
 from .verilog import CLOCK_SLEW, DATA_SLEW, LibertyError, _cell_pin, _one, _timing, read_grid, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,40 +152,22 @@ def deck(header, netlist, bench, vdd):
     return "\n".join(lines + bench.lines(vdd) + [".end"]) + "\n"
 
 
-def run_cases(todo, text, bench, vdd, work, jobs, limit):
+@dataclass(frozen=True)
+class Point:
+    """The cases of one point as a task of the characteriser's workers."""
+
+    cell: str
+    cases: tuple
+
+    def run(self, session, limit, bench, vdd):
+        return check_point(session, limit, bench, vdd, self.cases)
+
+
+def run_cases(todo, text, bench, corner, work, jobs, limit):
     """Results in the order of todo. Each worker keeps one ngspice process in a folder of its own."""
-    points = groups(todo)
-    waiting = queue.Queue()
-    for point in points:
-        waiting.put(point)
-    results, failures, stop = {}, [], threading.Event()
-
-    def worker(number):
-        session = None
-        try:
-            while not stop.is_set():
-                try:
-                    point = waiting.get_nowait()
-                except queue.Empty:
-                    return
-                if session is None:
-                    session = Session(Path(work) / f"worker{number}", text)
-                for result in check_point(session, limit, bench, vdd, point):
-                    results[id(result.case)] = result
-        except Exception as error:
-            failures.append(error)
-            stop.set()
-        finally:
-            if session is not None:
-                session.close()
-
-    threads = [threading.Thread(target=worker, args=(number,)) for number in range(max(1, min(jobs, len(points))))]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise failures[0]
+    points = [Point(bench.cell.name, tuple(point)) for point in groups(todo)]
+    found = runs.run_all(points, [bench], corner, work, jobs, limit, text)
+    results = {id(result.case): result for point in found for result in point}
     return [results[id(case)] for case in todo]
 
 
@@ -224,7 +204,7 @@ def main(argv=None):
         bench = runs.Bench(0, cell, read_subckt(netlist, cell.name, cell.ports))
         todo = cases(read_liberty(lib), cell)
         limit = RunLimit({cell.name: RUN_FACTOR * (len(groups(todo)) + len(todo))})
-        results = run_cases(todo, deck(header.resolve(), netlist.resolve(), bench, corner.vdd), bench, corner.vdd,
+        results = run_cases(todo, deck(header.resolve(), netlist.resolve(), bench, corner.vdd), bench, corner,
                             work, options.jobs, limit)
         top = worst(results)
     except (CharacterizeError, LibertyError, KeyError) as error:

@@ -303,10 +303,11 @@ def plan(cell, slews, loads):
 
 # WORKERS
 
-def run_all(tasks, benches, corner, folder, jobs, limit):
-    """Results of the tasks, in order. Each worker keeps one ngspice process for all its tasks."""
+def run_all(tasks, benches, corner, folder, jobs, limit, text=None):
+    """Results of the tasks, in order. Each worker keeps one ngspice process for all its tasks, on text, else the
+    deck of the benches at the corner."""
     by_cell = {bench.cell.name: bench for bench in benches}
-    text = deck(benches, corner)
+    text = text or deck(benches, corner)
     work = queue.Queue()
     for index, task in enumerate(tasks):
         work.put((index, task))

@@ -444,8 +444,8 @@ class Constraint:
         entry, the greater of the two."""
         return self.kind == "hold" and len(self.flops) > 1 and all(self.held_sets(flop) for flop in self.flops)
 
-    def together(self, session, limit, bench, vdd, clock, data, begins, quiet):
-        """({flop: least value} with every bit moving, the quiet time that its runs needed)."""
+    def both(self, session, limit, bench, vdd, clock, data, quiet):
+        """(works({flop: value}) with every bit moving, each on its own edge, the quiet time of its reference)."""
         ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
         trials = {flop: self.trial(ample, ample) for flop in self.flops}
         (references, lasted), quiet = settling(
@@ -460,6 +460,11 @@ class Constraint:
             return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
                               references[flop.output]) for flop in values}
 
+        return works, quiet
+
+    def together(self, session, limit, bench, vdd, clock, data, begins, quiet):
+        """({flop: least value} with every bit moving, the quiet time that its runs needed)."""
+        works, quiet = self.both(session, limit, bench, vdd, clock, data, quiet)
         return search_together(works, begins, *CONSTRAINT_RANGE, SPAN, STEPS), quiet
 
     def alone_then_together(self, session, limit, bench, vdd, clock, data, begins, quiet):
@@ -475,20 +480,7 @@ class Constraint:
                 found[flop] = self.alone(session, limit, bench, vdd, flop, held, clock, data, found[flop], quiet)
 
         # BOTH BITS
-        ample = AMPLE + ramp_of(clock) / 2 + ramp_of(data)
-        trials = {flop: self.trial(ample, ample) for flop in self.flops}
-        (references, lasted), quiet = settling(
-            lambda quiet: capture_each(session, limit, bench, vdd, trials, self.captured, clock, data, self.load,
-                                       quiet), quiet)
-        after = tail(max(references.values()), lasted)
-
-        def works(values):
-            tried = {flop: self.trial(values[flop], ample) for flop in self.flops}
-            seen, _ = capture_each(session, limit, bench, vdd, tried, self.captured, clock, data, self.load, quiet,
-                                   after)
-            return {flop: met((seen[flop.output],) if seen[flop.output] is not None else None,
-                              references[flop.output]) for flop in self.flops}
-
+        works, quiet = self.both(session, limit, bench, vdd, clock, data, quiet)
         passed = works(found)
         for flop in self.flops:
             if passed[flop]:
