@@ -151,6 +151,21 @@ def test_one_need_just_above_the_other_is_found(monkeypatch, kind):
     assert 51 * PS <= tables["D1"][0][0] < 52 * PS
 
 
+def test_climb_within_the_tie_takes_one_more_trial():
+    least = 50 * PS
+    inside, past = Flip(least + 0.3 * PS), Flip(least + sequential.TIE + 0.1 * PS)
+    assert sequential.climb(inside, least) == pytest.approx(least + sequential.TIE)
+    assert inside.calls == pytest.approx([least, least + sequential.TIE])
+    found = sequential.climb(past, least)
+    assert least + sequential.TIE + 0.1 * PS <= found < least + sequential.TIE + 0.5 * PS
+    assert len(past.calls) > 3
+
+
+def test_climb_from_a_working_value_stays():
+    works = Flip(40 * PS)
+    assert sequential.climb(works, 50 * PS) == 50 * PS and works.calls == [50 * PS]
+
+
 def test_hold_tries_both_bits_once_where_alone_needs_more(monkeypatch):
     fake = FakeFlops({"Q0": 10 * PS, "Q1": 10 * PS}, {"Q0": 60 * PS, "Q1": 70 * PS})
     tables = setup_tables(monkeypatch, fake, slews=(1e-11,), kind="hold")

@@ -515,8 +515,8 @@ def worst_bit(values):
 
 BENCHES = {
     "clock": "clock-to-Q (`sequential.ClockRow`), D moved long before the edge",
-    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 "
-                  "at 0 and D1 alone with D0 at 1",
+    "constraint": "setup and hold search (`sequential.Constraint`), both bits side by side and each bit alone, D0 "
+                  "with D1 at 0 and D1 with D0 at 1",
     "energy": f"CLK toggled every {PERIOD * 1e9:g} ns with D held",
     "leakage": "1 ms transient per stored pair, then operating points with CLK low",
 }

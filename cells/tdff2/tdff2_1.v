@@ -62,10 +62,10 @@ module tdff2_1 (
     specify
         (posedge CLK => (Q0 +: D0)) = (0.5528654, 0.4064363);  // slew 0.1225 ns and load 0.007071 pF
         (posedge CLK => (Q1 +: D1)) = (0.5528816, 0.4067053);  // slew 0.1225 ns and load 0.007071 pF
-        $setup(D0, posedge CLK, 0.06875, notifier_D0);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
+        $setup(D0, posedge CLK, 0.0688125, notifier_D0);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
         $hold(posedge CLK, D0, 0.136875, notifier_D0);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
-        $setup(D1, posedge CLK, 0.0690625, notifier_D1);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
-        $hold(posedge CLK, D1, 0.1340625, notifier_D1);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
+        $setup(D1, posedge CLK, 0.06925, notifier_D1);  // fall_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
+        $hold(posedge CLK, D1, 0.1339375, notifier_D1);  // rise_constraint at clock slew 0.1225 ns and data slew 0.1225 ns
     endspecify
 
 endmodule

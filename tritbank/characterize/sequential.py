@@ -19,6 +19,9 @@ CONSTRAINT_LOAD = LOADS_PF[3] * 1e-12
 DEGRADE = 0.1
 SPAN = 20e-12  # first move of a search
 STEPS = 6  # halvings of the bracket
+# A second need found above an entry that fails by less than this takes the entry plus TIE without a search of its
+# own, which would cost a walk and six halvings for a difference inside the resolution of the first search.
+TIE = 0.5e-12
 CONSTRAINT_RANGE = (-1e-9, 3e-9)  # setup and hold, s
 AMPLE = 1e-9  # setup and hold of the reference run beyond both edges
 
@@ -382,6 +385,16 @@ def alone_trials(session, limit, bench, vdd, kind, edge, flop, held, clock, data
     return works
 
 
+def climb(works, least):
+    """The least value not below least at which works holds: least itself, least + TIE, or a search upwards from
+    there."""
+    if works(least):
+        return least
+    if works(least + TIE):
+        return least + TIE
+    return search(works, least + TIE + SPAN, least + TIE, CONSTRAINT_RANGE[1], SPAN, STEPS)
+
+
 @dataclass
 class Constraint:
     """Setup or hold tables of every data pin for one data edge: clock slew by data slew. Each entry is the greater
@@ -492,16 +505,14 @@ class Constraint:
                     known[value] = works({**found, flop: value})[flop]
                 return known[value]
 
-            found[flop] = search(moved, found[flop] + SPAN, found[flop], CONSTRAINT_RANGE[1], SPAN, STEPS)
+            found[flop] = climb(moved, found[flop])
         return found, quiet
 
     def alone(self, session, limit, bench, vdd, flop, held, clock, data, least, quiet):
         """The least value, not below least, at which flop works when its data moves alone and the other data pins
         hold the levels of held."""
         works = alone_trials(session, limit, bench, vdd, self.kind, self.edge, flop, held, clock, data, self.load, quiet)
-        if works(least):
-            return least
-        return search(works, least + SPAN, least, CONSTRAINT_RANGE[1], SPAN, STEPS)
+        return climb(works, least)
 
     @property
     def runs(self):

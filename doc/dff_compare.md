@@ -20,23 +20,23 @@ Every edge has a slew of 0.1225 ns (20 to 80 %) and each Q carries 7.07 fF, the 
 
 ## Runs
 
-Each corner ran on 4 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 4.7 min.
+Each corner ran on 4 workers, each with one ngspice process and its own run folder. The operating points ran afterwards as batch ngspice runs in the same folders, one per stored pair, once the workers had closed. An analysis below is one transient or one operating point. The cap on the analyses of each design at a corner is 2 times the planned count. The whole comparison took 4.4 min.
 
 | run | bench | corner | netlists | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | folder |
 |---|---|---|---|---|---|---|
 | tt-clock | clock-to-Q (`sequential.ClockRow`), D moved long before the edge | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 8 | 6 | `build/dff_compare/tt` |
-| tt-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 at 0 and D1 alone with D0 at 1 | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 84 | 74 | `build/dff_compare/tt` |
+| tt-constraint | setup and hold search (`sequential.Constraint`), both bits side by side and each bit alone, D0 with D1 at 0 and D1 with D0 at 1 | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 78 | 74 | `build/dff_compare/tt` |
 | tt-energy | CLK toggled every 4 ns with D held | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 4 | 4 | `build/dff_compare/tt` |
 | tt-leakage | 1 ms transient per stored pair, then operating points with CLK low | tt_025C_1v80 | tdff2_1 extracted, dfxtp_1 extracted | 20 | 20 | `build/dff_compare/tt` |
 | ss-clock | clock-to-Q (`sequential.ClockRow`), D moved long before the edge | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 8 | 8 | `build/dff_compare/ss` |
-| ss-constraint | setup and hold search (`sequential.Constraint`), both bits side by side, then D0 alone with D1 at 0 and D1 alone with D0 at 1 | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 82 | 85 | `build/dff_compare/ss` |
+| ss-constraint | setup and hold search (`sequential.Constraint`), both bits side by side and each bit alone, D0 with D1 at 0 and D1 with D0 at 1 | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 82 | 85 | `build/dff_compare/ss` |
 | ss-energy | CLK toggled every 4 ns with D held | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 4 | 4 | `build/dff_compare/ss` |
 | ss-leakage | 1 ms transient per stored pair, then operating points with CLK low | ss_100C_1v60 | tdff2_1 extracted, dfxtp_1 extracted | 20 | 20 | `build/dff_compare/ss` |
 
 | corner | analyses, tdff2_1 | analyses, 2 x sky130_fd_sc_hd__dfxtp_1 | cap each | time |
 |---|---|---|---|---|
-| tt_025C_1v80 | 116 | 104 | 240 | 140 s |
-| ss_100C_1v60 | 114 | 117 | 240 | 139 s |
+| tt_025C_1v80 | 110 | 104 | 240 | 132 s |
+| ss_100C_1v60 | 114 | 117 | 240 | 128 s |
 
 ## Area
 

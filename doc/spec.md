@@ -469,16 +469,16 @@ The Liberty files come from `python3 -m tritbank.characterize` on the netlists t
 
 Internal energy follows the convention of OpenSTA and of the arcs check of `signoff`: the energy drawn from the supplies over an edge, less the standing current of each state and less C VPWR^2 / 2 for the load, because the timing tool adds that term for every transition. tsti_1's output stops short of the rails and its gate to VMID carries tens of uA, so its internal energy turns negative at the heaviest loads (about -0.12 pJ rise plus fall at 0.1 pF and tt). That is correct under this convention: the sum that the tool forms still equals what the supplies deliver. A split by the true swing was tried and dropped, because it makes the tool's total too high by C (VPWR^2 - dV^2) / 2.
 
-Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. Every entry of tdff2_1 is the greater of two needs: with both bits moving, each on its own data edge in the same runs, and with each bit moving alone while the other D is stored and held at the level it keeps in a trit change (D0, the P bit, with D1 at 0 between 0 and +1, and D1, the N bit, with D0 at 1 between -1 and 0). For setup both bits are searched side by side first and each bit alone is then tried at that value, with a search of its own upwards where it fails. Hold goes the other way round, since there the bit alone needs more: each bit is searched alone and both bits are then tried together at those values. Holding the other level as well moved no entry by more than 1.6 ps at ss (one run with both levels against one with D1 at 0 only), and that level is reached only when leaving the illegal pair (0, 1). One bit moving alone needs more hold than both together, up to 42 ps more at tt and 54 ps more at ss at the 1.5 ns clock slew (D1 falling). The flop_alone bench (`python3 -m tritbank.flop_alone`, run by `signoff run` at tt and ss) moves each bit alone with the other D at 0 at the three clock slews of the 0.1225 ns data-slew column of every setup and hold table, 24 entries at each corner, and the row tdff2_alone allows no entry where it needs more than the committed figure plus 5 % or 2 ps. The setup and the hold entry of a bit that store the same level share one reference run. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
+Flip-flops get clock-to-Q tables on the same grid, setup and hold tables of 3 clock slews by 3 data slews at a 7.07 fF load, and the minimum pulse width of CLK high and low. A constraint value works when Q takes the new level and clock-to-Q stays within 1.1 times its value with ample setup and hold. The search starts from the neighbouring table entry, steps out by 20 ps (doubling) until one value works and one fails, and then halves the interval exactly 6 times. A search that never flips inside its range fails the build. Every entry of tdff2_1 is the greater of two needs: with both bits moving, each on its own data edge in the same runs, and with each bit moving alone while the other D is stored and held at the level it keeps in a trit change (D0, the P bit, with D1 at 0 between 0 and +1, and D1, the N bit, with D0 at 1 between -1 and 0). For setup both bits are searched side by side first and each bit alone is then tried at that value, with a search of its own upwards where it fails. Hold goes the other way round, since there the bit alone needs more: each bit is searched alone and both bits are then tried together at those values. A second need that fails at the value found but works 0.5 ps above it takes that value without a search of its own, since the difference lies inside the resolution of the first search. Holding the other level as well moved no entry by more than 1.6 ps at ss (one run with both levels against one with D1 at 0 only), and that level is reached only when leaving the illegal pair (0, 1). One bit moving alone needs more hold than both together, up to 42 ps more at tt and 54 ps more at ss at the 1.5 ns clock slew (D1 falling). The flop_alone bench (`python3 -m tritbank.flop_alone`, run by `signoff run` at tt and ss) moves each bit alone with the other D at 0 at the three clock slews of the 0.1225 ns data-slew column of every setup and hold table, 24 entries at each corner, and the row tdff2_alone allows no entry where it needs more than the committed figure plus 5 % or 2 ps. The setup and the hold entry of a bit that store the same level share one reference run. The method was run on the kit's sky130_fd_sc_hd__dfxtp_1 (`python3 -m tritbank.characterize.kit`) and its setup, hold and pulse width passed the arcs check of `signoff` at tt and ss. Leakage of a flip-flop is taken with CLK low for each stored value and D.
 
 Every clocked run first stores the old state with a 1 ns clock pulse, then waits 1 ns before the data moves, because the inner clock phases of tdff2_1 take about half a nanosecond to settle at ss. With a shorter wait the master was not yet open when the data moved, and the setup table came out 68 ps too large at one point of the ss table (the arcs check of `signoff` found it working at 88.6 ps where the table said 156.2 ps). A run fails when an output is not at its stored level as the measured edge begins, and the clock-to-Q rows then wait longer at the heavier loads. A run's time step is at most 20 ps or a 400th of the run. One setup figure of each flop cell is compared with a search at a 1 ps step and 4 more halvings, and must lie within 1 ps of it (`tests/test_constraints.py`).
 
-| cells | corner | ngspice runs | time, 3 workers on 3 cores |
+| cells | corner | ngspice runs | time, 6 workers on 6 cores |
 |---|---|---|---|
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 1173 + 210 | 721 s |
-| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 1159 + 202 | 599 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | ss | 236 + 240 + 217 + 1161 + 210 | 417 s |
+| tpti_1, tnti_1, tsti_1, tdff2_1, tdrv_1 | tt | 224 + 240 + 214 + 1149 + 202 | 466 s |
 
-These come from `make lib JOBS=3` pinned to three cores (`taskset -c 3-5`) with other runs on the remaining cores. tdff2_1 takes 1173 runs at ss, against 766 with the side-by-side search alone. A run of tdff2_1 costs about 0.7 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
+These come from `make lib JOBS=6` pinned to six cores (`taskset -c 0-5`) with a test run on the remaining two. tdff2_1 takes 1161 runs at ss, against 766 with the side-by-side search alone. A run of tdff2_1 costs about 0.7 CPU-seconds, most of it in the thousand time steps of a run that stores a state, waits for the clock phases and then times an edge. tsti_1 takes twice its earlier runs because each arc is run awake and asleep.
 
 Trit pins are characterised rail to rail. A transition from or to the mid level ends at VMID, which Liberty cannot describe, and will be timed by the mid_timing bench.
 

@@ -108,12 +108,12 @@ Setup and hold are the middle entries of the 3 by 3 constraint tables, at a CLK 
 | pin | timing_type | table | tt (ns) | ss (ns) |
 |---|---|---|---|---|
 | D0 | setup_rising | rise_constraint | -0.08031 | -0.1209 |
-| D0 | setup_rising | fall_constraint | 0.06875 | 0.115 |
+| D0 | setup_rising | fall_constraint | 0.06881 | 0.115 |
 | D0 | hold_rising | rise_constraint | 0.1369 | 0.2156 |
 | D0 | hold_rising | fall_constraint | -0.0175 | -0.01375 |
-| D1 | setup_rising | rise_constraint | -0.08 | -0.1209 |
-| D1 | setup_rising | fall_constraint | 0.06906 | 0.1156 |
-| D1 | hold_rising | rise_constraint | 0.1341 | 0.2062 |
+| D1 | setup_rising | rise_constraint | -0.07981 | -0.1209 |
+| D1 | setup_rising | fall_constraint | 0.06925 | 0.1156 |
+| D1 | hold_rising | rise_constraint | 0.1339 | 0.2062 |
 | D1 | hold_rising | fall_constraint | -0.01531 | -0.009375 |
 
 ### Minimum pulse width
